@@ -38,7 +38,9 @@ build/stimuli/prbs7_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 130 --start 460n --average 10u --peak-to-peak 20u --edge 400p
 
+# pytest comes from PyPI, so the test command works on a fresh machine
 test: all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the PRBS eye at the typical corner in both modes

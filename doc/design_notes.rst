@@ -96,6 +96,18 @@ Acquisition cycling in the 622 mode
    Fix: the fast resistance is 10 kohm in the 622 mode (a 7.5 kohm resistor bypassed by a gate in the 155 mode)
    and the integrator amplifier carries 120 uA. Acquisition now settles in about 40 ns.
 
+Release kick on the TIA output
+   Cause: the sequencer's buffer pulled acq down in about 100 ps, and the vdda-domain inverter raised acqb 0.15 ns
+   later, so the nmos half of every acquisition switch let go before its pmos half. The nmos channel charge pulled
+   both summing nodes down by 85 mV in common mode, the integrator outputs followed through their capacitors, and
+   the correction currents kicked the TIA output by 1.5 mV for about half a nanosecond at fast_hot in the 622 mode
+   (0.5 mV at tt). Wherever the kick crossed the 1 mV band the wake-up figure became the release instant (129 ns)
+   instead of the settling of acquisition (about 50 ns).
+   Fix: 75 kohm rhigh resistors in the acq and acqb lines of the switches stretch the release edge to a few
+   nanoseconds, so the two halves overlap and the integrator follows. The kick at fast_hot fell to about 0.04 mV in a
+   scratch run of the 622 receiver (130 kohm gave the same, 40 kohm gave 0.16 mV), and wake_622 from
+   ``signoff sim`` fell from 129 ns to 47 ns at tt and 54 ns at fast_hot.
+
 Operating point not found
    Cause: the operating point of the closed offset loop (an integrator of high DC gain inside the receiver) failed
    in gmin and source stepping at tt, and ngspice fell back to a transient that ran for minutes.

@@ -17,11 +17,18 @@ XRMP short_p fast_p vss rppd w=1u l=28.95u b=0  $ 7.5 kohm
 XRMN short_n fast_n vss rppd w=1u l=28.95u b=0
 XGMP short_p fast_p m155 m622 vdda vss offset_loop_gate
 XGMN short_n fast_n m155 m622 vdda vss offset_loop_gate
-XG1P fast_p mid_p acq acqb vdda vss offset_loop_gate
-XG2P mid_p sum_p acq acqb vdda vss offset_loop_gate
-XG1N fast_n mid_n acq acqb vdda vss offset_loop_gate
-XG2N mid_n sum_n acq acqb vdda vss offset_loop_gate
-XG3 mid_p mid_n acqb acq vdda vss offset_loop_gate
+XG1P fast_p mid_p acq_slow acqb_slow vdda vss offset_loop_gate
+XG2P mid_p sum_p acq_slow acqb_slow vdda vss offset_loop_gate
+XG1N fast_n mid_n acq_slow acqb_slow vdda vss offset_loop_gate
+XG2N mid_n sum_n acq_slow acqb_slow vdda vss offset_loop_gate
+XG3 mid_p mid_n acqb_slow acq_slow vdda vss offset_loop_gate
+
+* release edge slowed to a few ns
+* With 100 ps gate edges the nmos half of each switch let go 0.15 ns before the pmos half, and its channel charge
+* pulled the summing nodes down by 85 mV in common mode. That kicked the tia output by 1.5 mV for half a
+* nanosecond at fast_hot, which the 1 mV wake-up band counts as unsettled.
+XRAQ acq acq_slow vss rhigh w=0.5u l=25u b=0  $ 75 kohm into about 50 fF of gates
+XRAB acqb acqb_slow vss rhigh w=0.5u l=25u b=0  $ twin of XRAQ
 
 * integrator capacitors, shorted in power-down
 XCP sum_p zero_n cap_cmim w=57.7u l=57.7u  $ 5 pF
