@@ -104,9 +104,9 @@ Release kick on the TIA output
    (0.5 mV at tt). Wherever the kick crossed the 1 mV band the wake-up figure became the release instant (129 ns)
    instead of the settling of acquisition (about 50 ns).
    Fix: 75 kohm rhigh resistors in the acq and acqb lines of the switches stretch the release edge to a few
-   nanoseconds, so the two halves overlap and the integrator follows. The kick at fast_hot fell to about 0.04 mV in a
-   scratch run of the 622 receiver (130 kohm gave the same, 40 kohm gave 0.16 mV), and wake_622 from
-   ``signoff sim`` fell from 129 ns to 47 ns at tt and 54 ns at fast_hot.
+   nanoseconds, so the two halves overlap and the integrator follows. In scratch runs of the 622 receiver at
+   fast_hot the kick fell to 0.16 mV with 40 kohm and to 0.04 mV with 140 kohm, and 75 kohm was taken between them.
+   wake_622 from ``signoff sim`` fell from 129 ns to 47 ns at tt and 54 ns at fast_hot.
 
 Operating point not found
    Cause: the operating point of the closed offset loop (an integrator of high DC gain inside the receiver) failed
