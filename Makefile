@@ -1,6 +1,7 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+JOBS ?= 3
 
 # the feedback codes live in the benches' parameter file, so the sequencer and the decks agree
 CODE_622 := $(shell sed -n 's/.*code_622=\([0-9]*\).*/\1/p' benches/codes.inc)
@@ -10,7 +11,7 @@ N_ACQ ?= 8
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
 
-.PHONY: all rtl stimuli test eye signoff clean params
+.PHONY: all rtl stimuli test eye signoff crossings rail-skew clean params
 
 all: rtl stimuli
 
@@ -47,6 +48,14 @@ eye: all
 
 signoff: all
 	$(SIGNOFF) run signoff/thrurx.toml
+
+# crossings of the supply, temperature and process ranges, kept out of CI and of make test
+crossings: all
+	$(SIGNOFF) run runs/crossings.toml -j $(JOBS)
+
+# vdda high with vddd low, run into its own folder so the crossings run's results stay
+rail-skew: all
+	$(SIGNOFF) sim runs/crossings.toml rx_ac rx_prbs --corner rail_skew -j $(JOBS) --out build/signoff/rail_skew
 
 clean:
 	rm -rf build
