@@ -27,7 +27,8 @@ so the noise falls with it. A small SystemVerilog sequencer wakes the receiver f
 | measurements run by the benches (bandwidth, loop gain, settling, eye, errors, noise, PRBS stimulus) | rxmeasure/ |
 
 The datasheet is doc/datasheet.rst, the design notes doc/design_notes.rst, and the review table
-doc/design_review.rst.
+doc/design_review.rst. doc/crossings.rst holds the figures at the crossings of the supply, temperature and process
+ranges, from a run outside CI.
 
 ## Results
 
@@ -86,8 +87,10 @@ with their reasons.
 On a fresh machine of this kind, from the project's root:
 
 ```
-make eye     # the main job: PRBS7 eye and bit errors at tt in both modes
-make test    # builds everything and runs the tests; .ci/run calls it, then signs off
+make eye               # the main job: PRBS7 eye and bit errors at tt in both modes
+make test              # builds everything and runs the tests; .ci/run calls it, then signs off
+make crossings JOBS=3  # the shortest benches at the crossings of the ranges, outside CI
+make rail-skew JOBS=3  # rx_ac and rx_prbs with vdda 5% high and vddd 5% low
 ```
 
 `make eye` prints `eye_622_ui`, `eye_155_ui`, `errors_622` and `errors_155` with the rest of the run's figures.
