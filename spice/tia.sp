@@ -60,9 +60,14 @@ XMCR ref_in pdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 .ends tia
 
 .subckt tia_segment in out gate vss
-* eight rhigh units in series (36.8 kohm) are written as one device of the same resistance, because 120 units cost
-* a quarter of the run time of the transient benches. The model lumps its parasitic capacitance at the terminals,
-* so pd_in carries about 23 fF more than the drawn units will give.
-XR in sw vss rhigh w=1u l=24.76u b=0
+* eight rhigh units in series (36.8 kohm), written unit for unit as drawn, because LVS compares the merged length
+XR1 in n1 vss rhigh w=1u l=3u b=0
+XR2 n1 n2 vss rhigh w=1u l=3u b=0
+XR3 n2 n3 vss rhigh w=1u l=3u b=0
+XR4 n3 n4 vss rhigh w=1u l=3u b=0
+XR5 n4 n5 vss rhigh w=1u l=3u b=0
+XR6 n5 n6 vss rhigh w=1u l=3u b=0
+XR7 n6 n7 vss rhigh w=1u l=3u b=0
+XR8 n7 sw vss rhigh w=1u l=3u b=0
 XM sw gate out vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ long for a low threshold, 1.3 kohm at slow_cold
 .ends tia_segment
