@@ -1,6 +1,8 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # the feedback codes live in the benches' parameter file, so the sequencer and the decks agree
 CODE_622 := $(shell sed -n 's/.*code_622=\([0-9]*\).*/\1/p' benches/codes.inc)
@@ -10,9 +12,9 @@ N_ACQ ?= 8
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
 
-.PHONY: all rtl stimuli test eye signoff clean params
+.PHONY: all rtl stimuli layout picture test eye signoff clean params
 
-all: rtl stimuli
+all: rtl stimuli layout
 
 rtl: build/rtl/wake_sequencer.vvp build/rtl/sequencer_pair.vvp
 
@@ -37,6 +39,15 @@ build/stimuli/prbs7_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
 build/stimuli/prbs7_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 130 --start 460n --average 10u --peak-to-peak 20u --edge 400p
+
+layout: build/layout/tia.gds
+
+build/layout/tia.gds: layout/tia.py
+	KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT_PYTHON) layout/tia.py $@
+
+# regenerates the committed picture of the layout in the datasheet
+picture: build/layout/tia.gds
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/tia.gds doc/tia_layout.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

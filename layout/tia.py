@@ -1,0 +1,337 @@
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
+sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
+
+import pya
+import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+         "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
+         "via1": (19, 0), "via2": (29, 0), "via3": (49, 0), "via4": (66, 0), "topvia1": (125, 0)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
+PAD = {"m1": 0.31, "m2": 0.4, "m3": 0.4, "m4": 0.4, "m5": 0.62, "tm1": 1.64}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("tia")
+
+
+def rect(metal, x1, y1, x2, y2):
+    top.shapes(layout.layer(*LAYER[metal])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(metal, x1, x2, y, width=0.3):
+    rect(metal, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(metal, x, y1, y2, width=0.3):
+    rect(metal, x - width / 2, y1, x + width / 2, y2)
+
+
+def via(x, y, low, high):
+    first, last = METALS.index(low), METALS.index(high)
+    for index in range(first, last + 1):
+        half = PAD[METALS[index]] / 2
+        rect(METALS[index], x - half, y - half, x + half, y + half)
+        if index < last:
+            cut = 0.21 if CUTS[index] == "topvia1" else 0.095
+            rect(CUTS[index], x - cut, y - cut, x + cut, y + cut)
+
+
+def label(metal, x, y, text):
+    pin = layout.layer(LAYER[metal][0], 2)
+    top.shapes(pin).insert(pya.DBox(x - 0.1, y - 0.1, x + 0.1, y + 0.1))
+    top.shapes(pin).insert(pya.DText(text, x, y))
+
+
+def device(kind, x, y, **params):
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    trans = pya.DCplxTrans(x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return cell, trans
+
+
+def shapes(placed, name):
+    cell, trans = placed
+    found = []
+    iterator = cell.begin_shapes_rec(layout.layer(*LAYER[name]))
+    while not iterator.at_end():
+        box = iterator.shape().dbbox().transformed(iterator.dtrans()).transformed(trans)
+        if box not in found:
+            found.append(box)
+        iterator.next()
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def pads(placed):
+    """Bottom and top contact pads of a resistor."""
+    bottom, upper = sorted(shapes(placed, "m1"), key=lambda box: box.bottom)
+    return bottom.center(), upper.center()
+
+
+def mos(kind, x, y, w, l, ng, gate_to=None, drain_to=None):
+    """A MOS with its sources joined below, its gates on a contacted poly bar above and its drains on a metal2 bar
+    across the middle. gate_to and drain_to stretch the gate and drain bars sideways to an access point."""
+    placed = device(kind, x, y, w=w, l=l, ng=ng)
+    strips = shapes(placed, "m1")
+    fingers = shapes(placed, "poly")
+    bottom, ceiling = strips[0].bottom, strips[0].top
+    middle = (bottom + ceiling) / 2
+    sources, drains = strips[0::2], strips[1::2]
+
+    # sources
+    for strip in sources:
+        rect("m1", strip.left, bottom - 0.6, strip.right, bottom)
+    source = pya.DBox(sources[0].left, bottom - 0.9, sources[-1].right, bottom - 0.6)
+    rect("m1", source.left, source.bottom, source.right, source.top)
+
+    # gates
+    left = min(fingers[0].center().x - 0.2, fingers[0].left)
+    right = max(fingers[-1].center().x + 0.2, fingers[-1].right)
+    if gate_to is not None:
+        left, right = min(left, gate_to - 0.2), max(right, gate_to + 0.2)
+    rect("poly", left, ceiling + 0.18, right, ceiling + 0.54)
+    contacts = [finger.center().x for finger in fingers]
+    if gate_to is not None:
+        contacts.append(gate_to)
+    for cx in contacts:
+        rect("cont", cx - 0.08, ceiling + 0.28, cx + 0.08, ceiling + 0.44)
+    rect("m1", left, ceiling + 0.23, right, ceiling + 0.49)
+    gate = pya.DPoint(gate_to if gate_to is not None else (left + right) / 2, ceiling + 0.36)
+    if gate_to is not None:
+        via(gate.x, gate.y, "m1", "m2")
+
+    # drains
+    for strip in drains:
+        cx = strip.center().x
+        rect("m1", cx - 0.105, middle - 0.395, cx + 0.105, middle + 0.395)
+        for dy in (-0.25, 0.25):
+            rect("via1", cx - 0.095, middle + dy - 0.095, cx + 0.095, middle + dy + 0.095)
+    reach = [drains[0].center().x - 0.2, drains[-1].center().x + 0.2]
+    if drain_to is not None:
+        reach = [min(reach[0], drain_to - 0.2), max(reach[1], drain_to + 0.2)]
+    rect("m2", reach[0], middle - 0.4, reach[1], middle + 0.4)
+    drain = pya.DPoint(drain_to if drain_to is not None else drains[0].center().x, middle)
+    return {"gate": gate, "source": source, "drain": drain, "drains": [d.center().x for d in drains],
+            "sources": [s.center().x for s in sources]}
+
+
+def mim(x, y, side):
+    """A MIM whose top plate is brought out on TopMetal1 to a via stack above it; returns that stack's point."""
+    device("cmim", x, y, w=f"{side}u", l=f"{side}u")
+    cx, stack = x + side / 2, y + side + 1.51
+    via(cx, stack, "m3", "tm1")
+    rect("tm1", cx - 0.82, y + side / 2, cx + 0.82, stack)
+    return pya.DPoint(cx, stack)
+
+
+# feedback array
+# The switched segments, the fixed segment and the replica's feedback are built from one 1 um by 3 um rhigh unit at
+# one pitch and orientation, so the ratio of main to replica feedback tracks over process and gradient. The
+# replica's unit sits at the centre between the fixed segment's two units, and a shorted dummy closes each end.
+
+# The units abut their implant and block layers at 1.36 um, which makes the pd_in bus a third shorter than the
+# 2 um pitch that keeps those layers' spacing.
+PITCH = 1.36
+UNITS = 125
+CENTRE = UNITS // 2
+units = [device("rhigh", PITCH * i, 0, w="1u", l="3u", b=0) for i in range(UNITS)]
+low = [pads(unit)[0] for unit in units]
+high = [pads(unit)[1] for unit in units]
+
+segments = [list(range(8 * k, 8 * k - 8, -1)) for k in range(1, 8)]
+segments.append([57, 58, 59, 60, 64, 65, 66, 67])
+segments += [list(range(8 * k - 4, 8 * k + 4)) for k in range(9, 16)]
+fixed, replica = [CENTRE - 1, CENTRE + 1], CENTRE
+
+PD_IN_Y = -1.3
+FB_Y = 6.75
+SWITCH_Y = 7.5
+JUMP_Y = 4.3
+
+# segment chains: in and out at the top, links alternating bottom and top
+for chain in segments:
+    for step, (a, b) in enumerate(zip(chain, chain[1:])):
+        ends = low if step % 2 == 0 else high
+        if abs(a - b) == 1:
+            hwire("m1", ends[a].x, ends[b].x, ends[a].y, 0.26)
+        else:
+            for unit in (a, b):
+                via(ends[unit].x, ends[unit].y, "m1", "m2")
+                vwire("m2", ends[unit].x, ends[unit].y, JUMP_Y)
+                via(ends[unit].x, JUMP_Y, "m2", "m3")
+            hwire("m3", ends[a].x, ends[b].x, JUMP_Y)
+
+# segment inputs down to the pd_in bus
+# pd_in stays on minimum-width metal3, away from the header, the MIMs and the other buses, because its capacitance
+# costs bandwidth and noise.
+for chain in segments:
+    start = high[chain[0]]
+    via(start.x, start.y, "m1", "m3")
+    vwire("m3", start.x, PD_IN_Y, start.y, 0.2)
+inputs = [high[chain[0]].x for chain in segments]
+hwire("m3", min(inputs) - 0.1, max(inputs) + 0.1, PD_IN_Y, 0.2)
+
+# fixed segment: pd_in below, tia_fb above
+for unit in fixed:
+    via(low[unit].x, low[unit].y, "m1", "m3")
+    vwire("m3", low[unit].x, PD_IN_Y, low[unit].y)
+    via(high[unit].x, high[unit].y, "m1", "m2")
+    vwire("m2", high[unit].x, high[unit].y, FB_Y)
+    via(high[unit].x, FB_Y, "m2", "m3")
+
+# switches above the segment outputs, sources on the tia_fb bus
+sources = []
+for number, chain in enumerate(segments, 1):
+    out = high[chain[-1]]
+    switch = mos("nmos", out.x - 1.03, SWITCH_Y, "20u", "0.5u", 4)
+    via(out.x, out.y, "m1", "m2")
+    vwire("m2", out.x, out.y, switch["drain"].y)
+    for sx in switch["sources"]:
+        via(sx, FB_Y, "m1", "m3")
+        sources.append(sx)
+    via(switch["gate"].x, switch["gate"].y, "m1", "m2")
+    vwire("m2", switch["gate"].x, switch["gate"].y, 16.0)
+    label("m2", switch["gate"].x, 15.7, f"t{number}")
+hwire("m3", min(sources), max(sources), FB_Y)
+label("m3", PITCH * CENTRE + 0.5, FB_Y, "tia_fb")
+
+# substrate ties above the switches and below the amplifier, joined through the shorted dummies
+TAP_TOP, TAP_LOW = 13.6, -11.0
+for y in (TAP_TOP, TAP_LOW):
+    device("ptap1", -1.6, y, w=f"{PITCH * UNITS + 4.0}u", l="1u")
+for dummy, rail in ((0, -0.6), (UNITS - 1, PITCH * UNITS + 1.0)):
+    for end in (low[dummy], high[dummy]):
+        hwire("m1", rail, end.x, end.y, 0.26)
+    vwire("m1", rail, TAP_LOW + 0.5, TAP_TOP + 0.5)
+label("m1", PITCH * CENTRE + 0.5, TAP_LOW + 0.5, "vss")
+
+# replica unit: ref_in below, ref_fb above
+via(low[replica].x, low[replica].y, "m1", "m2")
+via(high[replica].x, high[replica].y, "m1", "m4")
+label("m4", high[replica].x, 1.0, "ref_fb")
+
+# amplifier: main stages left of the centre, replica stages right of it
+# XM1 and XM1R sit side by side, so the replica's input device tracks the main one.
+XC = PITCH * CENTRE + 0.5
+ROW = -9.0
+TRACKS = {"d1": -12.0, "d2": -12.8, "tia_out": -13.6, "r1": -12.0, "r2": -12.8, "ref_out": -13.6}
+reached = {net: [] for net in TRACKS}
+
+
+def drop(net, x, y):
+    """A metal2 riser from y to the net's track in the channel below the stages."""
+    vwire("m2", x, min(y, TRACKS[net]), max(y, TRACKS[net]))
+    via(x, TRACKS[net], "m2", "m3")
+    reached[net].append(x)
+
+
+XM1 = mos("nmos", XC - 3.5, ROW, "20u", "0.13u", 4, drain_to=XC - 4.7)
+XM2 = mos("nmos", XC - 8.24, ROW, "20u", "0.13u", 4, gate_to=XC - 4.7, drain_to=XC - 9.44)
+XM3 = mos("nmos", XC - 12.98, ROW, "20u", "0.13u", 4, gate_to=XC - 9.44, drain_to=XC - 14.2)
+XM1R = mos("nmos", XC + 1.2, ROW, "10u", "0.13u", 2, gate_to=XC, drain_to=XC + 3.72)
+XM2R = mos("nmos", XC + 4.92, ROW, "10u", "0.13u", 2, gate_to=XC + 3.72, drain_to=XC + 7.44)
+XM3R = mos("nmos", XC + 8.64, ROW, "10u", "0.13u", 2, gate_to=XC + 7.44, drain_to=XC + 11.2)
+for stage in (XM1, XM2, XM3, XM1R, XM2R, XM3R):
+    rect("m1", stage["source"].left, TAP_LOW + 0.5, stage["source"].right, stage["source"].top)
+
+# each stage output also drives the next stage's gate, which reaches into the gap
+drop("d1", XM1["drain"].x, XM2["gate"].y)
+drop("d2", XM2["drain"].x, XM3["gate"].y)
+drop("tia_out", XM3["drain"].x, XM3["drain"].y)
+drop("r1", XM1R["drain"].x, XM2R["gate"].y)
+drop("r2", XM2R["drain"].x, XM3R["gate"].y)
+drop("ref_out", XM3R["drain"].x, XM3R["drain"].y)
+
+# input gates
+via(XM1["gate"].x, XM1["gate"].y, "m1", "m3")
+vwire("m3", XM1["gate"].x, XM1["gate"].y, PD_IN_Y)
+vwire("m2", low[replica].x, XM1R["gate"].y, low[replica].y)
+
+# clamps, on in power-down
+XMC = mos("nmos", XC - 24.5, -5.0, "1u", "0.13u", 1, gate_to=XC - 26.5)
+XMCR = mos("nmos", XC + 23.5, -5.0, "1u", "0.13u", 1, gate_to=XC + 26.1)
+for clamp in (XMC, XMCR):
+    rect("m1", clamp["source"].left - 0.07, TAP_LOW + 0.5, clamp["source"].right + 0.07, clamp["source"].top)
+vwire("m2", XMC["drain"].x, XMC["drain"].y, PD_IN_Y)
+via(XMC["drain"].x, PD_IN_Y, "m2", "m3")
+
+# ref_in track
+REF_IN_Y = -2.89
+via(low[replica].x, REF_IN_Y, "m2", "m3")
+vwire("m2", XMCR["drain"].x, XMCR["drain"].y, REF_IN_Y)
+via(XMCR["drain"].x, REF_IN_Y, "m2", "m3")
+
+# loads and local feedback, tops level
+# The long feedback resistors bring their lower end back up beside their body to the channel.
+RES_TOP = -14.5
+VTOP_Y = -22.5
+resistors = [  # left edge, width, length, upper net, lower net (vtop for a load)
+    (XC - 4.5, 2, 7.72, "d1", "vtop"), (XC - 8.1, 2, 7.72, "d2", "vtop"), (XC - 11.7, 2, 7.72, "tia_out", "vtop"),
+    (XC - 16.9, 2, 16.97, "d2", "d1"), (XC - 21.5, 2, 23.15, "tia_out", "d2"),
+    (XC + 4.3, 1, 7.74, "r1", "vtop"), (XC + 7.9, 1, 7.74, "r2", "vtop"), (XC + 11.5, 1, 7.74, "ref_out", "vtop"),
+    (XC + 14.3, 1, 17.02, "r2", "r1"), (XC + 17.9, 1, 23.22, "ref_out", "r2")]
+loads = []
+for left, width, length, upper, lower in resistors:
+    end, start = pads(device("rppd", left, RES_TOP - length, w=f"{width}u", l=f"{length}u", b=0))
+    via(start.x, start.y, "m1", "m2")
+    drop(upper, start.x, start.y)
+    if lower == "vtop":
+        via(end.x, end.y, "m1", "m3")
+        loads.append(end.x)
+        continue
+    side = left - 0.6 if left < XC else left + width + 0.6
+    via(end.x, end.y, "m1", "m2")
+    hwire("m2", side, end.x, end.y, 0.4)
+    drop(lower, side, end.y)
+for net, points in reached.items():
+    hwire("m3", min(points), max(points), TRACKS[net])
+hwire("m3", min(loads), max(loads), VTOP_Y)
+label("m3", XM3["drain"].x - 2.0, TRACKS["tia_out"], "tia_out")
+label("m3", XM3R["drain"].x + 2.0, TRACKS["ref_out"], "ref_out")
+
+# header, shared by main and replica, with its n-well ties below
+header = mos("pmos", XC - 6.27, -35.0, "240u", "0.13u", 24, gate_to=XC + 7.5)
+vwire("m2", XC, header["drain"].y, VTOP_Y)
+via(XC, VTOP_Y, "m2", "m3")
+device("ntap1", XC - 6.27, -37.2, w="12.54u", l="1u")
+rect("m1", header["source"].left, -36.5, header["source"].right, header["source"].top)
+rect("nwell", XC - 6.58, -37.44, XC + 6.58, -24.69)
+label("m1", XC, -36.7, "vdda")
+
+# power-down gate line to the header and both clamps
+PDN_Y = header["gate"].y
+via(header["gate"].x, PDN_Y, "m1", "m4")
+for clamp in (XMC, XMCR):
+    via(clamp["gate"].x, clamp["gate"].y, "m1", "m4")
+    vwire("m4", clamp["gate"].x, PDN_Y, clamp["gate"].y)
+hwire("m4", XMC["gate"].x, XMCR["gate"].x, PDN_Y)
+label("m4", XMC["gate"].x, -15.0, "pdn")
+
+# lead capacitors and the replica's dummy input capacitor
+# tia_fb and ref_fb come down over the fixed and replica units on metal4 to the bottom plates.
+lead = mim(XC - 12.0, -8.0, 4)
+vwire("m3", lead.x, lead.y, PD_IN_Y, 0.4)
+mim(XC + 5.5, REF_IN_Y - 4.51, 3)
+dummy_input = mim(XC + 25.5, REF_IN_Y - 12.31, 10.8)
+hwire("m3", low[replica].x, dummy_input.x, REF_IN_Y)
+label("m3", XMCR["drain"].x - 3.0, REF_IN_Y, "ref_in")
+label("m3", XC - 40.0, PD_IN_Y, "pd_in")
+
+FB_DOWN = -2.0
+feed = high[fixed[0]]
+via(feed.x, feed.y, "m1", "m4")
+for start, plate in ((feed.x, pya.DPoint(XC - 7.7, -3.7)), (high[replica].x, pya.DPoint(XC + 5.8, -4.1))):
+    vwire("m4", start, FB_DOWN, feed.y)
+    hwire("m4", start, plate.x, FB_DOWN)
+    vwire("m4", plate.x, plate.y, FB_DOWN)
+    via(plate.x, plate.y, "m4", "m5")
+via(XC + 25.2, TAP_LOW + 0.5, "m1", "m5")
+
+
+if __name__ == "__main__":
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    layout.write(sys.argv[1])
