@@ -1,5 +1,8 @@
 * tia_ac: transimpedance at 1 MHz and array switch overdrive, both modes
 .include ../spice/thrurx.sp
+* the load blocks, for the drawn tia's configuration, which lists tia alone
+.include ../spice/limiting_amp.sp
+.include ../spice/bias.sp
 .include fixtures.inc
 .include codes.inc
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
