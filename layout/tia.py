@@ -142,6 +142,7 @@ units = [device("rhigh", PITCH * i, 0, w="1u", l="3u", b=0) for i in range(UNITS
 low = [pads(unit)[0] for unit in units]
 high = [pads(unit)[1] for unit in units]
 
+# segments as chains from input to output, inputs inward, with the eighth split around the centre units
 segments = [list(range(8 * k, 8 * k - 8, -1)) for k in range(1, 8)]
 segments.append([57, 58, 59, 60, 64, 65, 66, 67])
 segments += [list(range(8 * k - 4, 8 * k + 4)) for k in range(9, 16)]
@@ -166,7 +167,7 @@ for chain in segments:
             hwire("m3", ends[a].x, ends[b].x, JUMP_Y)
 
 # segment inputs down to the pd_in bus
-# pd_in stays on minimum-width metal3, away from the header, the MIMs and the other buses, because its capacitance
+# pd_in runs on minimum-width metal3 and keeps clear of the header and the other buses, because its capacitance
 # costs bandwidth and noise.
 for chain in segments:
     start = high[chain[0]]
@@ -329,6 +330,8 @@ for start, plate in ((feed.x, pya.DPoint(XC - 7.7, -3.7)), (high[replica].x, pya
     hwire("m4", start, plate.x, FB_DOWN)
     vwire("m4", plate.x, plate.y, FB_DOWN)
     via(plate.x, plate.y, "m4", "m5")
+
+# dummy input capacitor's bottom plate down to the substrate ties
 via(XC + 25.2, TAP_LOW + 0.5, "m1", "m5")
 
 
