@@ -8,8 +8,8 @@ re-setting the TIA's feedback array, and the band is narrowed at the low rate by
 amplifier. Between bursts the receiver is powered down, and the wake sequencer brings it back in under 200 ns.
 
 Every figure in this document comes from ``signoff run signoff/thrurx.toml`` on the schematic netlists with
-estimated wire loads, unless it names another run. The results of every row are in the README's table. No block is
-drawn yet.
+estimated wire loads, unless it names another run. The results of every row are in the README's table. The TIA is
+drawn and signed off alone (see Layout), but the receiver's figures still come from its schematic.
 
 Pins
 ----
@@ -130,6 +130,43 @@ Curves
    0.99 UI in both modes.
 
 The curves are drawn by ``PYTHONPATH=. python3 doc/plots.py build/signoff/thrurx`` from the data files of the sign-off run.
+
+Layout
+------
+
+The TIA is drawn by ``layout/tia.py``, which places the kit's device cells and joins them with straight metal. The
+feedback array is one row of 125 rhigh units of 1 um by 3 um at a pitch of 1.36 um. Each switched segment is eight
+adjacent units in series, with its switch above the segment's output end on the tia_fb bus. The fixed segment's two
+units sit at the centre of the row with the replica's unit between them, and a shorted dummy closes each end. The
+amplifier sits below the row, with the main stages on the left, the replica's on the right and XM1 beside XM1R.
+The rppd loads and local feedback resistors are placed below the stages, and the header at the bottom, away from
+pd_in.
+
+.. figure:: tia_layout.png
+
+   The drawn TIA, 174 um by 54 um, with the array and its switches across the top and the amplifier below. The
+   picture is drawn from build/layout/tia.gds by ``make picture``.
+
+``signoff run signoff/tia.toml`` judges the drawn TIA alone, with the limiting amplifier and bias of the schematic
+as its load in tia_ac:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - drc
+     - no errors in the kit's KLayout decks
+   * - lvs
+     - 160 devices and 24 ports match
+   * - pex
+     - 242 devices and 346 fF of wiring capacitance, of which 23 fF is on pd_in
+   * - zt_622 (at least 60 dBohm)
+     - 65.24 dBohm at tt, 67.63 at slow_cold, 61.58 at fast_hot
+   * - planted fault (one fixed unit 10% short)
+     - caught by lvs
+
+The dummies are shorted and tied to vss, so LVS drops them, and the schematic does not list them.
 
 Changes from the 65 nm original
 -------------------------------
