@@ -33,7 +33,7 @@ Array segments written as single devices
    Fix: each segment of eight units is written as one rhigh of the same resistance (within 1% at every corner).
    The layout will draw the eight units. Because the model lumps a resistor's parasitic capacitance at its
    terminals, the fifteen single devices put about 23 fF more on pd_in than the drawn units will, which errs on the
-   slow and noisy side.
+   slow and noisy side. The drawn array needed the units back in the schematic (see Layout).
 
 Limiting amplifier and buffer
 -----------------------------
@@ -114,3 +114,40 @@ Transient benches too slow
    where they reach nothing but the co-simulated sequencer.
    Fix: the bench clock stops once acquisition is over, which the port rules allow because the sequencer is idle
    after release. The transient benches use KLU. A wake-up run now takes about a minute.
+
+Layout
+------
+
+The TIA is drawn by ``layout/tia.py`` and judged alone by ``signoff run signoff/tia.toml``. These notes record the
+DRC and LVS failures met while it was drawn.
+
+Segments written as single devices do not match
+   Cause: LVS merges the eight drawn units of a segment into one rhigh of 24 um and compares lengths within 1%.
+   Every segment failed against the single device of 24.76 um (XS1/XR is rhigh W=1 L=24.76 in the schematic and
+   W=1 L=24 in the layout).
+   Fix: each segment is written as eight units of 1 um by 3 um in series, device for device as drawn. tia_ac at tt
+   is unchanged (65.24 and 64.96 dBohm).
+
+Dummy tie too close to the last switch
+   Cause: the metal1 rail that ties the right-hand dummy unit to the substrate taps passed 0.16 um from a source
+   via of the last array switch (M1.b, 0.18 um).
+   Fix: the rail stands 1 um beyond the end of the array, clear of the switch row.
+
+Notches at via pads
+   Cause: 0.3 um metal3 risers between 0.4 um via pads left notches under 0.21 um (M3.b), at the lead capacitors'
+   top-plate stacks and beside a segment input on the pd_in bus.
+   Fix: risers that join pads are drawn at the pad width, and the lead capacitor was moved clear of the segment
+   inputs.
+
+Rail across the last switch after the pitch was narrowed
+   Cause: the array pitch was cut from 2 um to 1.36 um, where the units' implant and block layers abut, to shorten
+   the pd_in bus from 216 um to 147 um. The dummy's rail kept its old place, crossed the source bar of the last
+   switch and shorted tia_fb, t15 and vss in LVS.
+   Fix: the rail is placed from the end of the array, so it follows the pitch.
+
+pd_in bus on a higher metal
+   Cause: trials with the pd_in bus on metal4 and on metal5, for less capacitance to the substrate, failed LVS. On
+   metal4 the bus crossed the metal4 lines that bring tia_fb and ref_fb down over the fixed and replica units, and
+   shorted those two. On metal5 the fixed units' stacks down to their pd_in ends met the tia_fb line and shorted
+   pd_in to tia_fb.
+   Fix: the bus stays on metal3 at 0.2 um, and pd_in carries 23 fF of wiring in the extracted netlist.
