@@ -18,6 +18,7 @@ so the noise falls with it. A small SystemVerilog sequencer wakes the receiver f
 | Block | Source |
 |---|---|
 | TIA: three common-source stages, feedback array of one fixed and fifteen switched rhigh segments, half-scale replica | spice/tia.sp |
+| TIA layout: the kit's device cells placed and wired by script | layout/tia.py |
 | offset loop: active-RC integrator with switched fast resistors, correction pair against the replica | spice/offset_loop.sp |
 | limiting amplifier: three stages, MIM banks on stages 1 and 2 | spice/limiting_amp.sp |
 | output buffer: drives the sampler pair and sets its common mode | spice/output_buffer.sp |
@@ -34,9 +35,10 @@ doc/design_review.rst.
 The table below is copied from `build/signoff/thrurx/spec/table.md` of a whole `signoff run
 signoff/thrurx.toml` at the corners tt, slow_cold (ss, 0 C, supplies -5%) and fast_hot (ff, 85 C, supplies +5%),
 with the mismatch rows over 20 fixed-seed samples at tt. Every figure is from the schematic netlists with
-estimated wire loads. Nothing has been drawn or extracted yet. The bench of each row is named in
-signoff/thrurx.toml by the part of its figure before the dot. Rows that stand open are listed in signoff/pending
-with their reasons.
+estimated wire loads. The TIA is drawn, and `signoff run signoff/tia.toml` signs it off alone (DRC, LVS,
+extraction and its transimpedance on the extracted netlist), but the receiver's rows still simulate its schematic.
+The bench of each row is named in signoff/thrurx.toml by the part of its figure before the dot. Rows that stand
+open are listed in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,6 +90,7 @@ On a fresh machine of this kind, from the project's root:
 ```
 make eye     # the main job: PRBS7 eye and bit errors at tt in both modes
 make test    # builds everything and runs the tests; .ci/run calls it, then signs off
+make layout  # the TIA's GDS, build/layout/tia.gds
 ```
 
 `make eye` prints `eye_622_ui`, `eye_155_ui`, `errors_622` and `errors_155` with the rest of the run's figures.
@@ -98,4 +101,5 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 `signoff run signoff/thrurx.toml` judges every row of the specification over the corners and the mismatch run.
 Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. The benches also need ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with numpy, and pytest, which .ci/run installs.
+kit under `$PDK_ROOT`, Python 3 with numpy, and pytest, which .ci/run installs. The layout script needs the
+KLayout Python module, which `$PYTHON_EXE` has on this machine.
