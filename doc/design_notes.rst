@@ -134,10 +134,9 @@ Dummy tie too close to the last switch
    Fix: the rail stands 1 um beyond the end of the array, clear of the switch row.
 
 Notches at via pads
-   Cause: 0.3 um metal3 risers between 0.4 um via pads left notches under 0.21 um (M3.b), at the lead capacitors'
-   top-plate stacks and beside a segment input on the pd_in bus.
-   Fix: risers that join pads are drawn at the pad width, and the lead capacitor was moved clear of the segment
-   inputs.
+   Cause: 0.3 um metal3 risers between 0.4 um via pads left notches under 0.21 um (M3.b), at the top-plate stacks of
+   XCFR and XCR, and beside a segment input on the pd_in bus.
+   Fix: risers that join pads are drawn at the pad width, and XCF was moved clear of the segment inputs.
 
 Rail across the last switch after the pitch was narrowed
    Cause: the array pitch was cut from 2 um to 1.36 um, where the units' implant and block layers abut, to shorten
