@@ -7,7 +7,7 @@ sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 import pya
 import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
 
-LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+LAYER = {"poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
          "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0),
          "via1": (19, 0), "via2": (29, 0), "via3": (49, 0), "via4": (66, 0), "topvia1": (125, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
@@ -115,8 +115,7 @@ def mos(kind, x, y, w, l, ng, gate_to=None, drain_to=None):
         reach = [min(reach[0], drain_to - 0.2), max(reach[1], drain_to + 0.2)]
     rect("m2", reach[0], middle - 0.4, reach[1], middle + 0.4)
     drain = pya.DPoint(drain_to if drain_to is not None else drains[0].center().x, middle)
-    return {"gate": gate, "source": source, "drain": drain, "drains": [d.center().x for d in drains],
-            "sources": [s.center().x for s in sources]}
+    return {"gate": gate, "source": source, "drain": drain, "sources": [s.center().x for s in sources]}
 
 
 def mim(x, y, side):
