@@ -42,37 +42,37 @@ open are listed in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| TIA transimpedance at 1 MHz, 622 Mb/s mode | at least 60 | 61.568 | dBohm | fast_hot | 61.568 | 67.635 | met on the schematic |
+| TIA transimpedance at 1 MHz, 622 Mb/s mode | at least 60 | 61.578 | dBohm | fast_hot | 61.578 | 67.629 | met on the schematic |
 | TIA transimpedance at 1 MHz, 155 Mb/s mode | at least 60 | 61.518 | dBohm | fast_hot | 61.518 | 66.878 | met on the schematic |
-| transimpedance difference between the modes | at most 2 | 0.7562 | dB | slow_cold | 0.049955 | 0.7562 | met on the schematic |
-| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 543.26 | MHz | slow_cold | 543.26 | 725.96 | met on the schematic |
-| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 155.46 | MHz | fast_hot | 96.718 | 155.46 | met on the schematic |
-| high-pass corner after release, 622 Mb/s mode | at most 100 | 39.534 | kHz | slow_cold | 23.706 | 39.534 | met on the schematic |
-| high-pass corner after release, 155 Mb/s mode | at most 100 | 10.6 | kHz | tt | 8.3885 | 10.6 | met on the schematic |
-| input-referred noise, 155 Mb/s mode | at most 100 | 96.06 | nA | tt | 96.06 | 96.06 | met on the schematic |
-| input-referred noise, 622 Mb/s mode | at most 250 | 219.41 | nA | tt | 219.41 | 219.41 | met on the schematic (stretch) |
-| wake-up from enable, 622 Mb/s mode | at most 200 | 128.76 | ns | tt | 49.593 | 128.76 | met on the schematic |
-| wake-up from enable, 155 Mb/s mode | at most 200 | 56.012 | ns | slow_cold | 47.844 | 56.012 | met on the schematic |
-| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 128.81 | ns | tt sample 6 | 45.139 | 128.81 | met on the schematic |
-| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 50.413 | ns | tt sample 18 | 46.312 | 50.413 | met on the schematic |
+| transimpedance difference between the modes | at most 2 | 0.75022 | dB | slow_cold | 0.059799 | 0.75022 | met on the schematic |
+| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 541.85 | MHz | slow_cold | 541.85 | 721.55 | met on the schematic |
+| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 154.73 | MHz | fast_hot | 95.825 | 154.73 | met on the schematic |
+| high-pass corner after release, 622 Mb/s mode | at most 100 | 39.523 | kHz | slow_cold | 23.721 | 39.523 | met on the schematic |
+| high-pass corner after release, 155 Mb/s mode | at most 100 | 10.6 | kHz | tt | 8.3883 | 10.6 | met on the schematic |
+| input-referred noise, 155 Mb/s mode | at most 100 | 96.125 | nA | tt | 96.125 | 96.125 | met on the schematic |
+| input-referred noise, 622 Mb/s mode | at most 250 | 220.02 | nA | tt | 220.02 | 220.02 | met on the schematic (stretch) |
+| wake-up from enable, 622 Mb/s mode | at most 200 | 128.77 | ns | tt | 48.911 | 128.77 | met on the schematic |
+| wake-up from enable, 155 Mb/s mode | at most 200 | 56.307 | ns | slow_cold | 48.306 | 56.307 | met on the schematic |
+| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 128.8 | ns | tt sample 6 | 44.358 | 128.8 | met on the schematic |
+| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 51.78 | ns | tt sample 9 | 46.193 | 51.78 | met on the schematic |
 | power from both rails, 622 Mb/s mode | at most 14 | 7.1817 | mW | tt | 7.1817 | 7.1817 | met on the schematic |
 | power from both rails, 155 Mb/s mode | at most 5.5 | 2.9681 | mW | tt | 2.9681 | 2.9681 | met on the schematic |
 | power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7195 | uA | fast_hot | 1.7195 | 1.7195 | met on the schematic |
 | power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.3658 | uA | fast_hot | 1.3658 | 1.3658 | met on the schematic |
-| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99418 | UI | tt | 0.99418 | 0.99418 | met on the schematic |
-| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.99718 | UI | tt | 0.99718 | 0.99718 | met on the schematic |
+| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99448 | UI | tt | 0.99448 | 0.99448 | met on the schematic |
+| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.99704 | UI | tt | 0.99704 | 0.99704 | met on the schematic |
 | bit errors over a PRBS7 record, 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | bit errors over a PRBS7 record, 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| TIA loop phase margin, 622 Mb/s mode | at least 45 | 63.374 | deg | fast_hot | 63.374 | 72.218 | met on the schematic |
-| TIA loop phase margin, 155 Mb/s mode | at least 45 | 88.568 | deg | fast_hot | 88.568 | 107.6 | met on the schematic |
+| TIA loop phase margin, 622 Mb/s mode | at least 45 | 63.76 | deg | fast_hot | 63.76 | 72.561 | met on the schematic |
+| TIA loop phase margin, 155 Mb/s mode | at least 45 | 89.868 | deg | fast_hot | 89.868 | 108.65 | met on the schematic |
 | replica TIA loop phase margin, 622 Mb/s mode | at least 45 | 62.072 | deg | fast_hot | 62.072 | 81.096 | met on the schematic |
 | replica TIA loop phase margin, 155 Mb/s mode | at least 45 | 81.922 | deg | fast_hot | 81.922 | 103.18 | met on the schematic |
-| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 59.728 | deg | slow_cold | 59.728 | 72.15 | met on the schematic |
-| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 67.796 | deg | tt | 67.796 | 78.761 | met on the schematic |
-| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 80.379 | deg | slow_cold | 80.379 | 90.381 | met on the schematic |
+| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 59.736 | deg | slow_cold | 59.736 | 72.132 | met on the schematic |
+| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 67.778 | deg | tt | 67.778 | 78.755 | met on the schematic |
+| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 80.383 | deg | slow_cold | 80.383 | 90.376 | met on the schematic |
 | offset loop phase margin after release, 155 Mb/s mode | at least 45 | 88.799 | deg | slow_cold | 88.799 | 94.317 | met on the schematic |
-| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 119.1 | ns | tt | 38.649 | 119.1 | met on the schematic |
-| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 48.638 | ns | slow_cold | 40.017 | 48.638 | met on the schematic |
+| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 119.09 | ns | tt | 38.406 | 119.09 | met on the schematic |
+| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 48.842 | ns | slow_cold | 40.352 | 48.842 | met on the schematic |
 | model against the extracted 622 Mb/s bandwidth | at most 10 |  | % |  |  |  | not measured |
 | horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 |  | UI |  |  |  | not measured (stretch) |
 | self-checking sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
