@@ -1,6 +1,6 @@
 * tia_ac: transimpedance at 1 MHz and array switch overdrive, both modes
 .include ../spice/thrurx.sp
-* the load blocks, for the drawn tia's configuration, which lists tia alone
+* limiting amplifier and bias as load, which the drawn tia's configuration does not list
 .include ../spice/limiting_amp.sp
 .include ../spice/bias.sp
 .include fixtures.inc
