@@ -150,3 +150,12 @@ pd_in bus on a higher metal
    shorted those two. On metal5 the fixed units' stacks down to their pd_in ends met the tia_fb line and shorted
    pd_in to tia_fb.
    Fix: the bus stays on metal3 at 0.2 um, and pd_in carries 23 fF of wiring in the extracted netlist.
+
+155 Mb/s band short with the drawn TIA (not fixed)
+   With the layout given to tia in the receiver's configuration, a run of rx_ac at slow_cold (once, outside CI)
+   gave 89.4 MHz for bw_155 against 95.8 MHz on the schematic and the 90 MHz limit, and 528 MHz for bw_622. Runs
+   of the same bench with the capacitance of one group of nets left out of the extracted netlist gave back 3.9 MHz
+   for the fifteen switch nodes (2.6 fF each, half of it to tia_fb), 2.9 MHz for tia_fb (52 fF, of which 21 fF is to
+   vss and 19 fF to the switch nodes), 1.7 MHz for the resistor bodies and 0.5 MHz for pd_in. The layout is
+   therefore not yet given to the receiver's configuration.
+
