@@ -35,6 +35,18 @@ Array segments written as single devices
    terminals, the fifteen single devices put about 23 fF more on pd_in than the drawn units will, which errs on the
    slow and noisy side. The drawn array needed the units back in the schematic (see Layout).
 
+Where the 155 Mb/s noise comes from
+   The .noise contributions of rx_noise at tt on the schematic (96.0 nA in all, run once outside CI with a summary
+   per device) put 71% of the output noise power in the TIA, 16% in the offset loop and 12% in the limiter. The
+   largest single source is the replica's feedback unit XRFR (27%). It is one rhigh unit against the main TIA's two,
+   so its current noise is half as large, but the replica's output is divided by half the transimpedance when it is
+   referred to pd_in, which makes it twice the fixed segment's power. Next come the replica's input device (8%),
+   the two units of the fixed segment (6.5% each), the main input device (5%), the reference half of the
+   correction pair with its source resistor (7%) and the two halves of limiter stage 1 (3.5% each). Capacitance
+   on pd_in only acts through the input devices' noise at the top of the band, which is why 60 fF more on pd_in
+   moved the figure by 0.3 nA. The margin is spent by a wider band, not by the extracted wiring: the drawn TIA
+   gave 96.5 nA, and the banks trimmed for it give 98.6 nA.
+
 Limiting amplifier and buffer
 -----------------------------
 
@@ -55,8 +67,8 @@ Kick on the tail line at wake-up
 155 Mb/s window too narrow for the corners
    Cause: with the banks sized for 120 MHz on the limiter alone, the whole receiver gave 86 to 137 MHz over the
    corners, because the TIA, the wires and the offset loop add their own poles.
-   Fix: both banks 13% smaller (1.16 pF and 0.65 pF). The sign-off run gives 97 to 155 MHz against the 90 to
-   160 MHz limit.
+   Fix: both banks 13% smaller (1.16 pF and 0.65 pF). The sign-off run gave 97 to 155 MHz against the 90 to
+   160 MHz limit. They were later made 5% smaller again for the drawn TIA (see Layout).
 
 Buffer overshoot (not fixed)
    The buffer's output overshoots by about 26% on limited edges and settles within 0.4 ns, well inside a bit.
@@ -163,11 +175,15 @@ pd_in bus on a higher metal
    pd_in to tia_fb.
    Fix: the bus stays on metal3 at 0.2 um, and pd_in carries 23 fF of wiring in the extracted netlist.
 
-155 Mb/s band short with the drawn TIA (not fixed)
-   With the layout given to tia in the receiver's configuration, a run of rx_ac at slow_cold (once, outside CI)
-   gave 89.4 MHz for bw_155 against 95.8 MHz on the schematic and the 90 MHz limit, and 528 MHz for bw_622. Runs
-   of the same bench with the capacitance of one group of nets left out of the extracted netlist gave back 3.9 MHz
-   for the fifteen switch nodes (2.6 fF each, half of it to tia_fb), 2.9 MHz for tia_fb (52 fF, of which 21 fF is to
-   vss and 19 fF to the switch nodes), 1.7 MHz for the resistor bodies and 0.5 MHz for pd_in. The layout is
-   therefore not yet given to the receiver's configuration.
+155 Mb/s band short with the drawn TIA
+   Cause: with the layout given to tia in the receiver's configuration, rx_ac at slow_cold gave 89.4 MHz for bw_155
+   against 95.8 MHz on the schematic and the 90 MHz limit. Runs of the same bench with the capacitance of one group
+   of nets left out of the extracted netlist gave back 3.9 MHz for the fifteen switch nodes (2.6 fF each, half of
+   it to tia_fb), 2.9 MHz for tia_fb (52 fF, of which 21 fF is to vss and 19 fF to the switch nodes), 1.7 MHz for
+   the floating pieces of the resistor bodies and 0.5 MHz for pd_in. At fast_hot the band fell from 155.5 to
+   148.4 MHz, so the spread over the corners (1.66 to 1) still fitted the window (1.78 to 1), only lower in it.
+   Fix: both limiter banks 5% smaller (1.10 pF and 0.62 pF), which moves the whole spread up by 3%. ``signoff sim``
+   of rx_ac on the extracted TIA then gave 91.9 MHz at slow_cold, 119.9 MHz at tt and 153.9 MHz at fast_hot. The
+   cost is noise: noise_155 rose from 96.5 to 98.6 nA at tt against the 100 nA limit. A larger step was not taken
+   because of that.
 
