@@ -12,8 +12,11 @@ from .eye import bit_errors, decide, eye_opening
 from .loopgain import phase_margin, tian_loop_gain
 from .noise import gain_at, integrated_noise
 from .prbs import PERIOD, stimulus_deck, stimulus_points
+from .recovery import recovery_time
+from .release import acquisition_time, release_kick
 from .response import lower_corner, upper_corner
-from .settling import rising_midpoint, settling_time
+from .settling import falling_midpoint, rising_midpoint, settling_time
+from .swing import common_mode_range, swing_and_overshoot
 from .wrdata import read_wrdata
 
 UNITS = {
@@ -22,6 +25,8 @@ UNITS = {
     "phase": {"deg": 1.0},
     "eye": {"ui": 1.0},
     "noise": {"uarms": 1e-6, "narms": 1e-9, "parms": 1e-12},
+    "voltage": {"v": 1.0, "mv": 1e-3, "uv": 1e-6},
+    "percent": {"pct": 1.0},
 }
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -127,6 +132,61 @@ def run_settle(options):
                                      options.tolerance) / scale)
 
 
+def run_release(options):
+    kick_scale = unit_scale(options.kick, "voltage")
+    time_scale = unit_scale(options.acquisition, "time")
+    record = read_wrdata(options.file, "time")
+    values = record.real(options.vector)
+    start = rising_midpoint(record.scale, record.real(options.start_vector))
+    release = falling_midpoint(record.scale, record.real(options.release_vector))
+    kick = release_kick(record.scale, values, release)
+    acquisition, settled = acquisition_time(record.scale, values, start, release, options.tolerance,
+                                            options.hold)
+    emit(options.kick, kick / kick_scale)
+    emit(options.acquisition, acquisition / time_scale)
+    emit(options.settled, int(settled))
+    if not settled:
+        print(f"rxmeasure release: note: {options.vector} still moves at release, so "
+              f"{options.acquisition} is the whole interval up to release", file=sys.stderr)
+
+
+def run_swing(options):
+    swing_scale = unit_scale(options.name, "voltage")
+    unit_scale(options.overshoot, "percent")
+    record, values, period, _, centre = _eye_inputs(options)
+    swing, overshoot = swing_and_overshoot(record.scale, values, options.window_start, period,
+                                           options.bits, centre, options.threshold)
+    emit(options.name, swing / swing_scale)
+    emit(options.overshoot, overshoot, allow_zero=True)
+
+
+def run_common_mode(options):
+    least_scale = unit_scale(options.least, "voltage")
+    greatest_scale = unit_scale(options.greatest, "voltage")
+    record = read_wrdata(options.file, "time")
+    least, greatest = common_mode_range(record.scale, record.real(options.positive),
+                                        record.real(options.negative), options.start)
+    emit(options.least, least / least_scale)
+    emit(options.greatest, greatest / greatest_scale)
+
+
+def run_recovery(options):
+    scale = unit_scale(options.name, "time")
+    record = read_wrdata(options.file, "time")
+    values = record.difference(options.vector, options.minus)
+    release = falling_midpoint(record.scale, record.real(options.release_vector))
+    recovery, recovered = recovery_time(
+        record.scale, values, release, options.window_start, 1.0 / options.rate, options.bits,
+        options.stimulus_start, options.stimulus_bits, options.max_latency, options.invert,
+        options.threshold, options.min_crossings)
+    emit(options.name, recovery / scale, allow_zero=True)
+    emit(options.flag, int(recovered))
+    if not recovered:
+        raise MeasurementError(
+            f"errors last to the end of the record: not recovered within {recovery * 1e6:.3g} us "
+            "of release")
+
+
 def _eye_inputs(options):
     record = read_wrdata(options.file, "time")
     values = record.difference(options.vector, options.minus)
@@ -172,7 +232,7 @@ def run_noise(options):
 
 def run_prbs(options, argv):
     points = stimulus_points(options.rate, options.bits, options.start, options.average,
-                             options.peak_to_peak, options.edge)
+                             options.peak_to_peak, options.edge, options.preamble)
     command = "python3 -m rxmeasure " + shlex.join(argv)
     text = stimulus_deck(options.source, options.nodes[0], options.nodes[1], points, command)
     try:
@@ -234,6 +294,49 @@ def parser():
                         help="the chain inverts, so a high photocurrent reads as 0")
     errors.add_argument("--name", type=figure_name, default="errors")
 
+    swing = commands.add_parser("swing", parents=[window],
+                                help="settled swing at bit centres and overshoot")
+    swing.add_argument("--name", type=figure_name, default="swing_mv")
+    swing.add_argument("--overshoot", type=figure_name, default="overshoot_pct")
+
+    common = commands.add_parser("common-mode", help="least and greatest common mode")
+    common.add_argument("file")
+    common.add_argument("--positive", required=True)
+    common.add_argument("--negative", required=True)
+    common.add_argument("--from", dest="start", type=number, required=True,
+                        help="start of the span, which runs to the end of the record")
+    common.add_argument("--least", type=figure_name, default="cm_min_mv")
+    common.add_argument("--greatest", type=figure_name, default="cm_max_mv")
+
+    release = commands.add_parser("release", help="kick after release and acquisition time")
+    release.add_argument("file")
+    release.add_argument("--vector", required=True)
+    release.add_argument("--start-vector", required=True,
+                         help="acquisition starts at the first rising 50%% crossing of this vector")
+    release.add_argument("--release-vector", required=True,
+                         help="release at the one falling 50%% crossing of this vector")
+    release.add_argument("--tolerance", type=positive, required=True)
+    release.add_argument("--hold", type=number, required=True,
+                         help="least time inside the band before release for a settled acquisition")
+    release.add_argument("--kick", type=figure_name, default="kick_mv")
+    release.add_argument("--acquisition", type=figure_name, default="acq_ns")
+    release.add_argument("--settled", type=figure_name, default="acq_settled",
+                         help="printed as 1, or 0 when the signal still moves at release")
+
+    recovery = commands.add_parser("recovery", parents=[window],
+                                   help="time from release to the last bit error")
+    recovery.add_argument("--release-vector", required=True,
+                          help="release at the one falling 50%% crossing of this vector")
+    recovery.add_argument("--stimulus-start", type=number, required=True,
+                          help="start time given to the prbs command")
+    recovery.add_argument("--stimulus-bits", type=count, help="bits given to the prbs command")
+    recovery.add_argument("--max-latency", type=int, default=PERIOD - 1)
+    recovery.add_argument("--invert", action="store_true",
+                          help="the chain inverts, so a high photocurrent reads as 0")
+    recovery.add_argument("--name", type=figure_name, default="recovery_ns")
+    recovery.add_argument("--flag", type=figure_name, default="recovered",
+                          help="printed as 1, or 0 when errors last into the window")
+
     noise = commands.add_parser("noise", help="input-referred integrated noise")
     noise.add_argument("file")
     noise.add_argument("--vector", required=True, help="output noise density, V/sqrt(Hz)")
@@ -256,12 +359,15 @@ def parser():
     prbs.add_argument("--average", type=positive, required=True)
     prbs.add_argument("--peak-to-peak", type=positive, required=True)
     prbs.add_argument("--edge", type=positive, required=True, help="10-90%% edge time")
+    prbs.add_argument("--preamble", type=number,
+                      help="level held before start (default the average)")
     return top
 
 
 RUNNERS = {
     "bandwidth": run_bandwidth, "loop": run_loop, "settle": run_settle, "eye": run_eye,
-    "errors": run_errors, "noise": run_noise,
+    "errors": run_errors, "noise": run_noise, "swing": run_swing, "common-mode": run_common_mode,
+    "release": run_release, "recovery": run_recovery,
 }
 
 

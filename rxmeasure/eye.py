@@ -52,9 +52,9 @@ def decide(time, values, start, period, bits, centre, threshold=0.0):
     return (np.interp(instants, time, values) >= threshold).astype(np.uint8)
 
 
-def bit_errors(decisions, first_sample, stimulus_start, period,
-               maximum_latency=PERIOD - 1, inverted=False, stimulus_bits=None):
-    """Fewest wrong bits over every latency from 0 to maximum_latency bits.
+def best_latency(decisions, first_sample, stimulus_start, period,
+                 maximum_latency=PERIOD - 1, inverted=False, stimulus_bits=None):
+    """Fewest wrong bits over every latency from 0 to maximum_latency bits, and that latency.
 
     Sample k at first_sample + k * period is compared with stimulus bit
     floor((first_sample - stimulus_start) / period) + k - latency.
@@ -74,8 +74,16 @@ def bit_errors(decisions, first_sample, stimulus_start, period,
         if first - latency < 0 or last - latency >= reach:
             continue
         wrong = int(np.count_nonzero(decisions != expected[first - latency:last - latency + 1]))
-        best = wrong if best is None else min(best, wrong)
+        if best is None or wrong < best[0]:
+            best = (wrong, latency)
     if best is None:
         raise MeasurementError(
             "no latency up to the limit puts the sampled window inside the stimulus bits")
     return best
+
+
+def bit_errors(decisions, first_sample, stimulus_start, period,
+               maximum_latency=PERIOD - 1, inverted=False, stimulus_bits=None):
+    """Fewest wrong bits over every latency from 0 to maximum_latency bits."""
+    return best_latency(decisions, first_sample, stimulus_start, period, maximum_latency,
+                        inverted, stimulus_bits)[0]

@@ -21,28 +21,40 @@ def prbs7(count):
     return bits
 
 
-def stimulus_points(rate, bits, start, average, peak_to_peak, edge):
-    """PWL corners of a PRBS7 current, held at the average before start.
+def stimulus_points(rate, bits, start, average, peak_to_peak, edge, preamble=None):
+    """PWL corners of a PRBS7 current, held at the preamble level (the average by default) before start.
 
     Every edge is a linear ramp centred on its bit boundary.  A 10-90% edge
-    time of t makes a full ramp of t / 0.8.
+    time of t makes a full ramp of t / 0.8.  The step from the preamble into
+    the first bit has the same slope and passes the average at start.
     """
     period = 1.0 / rate
     ramp = edge / 0.8
     if bits < 1:
         raise MeasurementError("the stimulus needs at least one bit")
-    if start <= 0:
-        raise MeasurementError("the start time must be after 0 s, to hold the average first")
     if not 0 < ramp < period:
         raise MeasurementError(
             f"a {edge:g} s edge does not fit in a {period:g} s bit")
+    if preamble is None:
+        preamble = average
 
     low = average - 0.5 * peak_to_peak
     high = average + 0.5 * peak_to_peak
     sequence = prbs7(bits)
     level = [high if bit else low for bit in sequence]
 
-    points = [(0.0, average), (start, average), (start + 0.5 * ramp, level[0])]
+    points = [(0.0, preamble)]
+    if level[0] != preamble:
+        direction = 1.0 if level[0] > preamble else -1.0
+        begin = start + direction * (preamble - average) * ramp / peak_to_peak
+        finish = start + direction * (level[0] - average) * ramp / peak_to_peak
+        if begin <= 0:
+            raise MeasurementError(
+                "the start time must be after 0 s and leave room for the first edge, "
+                "to hold the preamble first")
+        points += [(begin, preamble), (finish, level[0])]
+    elif start <= 0:
+        raise MeasurementError("the start time must be after 0 s, to hold the preamble first")
     for index in range(1, bits):
         if sequence[index] != sequence[index - 1]:
             boundary = start + index * period

@@ -3,20 +3,39 @@ import numpy as np
 from .error import MeasurementError
 
 
-def rising_midpoint(time, values):
-    """First rising crossing of the level halfway between the minimum and maximum."""
+def _midpoint_crossings(time, values):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     low, high = values.min(), values.max()
     if not high > low:
-        raise MeasurementError("the start signal never changes, so it has no 50% crossing")
+        raise MeasurementError("the signal never changes, so it has no 50% crossing")
     level = 0.5 * (low + high)
-    rising = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
-    if len(rising) == 0:
+    below = values < level
+    rising = np.flatnonzero(below[:-1] & ~below[1:])
+    falling = np.flatnonzero(~below[:-1] & below[1:])
+
+    def instant(index):
+        share = (level - values[index]) / (values[index + 1] - values[index])
+        return float(time[index] + share * (time[index + 1] - time[index]))
+
+    return [instant(index) for index in rising], [instant(index) for index in falling]
+
+
+def rising_midpoint(time, values):
+    """First rising crossing of the level halfway between the minimum and maximum."""
+    rising, _ = _midpoint_crossings(time, values)
+    if not rising:
         raise MeasurementError("the start signal never rises through its 50% level")
-    index = rising[0]
-    share = (level - values[index]) / (values[index + 1] - values[index])
-    return float(time[index] + share * (time[index + 1] - time[index]))
+    return rising[0]
+
+
+def falling_midpoint(time, values):
+    """The one falling crossing of the level halfway between the minimum and maximum."""
+    _, falling = _midpoint_crossings(time, values)
+    if len(falling) != 1:
+        raise MeasurementError(
+            f"the signal falls through its 50% level {len(falling)} times, once is expected")
+    return falling[0]
 
 
 def settling_time(time, values, start, final, tolerance):

@@ -87,3 +87,22 @@ wrdata out.txt v(out)
     near = (time > boundary - 0.5e-9) & (time < boundary + 0.5e-9)
     rise = np.interp([2e-3, 18e-3], voltage[near], time[near])
     assert rise[1] - rise[0] == pytest.approx(100e-12, rel=0.02)
+
+
+def test_preamble_level_steps_into_the_first_bit():
+    # 20 uA held, then a full edge of 125 ps centred on the start down to the first 0
+    points = stimulus_points(RATE, 20, 30e-9, 10e-6, 20e-6, 100e-12, preamble=20e-6)
+    expected = [0.0, 20e-6, 30e-9 - 62.5e-12, 20e-6, 30e-9 + 62.5e-12, 0.0]
+    assert np.ravel(points[:3]) == pytest.approx(expected, rel=1e-9, abs=1e-18)
+    default = stimulus_points(RATE, 20, 30e-9, 10e-6, 20e-6, 100e-12)
+    assert np.ravel(points[3:]) == pytest.approx(np.ravel(default[3:]), rel=1e-12)
+
+
+def test_preamble_at_the_first_level_has_no_edge():
+    points = stimulus_points(RATE, 20, 30e-9, 10e-6, 20e-6, 100e-12, preamble=0.0)
+    assert points[:2] == [(0.0, 0.0), (6 * PERIOD + 30e-9 - 62.5e-12, 0.0)]
+
+
+def test_preamble_edge_must_start_after_zero():
+    with pytest.raises(MeasurementError, match="after 0 s"):
+        stimulus_points(RATE, 20, 50e-12, 10e-6, 20e-6, 100e-12, preamble=20e-6)

@@ -1,0 +1,56 @@
+import numpy as np
+
+from .error import MeasurementError
+from .eye import decide
+
+
+def settled_levels(time, values, start, period, bits, centre, threshold=0.0):
+    """Mean level at the centres of the bits that end a run of three or more, ones and zeros apart.
+
+    The last bit of the window is left out, because its run may go on.
+    """
+    decisions = decide(time, values, start, period, bits, centre, threshold)
+    samples = np.interp(start + (np.arange(bits) + centre) * period, time, values)
+    index = np.arange(2, bits - 1)
+    ends = ((decisions[index] == decisions[index - 1])
+            & (decisions[index] == decisions[index - 2])
+            & (decisions[index + 1] != decisions[index]))
+    ones = samples[index[ends & (decisions[index] == 1)]]
+    zeros = samples[index[ends & (decisions[index] == 0)]]
+    if len(ones) == 0 or len(zeros) == 0:
+        raise MeasurementError(
+            f"the window holds {len(ones)} runs of three or more ones and {len(zeros)} of zeros, "
+            "at least one of each is needed")
+    return float(np.mean(ones)), float(np.mean(zeros))
+
+
+def swing_and_overshoot(time, values, start, period, bits, centre, threshold=0.0):
+    """Smaller of the settled high and low magnitudes, and the largest overshoot in percent.
+
+    The overshoot of each polarity is its extreme in the window beyond its own
+    settled level, over that level.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    high, low = settled_levels(time, values, start, period, bits, centre, threshold)
+    if not (high > 0 and low < 0):
+        raise MeasurementError(
+            f"the settled levels {high:g} and {low:g} do not lie on either side of zero")
+
+    end = start + bits * period
+    window = (time >= start) & (time <= end)
+    peak = float(np.max(values[window]))
+    trough = float(np.min(values[window]))
+    overshoot = max((peak - high) / high, (low - trough) / -low)
+    return min(high, -low), 100.0 * overshoot
+
+
+def common_mode_range(time, positive, negative, start):
+    """Least and greatest of (positive + negative) / 2 from start to the end of the record."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(
+            f"the start {start:g} s is not inside the record ({time[0]:g} to {time[-1]:g} s)")
+    common = 0.5 * (np.asarray(positive, dtype=float) + np.asarray(negative, dtype=float))
+    after = np.append(common[time > start], np.interp(start, time, common))
+    return float(np.min(after)), float(np.max(after))
