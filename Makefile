@@ -10,7 +10,7 @@ N_ACQ ?= 8
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
 
-.PHONY: all rtl stimuli test eye signoff clean params
+.PHONY: all rtl stimuli test eye signoff clean params preamble-level preamble-case
 
 all: rtl stimuli
 
@@ -38,12 +38,36 @@ build/stimuli/prbs7_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 130 --start 460n --average 10u --peak-to-peak 20u --edge 400p
 
+# port-rule stimuli: a 20 uA preamble until acq falls at tt, or PRBS7 from the 50% point of enable
+build/stimuli/preamble_level_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 4380 --start 336.5n --average 10u --peak-to-peak 20u --edge 100p --preamble 20u
+
+build/stimuli/preamble_level_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 1100 --start 336.5n --average 10u --peak-to-peak 20u --edge 400p --preamble 20u
+
+build/stimuli/preamble_case_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 1970 --start 207.35n --average 10u --peak-to-peak 20u --edge 100p
+
+build/stimuli/preamble_case_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 500 --start 207.35n --average 10u --peak-to-peak 20u --edge 400p
+
 test: all
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the PRBS eye at the typical corner in both modes
 eye: all
 	$(SIGNOFF) sim signoff/thrurx.toml rx_prbs --corner tt
+
+# port-rule runs at tt, outside CI, 15 to 35 minutes each on one core
+preamble-level: rtl build/stimuli/preamble_level_622.inc build/stimuli/preamble_level_155.inc
+	$(SIGNOFF) sim runs/port_rules.toml preamble_level --corner tt --samples 0 -j 1 --out build/runs/preamble_level
+
+preamble-case: rtl build/stimuli/preamble_case_622.inc build/stimuli/preamble_case_155.inc
+	$(SIGNOFF) sim runs/port_rules.toml preamble_case --corner tt --samples 0 -j 1 --out build/runs/preamble_case
 
 signoff: all
 	$(SIGNOFF) run signoff/thrurx.toml

@@ -1,0 +1,30 @@
+* preamble_case: recovery after release with PRBS7 present from enable on, both modes
+* PRBS7 at a 10 uA mean starts at the 50% point of enable (207.35 ns), and the offset loop acquires on live data.
+.param vdd=1.2 vdda_622=1.2 vdda_155=0.9
+.param reset_release=100n enable_start=207.3n enable_ramp=0.1n clock_cycles=40
+
+* rails
+vddd6 vddd6 0 {vdd}
+vddd1 vddd1 0 {vdd}
+va6 vdda6 0 {vdda_622}
+va1 vdda1 0 {vdda_155}
+
+* photocurrent
+.include ../build/stimuli/preamble_case_622.inc
+.include ../build/stimuli/preamble_case_155.inc
+
+.include harness.inc
+
+.save v(outp6) v(outn6) v(outp1) v(outn1) v(acq6) v(acq1)
+
+* KLU for speed; the co-simulation stops with 'timestep too small' under a maximum step of 2.5e-5 of the run
+.options klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 3.35u 0 0.1n
+let out622 = v(outp6) - v(outn6)
+let out155 = v(outp1) - v(outn1)
+wrdata preamble_case.dat out622 out155 v(acq6) v(acq1)
+.endc
+.end

@@ -24,7 +24,7 @@ so the noise falls with it. A small SystemVerilog sequencer wakes the receiver f
 | bias: tail line from the 10 uA reference, vdda-domain control gates | spice/bias.sp |
 | top level with estimated wire loads | spice/thrurx.sp |
 | wake sequencer | rtl/wake_sequencer.sv |
-| measurements run by the benches (bandwidth, loop gain, settling, eye, errors, noise, PRBS stimulus) | rxmeasure/ |
+| measurements run by the benches (bandwidth, loop gain, settling, release kick and acquisition, eye, errors, output swing and common mode, recovery after release, noise, PRBS stimulus) | rxmeasure/ |
 
 The datasheet is doc/datasheet.rst, the design notes doc/design_notes.rst, and the review table
 doc/design_review.rst.
@@ -88,6 +88,14 @@ On a fresh machine of this kind, from the project's root:
 ```
 make eye     # the main job: PRBS7 eye and bit errors at tt in both modes
 make test    # builds everything and runs the tests; .ci/run calls it, then signs off
+```
+
+Two runs of the port rules at tt are make targets outside CI, each on one core for 15 to 35 minutes. Their
+configuration is runs/port_rules.toml, and their results are in the datasheet.
+
+```
+make preamble-level   # photocurrent held at the one level until acq falls, then PRBS7
+make preamble-case    # PRBS7 from enable on
 ```
 
 `make eye` prints `eye_622_ui`, `eye_155_ui`, `errors_622` and `errors_155` with the rest of the run's figures.
