@@ -100,6 +100,42 @@ N_ACQ = 8 clock periods (102.9 ns). While acq is high the offset loop runs throu
 average of the limiter output. At release the fast resistors are switched out, and the high-pass corner falls below
 40 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes 129 ns in the worst corner.
 
+Acquisition and release are measured by ``wake`` from the receiver's own en and acq pins, after the gate drivers.
+The acquisition time runs from the 50% rise of en to the last instant before release at which the TIA output
+(tia_out - ref_out) lies more than 0.5 mV from its value at release. It is counted as settled only if that band is
+entered at least two clock periods before release and the output drifts by less than 0.125 mV over those two
+periods. Otherwise the figure is the whole interval from en to release and ``acq_*_settled`` is 0. The kick is the
+largest deviation of the TIA output after the falling 50% point of acq, against its value at that instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - acquisition from en, 622 Mb/s
+     - 21.8 ns
+     - 24.9 ns
+     - 32.8 ns
+   * - acquisition from en, 155 Mb/s
+     - 23.9 ns
+     - 32.3 ns
+     - 35.2 ns
+   * - kick at release, 622 Mb/s
+     - 0.99 mV
+     - 0.61 mV
+     - 1.48 mV
+   * - kick at release, 155 Mb/s
+     - 0.42 mV
+     - 0.21 mV
+     - 0.74 mV
+
+Acquisition settles in at most 36 ns at the three corners, against the 102.9 ns of N_ACQ = 8. In the 622 Mb/s
+mode at tt and fast_hot the kick reaches the 1 mV wake-up tolerance, so the wake-up time there is the release
+instant itself (128.8 ns). The kick lasts under 1 ns, after which the TIA output stays within 0.2 mV of its value at
+release.
+
 The following rules apply at the ports:
 
 * rst_n must be held low until both rails are within 5% of their value.
@@ -113,6 +149,51 @@ The following rules apply at the ports:
   a burst preamble at half power. A preamble held at a one or a zero level nulls the wrong threshold, and the error
   decays with the high-pass time constant of 4 us or more after release.
 * ibias must be present in power-down too, because it holds the tail line biased for the next wake-up.
+
+Output
+------
+
+``rx_prbs`` measures the output at the sampler after wake-up. The swing is the level of out_p - out_n at the eye
+centre of bits that end a run of three or more equal bits, averaged over the record, and given as the smaller of the
+high and low magnitudes. The overshoot is the largest excursion of each polarity beyond its own settled level, as a
+share of that level. The common mode (out_p + out_n) / 2 is taken from the start of the eye window (465 ns at
+622 Mb/s, 470 ns at 155 Mb/s) to the end of the record.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - swing, 622 Mb/s
+     - 311 mV
+     - 323 mV
+     - 286 mV
+   * - overshoot, 622 Mb/s
+     - 16.5%
+     - 20.0%
+     - 3.6%
+   * - common mode, 622 Mb/s
+     - 1014 to 1100 mV
+     - 938 to 1060 mV
+     - 1104 to 1134 mV
+   * - swing, 155 Mb/s
+     - 141 mV
+     - 147 mV
+     - 87 mV
+   * - overshoot, 155 Mb/s
+     - 0.1%
+     - 0.4%
+     - 0.3%
+   * - common mode, 155 Mb/s
+     - 828 to 831 mV
+     - 780 to 786 mV
+     - 875 to 876 mV
+
+The 155 Mb/s swing at fast_hot (174 mV peak-to-peak) is below the 200 mV peak-to-peak planned for every corner. The
+eye and error rows are met there. The common mode moves with the data edges in the 622 Mb/s mode, and it stays
+above the 0.65 V that the sampler pair needs.
 
 Curves
 ------

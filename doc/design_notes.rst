@@ -114,3 +114,11 @@ Transient benches too slow
    where they reach nothing but the co-simulated sequencer.
    Fix: the bench clock stops once acquisition is over, which the port rules allow because the sequencer is idle
    after release. The transient benches use KLU. A wake-up run now takes about a minute.
+
+Acquisition read as settled on a slow tail
+   Cause: the acquisition time is taken against the value of the TIA output at release. A loop still decaying
+   slowly at release stays inside a 0.5 mV band around that value for a while before it, so a test signal with a
+   200 ns time constant and 4.5 mV left at release read as settled 279 ns after en.
+   Fix: ``rxmeasure release`` also requires the band to be entered two clock periods (25.72 ns) before release and
+   the output to drift by less than a quarter of the band over those two periods. Otherwise it prints the whole
+   interval from en to release and ``acq_*_settled = 0``.
