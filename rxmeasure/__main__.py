@@ -172,15 +172,18 @@ def run_common_mode(options):
 
 def run_recovery(options):
     scale = unit_scale(options.name, "time")
+    margin_scale = None if options.margin is None else unit_scale(options.margin, "voltage")
     record = read_wrdata(options.file, "time")
     values = record.difference(options.vector, options.minus)
     release = falling_midpoint(record.scale, record.real(options.release_vector))
-    recovery, recovered = recovery_time(
+    recovery, recovered, margin = recovery_time(
         record.scale, values, release, options.window_start, 1.0 / options.rate, options.bits,
         options.stimulus_start, options.stimulus_bits, options.max_latency, options.invert,
         options.threshold, options.min_crossings)
     emit(options.name, recovery / scale, allow_zero=True)
     emit(options.flag, int(recovered))
+    if margin_scale is not None and margin is not None:
+        emit(options.margin, margin / margin_scale, allow_zero=True)
     if not recovered:
         raise MeasurementError(
             f"errors last to the end of the record: not recovered within {recovery * 1e6:.3g} us "
@@ -336,6 +339,8 @@ def parser():
     recovery.add_argument("--name", type=figure_name, default="recovery_ns")
     recovery.add_argument("--flag", type=figure_name, default="recovered",
                           help="printed as 1, or 0 when errors last into the window")
+    recovery.add_argument("--margin", type=figure_name,
+                          help="also print the least distance of the decisions from the threshold")
 
     noise = commands.add_parser("noise", help="input-referred integrated noise")
     noise.add_argument("file")

@@ -213,9 +213,25 @@ def test_recovery_command_fails_when_errors_reach_the_end(tmp_path, capsys):
     assert main(["recovery", str(tmp_path / "run.txt"), "--vector", "out622", "--rate", "622.08meg",
                  "--window-start", f"{160 * period}", "--bits", "130", "--release-vector", "v(acq6)",
                  "--stimulus-start", "0", "--stimulus-bits", "300", "--name", "recovery_622_ns",
-                 "--flag", "recovered_622"]) == 1
+                 "--flag", "recovered_622", "--margin", "margin_622_mv"]) == 1
     captured = capsys.readouterr()
     lines = captured.out.splitlines()
+    assert len(lines) == 2
     assert float(lines[0].split(" = ")[1]) == pytest.approx((300 * period - 20e-9) * 1e9, rel=1e-3)
     assert lines[1] == "recovered_622 = 0"
     assert "not recovered within 0.463 us" in captured.err
+
+
+def test_recovery_command_prints_margin(tmp_path, capsys):
+    period = 1 / 155.52e6
+    time = np.arange(0, 300 * period, period / 20)
+    acq = np.clip((100e-9 - time) / 1e-9, 0, 1) * 1.2
+    bits = prbs7(300)
+    data = np.where(bits[np.minimum((time / period).astype(int), 299)] == 1, 0.15, -0.12)
+    write_wrdata(tmp_path / "run.txt", "time", time, {"v(acq1)": acq, "out155": data})
+    assert main(["recovery", str(tmp_path / "run.txt"), "--vector", "out155", "--rate", "155.52meg",
+                 "--window-start", f"{160 * period}", "--bits", "130", "--release-vector", "v(acq1)",
+                 "--stimulus-start", "0", "--stimulus-bits", "300", "--name", "recovery_155_ns",
+                 "--flag", "recovered_155", "--margin", "margin_155_mv"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "recovery_155_ns = 0", "recovered_155 = 1", "margin_155_mv = 120"]
