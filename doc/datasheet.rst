@@ -150,6 +150,52 @@ The following rules apply at the ports:
   decays with the high-pass time constant of 4 us or more after release.
 * ibias must be present in power-down too, because it holds the tail line biased for the next wake-up.
 
+Two runs at tt test the preamble rule: ``make preamble-level`` holds the photocurrent at the one level (20 uA)
+until acq falls and then sends PRBS7, and ``make preamble-case`` sends PRBS7 from the 50% point of enable on. Each
+was run once, outside CI. The eye centre and the latency are found over the last microsecond of the record, and
+every bit after the fall of acq is decided there against the sent bits. The recovery time runs from the fall of acq
+to the last wrong decision, and the margin is the least distance of those decisions from the threshold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Mode
+     - Record after release
+     - Recovery
+     - Margin
+     - Eye, last microsecond
+   * - one level until release
+     - 622 Mb/s
+     - 7.0 us
+     - 0 (no error)
+     - 0.48 mV
+     - 0.82 UI
+   * - one level until release
+     - 155 Mb/s
+     - 7.0 us
+     - 0 (no error)
+     - 5.1 mV
+     - 0.63 UI
+   * - PRBS7 from enable
+     - 622 Mb/s
+     - 3.0 us
+     - 0 (no error)
+     - 309 mV
+     - 0.98 UI
+   * - PRBS7 from enable
+     - 155 Mb/s
+     - 3.0 us
+     - 0 (no error)
+     - 123 mV
+     - 0.88 UI
+
+With the one level held, no bit is wrong in these noiseless runs, but the threshold sits within a few millivolts of
+the one level after release, which leaves no room for noise, and 6 to 7 us later the eye is still 0.82 and 0.63 UI
+against 0.99 and 1.00 UI in rx_prbs. With PRBS7 present during acquisition, no bit is wrong and the margin stays
+near the settled swing, but the offset frozen at release still narrows the 155 Mb/s eye to 0.88 UI 2 to 3 us later.
+The rule above stands for both cases.
+
 Output
 ------
 

@@ -122,3 +122,10 @@ Acquisition read as settled on a slow tail
    Fix: ``rxmeasure release`` also requires the band to be entered two clock periods (25.72 ns) before release and
    the output to drift by less than a quarter of the band over those two periods. Otherwise it prints the whole
    interval from en to release and ``acq_*_settled = 0``.
+
+Recovery read as zero with the threshold at the one level
+   Cause: in the noiseless ``preamble_level`` run every bit after release was decided right, so the recovery time
+   came out as 0 in both modes, although the threshold sat 0.5 mV (622 Mb/s) and 5 mV (155 Mb/s) from the one
+   level just after release.
+   Fix: ``rxmeasure recovery`` also prints the least distance of the decisions after release from the threshold
+   (``margin_*_mv``), and the port-rule runs report it beside the recovery time.

@@ -82,7 +82,9 @@ later part says so and is listed in ``signoff/pending``.
      - Acquiring on live data freezes a pattern-dependent offset.
      - medium
      - The input must hold its mean current until acq falls (a burst preamble), stated in the datasheet.
-     - The recorded run with PRBS7 present at enable is not run yet (pending ``preamble-case``).
+     - The run ``make preamble-case`` at tt, once outside CI: no bit error after release, a margin of 309 mV
+       (622 Mb/s) and 123 mV (155 Mb/s), and an eye of 0.98 and 0.88 UI 2 to 3 us after release. Results in the
+       datasheet's port rules.
    * - R12
      - rhigh's spread would push the 155 Mb/s pole out of its window.
      - note
@@ -93,8 +95,9 @@ later part says so and is listed in ``signoff/pending``.
      - high
      - Port rule: until acq falls the input sits at the mean current of the coming data (10 uA), not at a one or
        zero level. It is in the datasheet's port rules, and every bench holds the mean before its data.
-     - Benches ``wake`` and ``rx_prbs`` hold 10 uA before the data. A run that holds a one is pending
-       (``preamble-level``).
+     - Benches ``wake`` and ``rx_prbs`` hold 10 uA before the data. The run ``make preamble-level`` at tt, once
+       outside CI, holds a one: no bit error in the noiseless run, but 0.48 mV (622 Mb/s) and 5.1 mV (155 Mb/s) of
+       margin after release, and an eye of 0.82 and 0.63 UI 6 to 7 us later. Results in the datasheet's port rules.
    * - R14
      - Power-down needed the clock: with enable dropped and the clock stopped, en stayed high. With the clock
        running, the registers drew about 15 uA in power-down.
