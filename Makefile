@@ -13,7 +13,7 @@ N_ACQ ?= 8
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
 
-.PHONY: all rtl stimuli layout picture test eye signoff crossings rail-skew clean params
+.PHONY: all rtl stimuli layout picture test eye signoff crossings rail-skew preamble-level preamble-case clean params
 
 all: rtl stimuli layout
 
@@ -50,6 +50,23 @@ build/layout/tia.gds: layout/tia.py
 picture: build/layout/tia.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/tia.gds doc/tia_layout.png
 
+# port-rule stimuli: a 20 uA preamble until acq falls at tt, or PRBS7 from the 50% point of enable
+build/stimuli/preamble_level_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 4380 --start 336.5n --average 10u --peak-to-peak 20u --edge 100p --preamble 20u
+
+build/stimuli/preamble_level_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 1100 --start 336.5n --average 10u --peak-to-peak 20u --edge 400p --preamble 20u
+
+build/stimuli/preamble_case_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 1970 --start 207.35n --average 10u --peak-to-peak 20u --edge 100p
+
+build/stimuli/preamble_case_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 500 --start 207.35n --average 10u --peak-to-peak 20u --edge 400p
+
 # pytest comes from PyPI, so the test command works on a fresh machine
 test: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
@@ -58,6 +75,13 @@ test: all
 # the main job: the PRBS eye at the typical corner in both modes
 eye: all
 	$(SIGNOFF) sim signoff/thrurx.toml rx_prbs --corner tt
+
+# port-rule runs at tt, outside CI, 15 to 35 minutes each on one core
+preamble-level: rtl build/stimuli/preamble_level_622.inc build/stimuli/preamble_level_155.inc
+	$(SIGNOFF) sim runs/port_rules.toml preamble_level --corner tt --samples 0 -j 1 --out build/runs/preamble_level
+
+preamble-case: rtl build/stimuli/preamble_case_622.inc build/stimuli/preamble_case_155.inc
+	$(SIGNOFF) sim runs/port_rules.toml preamble_case --corner tt --samples 0 -j 1 --out build/runs/preamble_case
 
 signoff: all
 	$(SIGNOFF) run signoff/thrurx.toml

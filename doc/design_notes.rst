@@ -139,6 +139,21 @@ Transient benches too slow
    Fix: the bench clock stops once acquisition is over, which the port rules allow because the sequencer is idle
    after release. The transient benches use KLU. A wake-up run now takes about a minute.
 
+Acquisition read as settled on a slow tail
+   Cause: the acquisition time is taken against the value of the TIA output at release. A loop still decaying
+   slowly at release stays inside a 0.5 mV band around that value for a while before it, so a test signal with a
+   200 ns time constant and 4.5 mV left at release read as settled 279 ns after en.
+   Fix: ``rxmeasure release`` also requires the band to be entered two clock periods (25.72 ns) before release and
+   the output to drift by less than a quarter of the band over those two periods. Otherwise it prints the whole
+   interval from en to release and ``acq_*_settled = 0``.
+
+Recovery read as zero with the threshold at the one level
+   Cause: in the noiseless ``preamble_level`` run every bit after release was decided right, so the recovery time
+   came out as 0 in both modes, although the threshold sat 0.5 mV (622 Mb/s) and 5 mV (155 Mb/s) from the one
+   level just after release.
+   Fix: ``rxmeasure recovery`` also prints the least distance of the decisions after release from the threshold
+   (``margin_*_mv``), and the port-rule runs report it beside the recovery time.
+
 Layout
 ------
 
@@ -186,4 +201,3 @@ pd_in bus on a higher metal
    of rx_ac on the extracted TIA then gave 91.9 MHz at slow_cold, 119.9 MHz at tt and 153.9 MHz at fast_hot. The
    cost is noise: noise_155 rose from 96.5 to 98.6 nA at tt against the 100 nA limit. A larger step was not taken
    because of that.
-
