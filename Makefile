@@ -77,10 +77,10 @@ eye: all
 	$(SIGNOFF) sim signoff/thrurx.toml rx_prbs --corner tt
 
 # port-rule runs at tt, outside CI, 15 to 35 minutes each on one core
-preamble-level: rtl build/stimuli/preamble_level_622.inc build/stimuli/preamble_level_155.inc
+preamble-level: all build/stimuli/preamble_level_622.inc build/stimuli/preamble_level_155.inc
 	$(SIGNOFF) sim runs/port_rules.toml preamble_level --corner tt --samples 0 -j 1 --out build/runs/preamble_level
 
-preamble-case: rtl build/stimuli/preamble_case_622.inc build/stimuli/preamble_case_155.inc
+preamble-case: all build/stimuli/preamble_case_622.inc build/stimuli/preamble_case_155.inc
 	$(SIGNOFF) sim runs/port_rules.toml preamble_case --corner tt --samples 0 -j 1 --out build/runs/preamble_case
 
 signoff: all
