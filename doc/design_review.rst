@@ -1,8 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed before design by readers who had no part in it. They worked concrete cases by hand
-and reported faults only where they could show a failing case. A second reading of the plan added cases R13 to R17.
+The architecture was reviewed before design by readers who had no part in it. They worked concrete cases from the
+kit's figures without simulation and reported faults only where they could show a failing case. A second reading of
+the plan added cases R13 to R17, and the cases from R18 on were found in design and layout.
 Each finding below gives its failing case, its severity, the fix taken in the design, and the test or run that
 covers it. "Sign-off" means a row of ``signoff/thrurx.toml`` run by ``signoff run`` in CI. A run that belongs to a
 later part says so and is listed in ``signoff/pending``.
@@ -28,9 +29,11 @@ later part says so and is listed in ``signoff/pending``.
      - With its gates at the limiter's common mode the correction pair sits in triode in the 622 mode at fast_hot.
      - high
      - The integrator sets its own output common mode from a replica of the correction device above its tail, so
-       the device keeps 46 mV or more of saturation margin at every corner.
+       the device keeps 46 mV or more of saturation margin at the three sign-off corners. At the ff_wcs crossing
+       the margin falls to 19.5 mV in the 622 mode, because the wcs resistors raise the replica's drop.
      - ``dc_loop`` prints the pair's gate-source, drain-source and saturation margin (``corr_sat_*_mv``) and its
-       tail voltage at every corner. Rows offset_pm_* and wake_* at fast_hot.
+       tail voltage at every corner. Rows offset_pm_* and wake_* at fast_hot. ``make crossings``, outside CI, for
+       the crossings (doc/crossings.rst).
    * - R3
      - At slow_cold an NMOS array switch at a V* near 0.6 V has too little overdrive from a 1.14 V gate.
      - high
@@ -60,8 +63,9 @@ later part says so and is listed in ``signoff/pending``.
      - A mode change while enabled runs one mode's code at the other mode's supply.
      - medium
      - The sequencer latches mode when en rises and ignores changes while enabled. thrurx takes the latched copy.
-     - A co-simulated run with mode toggled while enabled was made by hand and showed no change. The logic bench
-       that keeps this case is pending (``logic-bench``).
+     - A scratch Icarus simulation of the sequencer alone, run once outside CI, toggled mode while enabled and
+       mode_q and therm kept their values. It is not kept as a test. The logic bench that keeps this case is
+       pending (``logic-bench``).
    * - R8
      - The power-down bench would measure the fixtures' current.
      - medium
@@ -104,16 +108,17 @@ later part says so and is listed in ``signoff/pending``.
      - high
      - enable low clears every register asynchronously, so en falls with no clock edge. A latch-based gate stops
        the sequencer's clock while enable is low.
-     - A co-simulated run by hand showed en falling 0.4 ns after enable with the clock stopped. The sequencer's own
-       current must come from the flow's power report, which is pending (``sequencer-current``).
+     - A scratch Icarus simulation of the sequencer alone, run once outside CI, stopped the clock and dropped
+       enable, and en, acq and therm took their power-down values within 1 ns. The sequencer's own current must
+       come from the flow's power report, which is pending (``sequencer-current``).
    * - R15
      - Mode and enable raised on one clock edge latched the old mode for a whole burst.
      - medium
      - mode is quasi-static by port rule (it may change only while enable is low, no later than enable rises) and
        is sampled without a synchroniser on the edge at which en rises, at least one clock period after enable
        rose. No extra cycle is added to the wake-up time.
-     - A co-simulated run by hand with mode and enable raised together latched the new mode in both directions.
-       The logic bench that keeps it is pending (``logic-bench``).
+     - The same scratch Icarus simulation raised mode and enable together, 0.1 ns after a clock edge, and the new
+       mode was latched in both directions. The logic bench that keeps it is pending (``logic-bench``).
    * - R16
      - With vdda high and vddd low the released transmission gate leaks into the integrator and raises the
        high-pass corner.
@@ -121,7 +126,8 @@ later part says so and is listed in ``signoff/pending``.
      - The PMOS gates of the switches take acqb from a vdda-domain inverter, so an open PMOS sees no forward drive.
        Each fast path is a T switch whose midpoints are shorted together after release, so what the outer gates
        leak flows between la_p and la_n and not into the summing nodes.
-     - The run with limited data at vdda 1.26 V and vddd 1.14 V is pending (``rail-skew``).
+     - ``make rail-skew``, outside CI: rx_ac and rx_prbs at ff, 85 C, vdda 1.26 V and 0.945 V with vddd 1.14 V.
+       Figures in doc/crossings.rst.
    * - R17
      - The wake bench did not fix the phase of enable against the clock, which is worth one clock period.
      - medium
