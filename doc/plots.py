@@ -2,8 +2,8 @@
 
     PYTHONPATH=. python3 doc/plots.py build/signoff/thrurx
 
-writes doc/response.png (rx_ac at each corner) and doc/eye.png (rx_prbs at tt). The figures are from the
-schematic netlists; the run folder names the corner of each trace.
+writes doc/response.png (rx_ac at each corner) and doc/eye.png (rx_prbs at tt). The run simulates the extracted
+TIA with the other blocks' schematics; the run folder names the corner of each trace. It needs matplotlib.
 """
 
 import sys

@@ -35,54 +35,56 @@ ranges, from a run outside CI.
 
 The table below is copied from `build/signoff/thrurx/spec/table.md` of a whole `signoff run
 signoff/thrurx.toml` at the corners tt, slow_cold (ss, 0 C, supplies -5%) and fast_hot (ff, 85 C, supplies +5%),
-with the mismatch rows over 20 fixed-seed samples at tt. Every figure is from the schematic netlists with
-estimated wire loads. The TIA is drawn, and `signoff run signoff/tia.toml` signs it off alone (DRC, LVS,
-extraction and its transimpedance on the extracted netlist), but the receiver's rows still simulate its schematic.
-The bench of each row is named in signoff/thrurx.toml by the part of its figure before the dot. Rows that stand
-open are listed in signoff/pending with their reasons.
+with the mismatch rows over 20 fixed-seed samples at tt. The last column is added here. Every measured row
+simulates the TIA as drawn by `layout/tia.py` and extracted (capacitance only), with the offset loop, limiting
+amplifier, output buffer and bias from their schematics and the estimated wire loads between blocks. signoff's
+status names the schematic because those four blocks are not drawn. `signoff run signoff/tia.toml` signs off the
+drawn TIA alone (DRC, LVS, extraction and zt_622 at the three corners), and doc/tia_layout.png shows it. The bench of
+each row is named in benches/receiver.toml by the part of its figure before the dot. Rows that stand open are
+listed in signoff/pending with their reasons.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| TIA transimpedance at 1 MHz, 622 Mb/s mode | at least 60 | 61.578 | dBohm | fast_hot | 61.578 | 67.629 | met on the schematic |
-| TIA transimpedance at 1 MHz, 155 Mb/s mode | at least 60 | 61.518 | dBohm | fast_hot | 61.518 | 66.878 | met on the schematic |
-| transimpedance difference between the modes | at most 2 | 0.75022 | dB | slow_cold | 0.059799 | 0.75022 | met on the schematic |
-| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 541.85 | MHz | slow_cold | 541.85 | 721.55 | met on the schematic |
-| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 154.73 | MHz | fast_hot | 95.825 | 154.73 | met on the schematic |
-| high-pass corner after release, 622 Mb/s mode | at most 100 | 39.523 | kHz | slow_cold | 23.721 | 39.523 | met on the schematic |
-| high-pass corner after release, 155 Mb/s mode | at most 100 | 10.6 | kHz | tt | 8.3883 | 10.6 | met on the schematic |
-| input-referred noise, 155 Mb/s mode | at most 100 | 96.125 | nA | tt | 96.125 | 96.125 | met on the schematic |
-| input-referred noise, 622 Mb/s mode | at most 250 | 220.02 | nA | tt | 220.02 | 220.02 | met on the schematic (stretch) |
-| wake-up from enable, 622 Mb/s mode | at most 200 | 128.77 | ns | tt | 48.911 | 128.77 | met on the schematic |
-| wake-up from enable, 155 Mb/s mode | at most 200 | 56.307 | ns | slow_cold | 48.306 | 56.307 | met on the schematic |
-| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 128.8 | ns | tt sample 6 | 44.358 | 128.8 | met on the schematic |
-| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 51.78 | ns | tt sample 9 | 46.193 | 51.78 | met on the schematic |
-| power from both rails, 622 Mb/s mode | at most 14 | 7.1817 | mW | tt | 7.1817 | 7.1817 | met on the schematic |
-| power from both rails, 155 Mb/s mode | at most 5.5 | 2.9681 | mW | tt | 2.9681 | 2.9681 | met on the schematic |
-| power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7195 | uA | fast_hot | 1.7195 | 1.7195 | met on the schematic |
-| power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.3658 | uA | fast_hot | 1.3658 | 1.3658 | met on the schematic |
-| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99448 | UI | tt | 0.99448 | 0.99448 | met on the schematic |
-| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.99704 | UI | tt | 0.99704 | 0.99704 | met on the schematic |
-| bit errors over a PRBS7 record, 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| bit errors over a PRBS7 record, 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| TIA loop phase margin, 622 Mb/s mode | at least 45 | 63.76 | deg | fast_hot | 63.76 | 72.561 | met on the schematic |
-| TIA loop phase margin, 155 Mb/s mode | at least 45 | 89.868 | deg | fast_hot | 89.868 | 108.65 | met on the schematic |
-| replica TIA loop phase margin, 622 Mb/s mode | at least 45 | 62.072 | deg | fast_hot | 62.072 | 81.096 | met on the schematic |
-| replica TIA loop phase margin, 155 Mb/s mode | at least 45 | 81.922 | deg | fast_hot | 81.922 | 103.18 | met on the schematic |
-| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 59.736 | deg | slow_cold | 59.736 | 72.132 | met on the schematic |
-| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 67.778 | deg | tt | 67.778 | 78.755 | met on the schematic |
-| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 80.383 | deg | slow_cold | 80.383 | 90.376 | met on the schematic |
-| offset loop phase margin after release, 155 Mb/s mode | at least 45 | 88.799 | deg | slow_cold | 88.799 | 94.317 | met on the schematic |
-| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 119.09 | ns | tt | 38.406 | 119.09 | met on the schematic |
-| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 48.842 | ns | slow_cold | 40.352 | 48.842 | met on the schematic |
-| model against the extracted 622 Mb/s bandwidth | at most 10 |  | % |  |  |  | not measured |
-| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 |  | UI |  |  |  | not measured (stretch) |
-| self-checking sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
-| sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| TIA transimpedance at 1 MHz, 622 Mb/s mode | at least 60 | 61.578 | dBohm | fast_hot | 61.578 | 67.629 | met on the schematic | extracted TIA |
+| TIA transimpedance at 1 MHz, 155 Mb/s mode | at least 60 | 61.518 | dBohm | fast_hot | 61.518 | 66.878 | met on the schematic | extracted TIA |
+| transimpedance difference between the modes | at most 2 | 0.75027 | dB | slow_cold | 0.059807 | 0.75027 | met on the schematic | extracted TIA |
+| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 528.29 | MHz | slow_cold | 528.29 | 696.7 | met on the schematic | extracted TIA |
+| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 91.902 | MHz | slow_cold | 91.902 | 153.85 | met on the schematic | extracted TIA |
+| high-pass corner after release, 622 Mb/s mode | at most 100 | 39.502 | kHz | slow_cold | 23.722 | 39.502 | met on the schematic | extracted TIA |
+| high-pass corner after release, 155 Mb/s mode | at most 100 | 10.595 | kHz | tt | 8.388 | 10.595 | met on the schematic | extracted TIA |
+| input-referred noise, 155 Mb/s mode | at most 100 | 98.597 | nA | tt | 98.597 | 98.597 | met on the schematic | extracted TIA |
+| input-referred noise, 622 Mb/s mode | at most 250 | 224.28 | nA | tt | 224.28 | 224.28 | met on the schematic (stretch) | extracted TIA |
+| wake-up from enable, 622 Mb/s mode | at most 200 | 53.488 | ns | fast_hot | 42.571 | 53.488 | met on the schematic | extracted TIA |
+| wake-up from enable, 155 Mb/s mode | at most 200 | 61.03 | ns | slow_cold | 50.757 | 61.03 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 54.988 | ns | tt sample 2 | 41.933 | 54.988 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 52.843 | ns | tt sample 2 | 48.159 | 52.843 | met on the schematic | extracted TIA |
+| power from both rails, 622 Mb/s mode | at most 14 | 7.1813 | mW | tt | 7.1813 | 7.1813 | met on the schematic | extracted TIA |
+| power from both rails, 155 Mb/s mode | at most 5.5 | 2.9681 | mW | tt | 2.9681 | 2.9681 | met on the schematic | extracted TIA |
+| power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7192 | uA | fast_hot | 1.7192 | 1.7192 | met on the schematic | extracted TIA |
+| power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.3658 | uA | fast_hot | 1.3658 | 1.3658 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.9905 | UI | tt | 0.9905 | 0.9905 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.9963 | UI | tt | 0.9963 | 0.9963 | met on the schematic | extracted TIA |
+| bit errors over a PRBS7 record, 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
+| bit errors over a PRBS7 record, 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
+| TIA loop phase margin, 622 Mb/s mode | at least 45 | 59.704 | deg | fast_hot | 59.704 | 68.05 | met on the schematic | extracted TIA |
+| TIA loop phase margin, 155 Mb/s mode | at least 45 | 87.519 | deg | fast_hot | 87.519 | 108.95 | met on the schematic | extracted TIA |
+| replica TIA loop phase margin, 622 Mb/s mode | at least 45 | 57.967 | deg | fast_hot | 57.967 | 77.788 | met on the schematic | extracted TIA |
+| replica TIA loop phase margin, 155 Mb/s mode | at least 45 | 79.225 | deg | fast_hot | 79.225 | 101.78 | met on the schematic | extracted TIA |
+| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 59.335 | deg | slow_cold | 59.335 | 72.056 | met on the schematic | extracted TIA |
+| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 67.831 | deg | tt | 67.831 | 78.806 | met on the schematic | extracted TIA |
+| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 80.383 | deg | slow_cold | 80.383 | 90.372 | met on the schematic | extracted TIA |
+| offset loop phase margin after release, 155 Mb/s mode | at least 45 | 88.799 | deg | slow_cold | 88.799 | 94.313 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 43.848 | ns | fast_hot | 33.232 | 43.848 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 53.647 | ns | slow_cold | 42.693 | 53.647 | met on the schematic | extracted TIA |
+| model against the extracted 622 Mb/s bandwidth | at most 10 |  | % |  |  |  | not measured |  |
+| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 |  | UI |  |  |  | not measured (stretch) |  |
+| self-checking sequencer bench failures | at most 0 |  |  |  |  |  | not measured |  |
+| sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |  |
+| violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |  |
+| setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 
 ## Use
 
@@ -112,5 +114,6 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 `signoff run signoff/thrurx.toml` judges every row of the specification over the corners and the mismatch run.
 Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. The benches also need ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with numpy, and pytest, which .ci/run installs. The layout script needs the
+kit under `$PDK_ROOT`, Python 3 with numpy, and pytest, which `make test` installs. The datasheet's curves are
+drawn by doc/plots.py, which needs matplotlib and is not part of CI. The layout script needs the
 KLayout Python module, which `$PYTHON_EXE` has on this machine.
