@@ -7,9 +7,10 @@ vdda at 1.2 V or at 155.52 Mb/s with vdda at 0.9 V. The transimpedance is held a
 re-setting the TIA's feedback array, and the band is narrowed at the low rate by MIM banks in the limiting
 amplifier. Between bursts the receiver is powered down, and the wake sequencer brings it back in under 200 ns.
 
-Every figure in this document comes from ``signoff run signoff/thrurx.toml`` on the schematic netlists with
-estimated wire loads, unless it names another run. The results of every row are in the README's table. The TIA is
-drawn and signed off alone (see Layout), but the receiver's figures still come from its schematic.
+Every figure in this document comes from ``signoff run signoff/thrurx.toml`` unless it names another run. That run
+simulates the TIA as drawn and extracted (capacitance only), and the offset loop, limiting amplifier, output buffer
+and bias from their schematics with estimated wire loads between the blocks. The results of every row are in the
+README's table.
 
 Pins
 ----
@@ -98,7 +99,8 @@ The controller sets vdda for the mode while enable is low, sets mode, and raises
 enable in two flip-flops, latches mode, drives the mode's code as a thermometer word, and holds acq high for
 N_ACQ = 8 clock periods (102.9 ns). While acq is high the offset loop runs through its fast resistors and nulls the
 average of the limiter output. At release the fast resistors are switched out, and the high-pass corner falls below
-40 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes 129 ns in the worst corner.
+40 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 61 ns at the three corners and
+55 ns over the 20 mismatch samples.
 
 Acquisition and release are measured by ``wake`` from the receiver's own en and acq pins, after the gate drivers.
 The acquisition time runs from the 50% rise of en to the last instant before release at which the TIA output
@@ -115,26 +117,27 @@ largest deviation of the TIA output after the falling 50% point of acq, against 
      - slow_cold
      - fast_hot
    * - acquisition from en, 622 Mb/s
-     - 21.8 ns
-     - 24.9 ns
-     - 32.8 ns
+     - 21.6 ns
+     - 22.0 ns
+     - 31.5 ns
    * - acquisition from en, 155 Mb/s
-     - 23.9 ns
-     - 32.3 ns
-     - 35.2 ns
+     - 26.9 ns
+     - 38.2 ns
+     - 36.9 ns
    * - kick at release, 622 Mb/s
-     - 0.99 mV
-     - 0.61 mV
-     - 1.48 mV
+     - 0.05 mV
+     - 0.04 mV
+     - 0.10 mV
    * - kick at release, 155 Mb/s
-     - 0.42 mV
-     - 0.21 mV
-     - 0.74 mV
+     - 0.06 mV
+     - 0.02 mV
+     - 0.11 mV
 
-Acquisition settles in at most 36 ns at the three corners, against the 102.9 ns of N_ACQ = 8. In the 622 Mb/s
-mode at tt and fast_hot the kick reaches the 1 mV wake-up tolerance, so the wake-up time there is the release
-instant itself (128.8 ns). The kick lasts under 1 ns, after which the TIA output stays within 0.2 mV of its value at
-release.
+Over the 20 mismatch samples at tt, acquisition takes 20.7 to 31.1 ns (622 Mb/s) and 24.6 to 32.3 ns (155 Mb/s),
+and the kick is at most 0.13 mV. At the crossings of the ranges the slowest acquisition is ACQ_CROSS
+(doc/crossings.rst). N_ACQ = 8 releases the loop 102.9 ns after en, MARGIN times the slowest acquisition found. The
+acq and acqb lines of the offset loop's switches pass through 75 kohm, which stretches the release edge to a few
+nanoseconds so that the switches' charge does not kick the TIA output.
 
 The following rules apply at the ports:
 
@@ -217,29 +220,47 @@ share of that level. The common mode (out_p + out_n) / 2 is taken from the start
      - 323 mV
      - 286 mV
    * - overshoot, 622 Mb/s
-     - 16.5%
-     - 20.0%
-     - 3.6%
+     - 16.2%
+     - 19.8%
+     - 2.7%
    * - common mode, 622 Mb/s
-     - 1014 to 1100 mV
-     - 938 to 1060 mV
-     - 1104 to 1134 mV
+     - 1015 to 1099 mV
+     - 939 to 1058 mV
+     - 1105 to 1133 mV
    * - swing, 155 Mb/s
      - 141 mV
      - 147 mV
      - 87 mV
    * - overshoot, 155 Mb/s
      - 0.1%
-     - 0.4%
+     - 0.3%
      - 0.3%
    * - common mode, 155 Mb/s
      - 828 to 831 mV
      - 780 to 786 mV
      - 875 to 876 mV
 
-The 155 Mb/s swing at fast_hot (174 mV peak-to-peak) is below the 200 mV peak-to-peak planned for every corner. The
-eye and error rows are met there. The common mode moves with the data edges in the 622 Mb/s mode, and it stays
-above the 0.65 V that the sampler pair needs.
+The 155 Mb/s swing at fast_hot (174 mV peak-to-peak) is below the 200 mV peak-to-peak planned for every corner,
+because the halved tails and the rppd loads both fall there. The eye and error rows are met there. The common mode
+moves with the data edges in the 622 Mb/s mode, and it stays above the 0.65 V that the sampler pair needs.
+
+The sampler's input pair must therefore accept the following range, taken from the same run at the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 622 Mb/s
+     - 155 Mb/s
+   * - settled differential level, least
+     - +-286 mV
+     - +-87 mV
+   * - largest differential peak (level with overshoot)
+     - +-387 mV
+     - +-148 mV
+   * - common mode
+     - 0.94 to 1.13 V
+     - 0.78 to 0.88 V
 
 Curves
 ------
@@ -247,7 +268,7 @@ Curves
 .. figure:: response.png
 
    Transimpedance from pd_in to out_p - out_n with the offset loop released, in both modes at the three corners
-   (rx_ac). The band is 543 to 726 MHz at 622 Mb/s and 97 to 155 MHz at 155 Mb/s, and the high-pass corner is
+   (rx_ac). The band is 528 to 697 MHz at 622 Mb/s and 92 to 154 MHz at 155 Mb/s, and the high-pass corner is
    8 to 40 kHz. The released offset loop leaves about 1 dB of peaking near 200 kHz, above
    the high-pass corner.
 

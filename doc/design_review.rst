@@ -141,3 +141,44 @@ later part says so and is listed in ``signoff/pending``.
      - Fast resistance four times larger in the 622 mode by a bypassed resistor, and 120 uA in the integrator
        amplifier.
      - Rows wake_622 and offset_pm_acq_622.
+   * - R19
+     - Acquisition settled about 30 ns after en at every corner, but the release of acq kicked the TIA output by
+       0.6 mV (slow_cold) to 1.5 mV (fast_hot) for under a nanosecond. Wherever the kick crossed the 1 mV band the
+       wake-up figure jumped from about 50 ns to the release instant (129 ns), and it did at five of the six
+       crossings.
+     - medium
+     - The nmos half of each acquisition switch let go 0.15 ns before the pmos half. 75 kohm in the acq and acqb
+       lines of the switches stretch the release edge to a few nanoseconds, which cut the kick to 0.1 mV or less.
+       N_ACQ stays at 8, set from the slowest acquisition over the corners, the crossings and the mismatch samples
+       (datasheet, Operation).
+     - ``wake`` prints kick_*_mv and acq_*_ns at every corner and sample (0.13 mV at most over 20 samples). Rows
+       wake_* and wake_*_mismatch. ``make crossings``, outside CI.
+   * - R20
+     - The output swing at the sampler fell to +-87 mV in the 155 mode at fast_hot, against about +-145 mV at tt
+       and the 200 mV peak-to-peak planned, and the 622 mode overshot by about 20% at slow_cold. Neither was printed.
+     - medium
+     - No change to the circuit, because the eye and error rows hold at every corner. The sampler's input range
+       (levels, peaks and common mode in each mode) is given in the datasheet from the run that prints them.
+     - ``rx_prbs`` prints swing_*_mv, overshoot_*_pct and cm_min_*_mv, cm_max_*_mv at every corner. Rows eye_*
+       and errors_*.
+   * - R21
+     - A switched segment written as one rhigh of the merged resistance (l = 24.76 um) does not match eight drawn
+       units of 3 um, because signoff's LVS merges series resistors and compares lengths within 1%.
+     - high
+     - spice/tia.sp is written device for device as drawn, eight units a segment. The transimpedance did not move
+       (65.24 and 64.96 dBohm at tt).
+     - lvs of ``signoff/tia.toml`` in CI, and its planted fault (one fixed unit 10% short).
+   * - R22
+     - Found in layout: with the extracted TIA the 155 Mb/s band fell to 89.4 MHz at slow_cold against the 90 MHz
+       limit, from the capacitance of the switch nodes and the tia_fb bus.
+     - high
+     - Both limiter banks 5% smaller, which moved the band to 92 to 154 MHz over the corners. noise_155 rose to
+       98.6 nA against 100 nA.
+     - Rows bw_155 (every corner) and noise_155 (tt), on the extracted TIA.
+   * - R23
+     - Found in a scratch Icarus run: with enable low from time zero, clear_n never falls after the simulation
+       starts, so the sequencer's registers stay unknown until the first enable.
+     - medium
+     - Not fixed yet. The registers are cleared in silicon, where the clear is a level, but the reset test must
+       see 0 or 1 on every output.
+     - The Icarus reset test, pending (``logic-reset``).
