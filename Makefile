@@ -8,7 +8,7 @@ KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # the feedback codes live in the benches' parameter file, so the sequencer and the decks agree
 CODE_622 := $(shell sed -n 's/.*code_622=\([0-9]*\).*/\1/p' benches/codes.inc)
 CODE_155 := $(shell sed -n 's/.*code_155=\([0-9]*\).*/\1/p' benches/codes.inc)
-N_ACQ ?= 8
+N_ACQ ?= 10
 
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
@@ -53,11 +53,11 @@ picture: build/layout/tia.gds
 # port-rule stimuli: a 20 uA preamble until acq falls at tt, or PRBS7 from the 50% point of enable
 build/stimuli/preamble_level_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 4380 --start 336.5n --average 10u --peak-to-peak 20u --edge 100p --preamble 20u
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 4380 --start 362.2n --average 10u --peak-to-peak 20u --edge 100p --preamble 20u
 
 build/stimuli/preamble_level_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 1100 --start 336.5n --average 10u --peak-to-peak 20u --edge 400p --preamble 20u
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 1100 --start 362.2n --average 10u --peak-to-peak 20u --edge 400p --preamble 20u
 
 build/stimuli/preamble_case_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
 	@mkdir -p $(@D)

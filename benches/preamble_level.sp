@@ -1,6 +1,6 @@
 * preamble_level: recovery after release from a preamble held at the one level, both modes
-* The photocurrent holds 20 uA from before enable until acq falls (335.7 ns at tt), and PRBS7 at a 10 uA mean
-* starts at 336.5 ns.
+* The photocurrent holds 20 uA from before enable until acq falls (361.4 ns at tt), and PRBS7 at a 10 uA mean
+* starts at 362.2 ns.
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
 .param reset_release=100n enable_start=207.3n enable_ramp=0.1n clock_cycles=40
 
