@@ -97,7 +97,7 @@ Operation
 
 The controller sets vdda for the mode while enable is low, sets mode, and raises enable. The sequencer synchronises
 enable in two flip-flops, latches mode, drives the mode's code as a thermometer word, and holds acq high for
-N_ACQ = 8 clock periods (102.9 ns). While acq is high the offset loop runs through its fast resistors and nulls the
+N_ACQ = 10 clock periods (128.6 ns). While acq is high the offset loop runs through its fast resistors and nulls the
 average of the limiter output. At release the fast resistors are switched out, and the high-pass corner falls below
 40 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 61 ns at the three corners and
 55 ns over the 20 mismatch samples.
@@ -134,8 +134,8 @@ largest deviation of the TIA output after the falling 50% point of acq, against 
      - 0.11 mV
 
 Over the 20 mismatch samples at tt, acquisition takes 20.7 to 31.1 ns (622 Mb/s) and 24.6 to 32.3 ns (155 Mb/s),
-and the kick is at most 0.13 mV. At the crossings of the ranges the slowest acquisition is ACQ_CROSS
-(doc/crossings.rst). N_ACQ = 8 releases the loop 102.9 ns after en, MARGIN times the slowest acquisition found. The
+and the kick is at most 0.13 mV. At the crossings of the ranges the slowest acquisition is 76 ns after en, in the
+155 Mb/s mode at slow_hot (doc/crossings.rst). N_ACQ = 10 releases the loop 128.6 ns after en, 1.7 times that. The
 acq and acqb lines of the offset loop's switches pass through 75 kohm, which stretches the release edge to a few
 nanoseconds so that the switches' charge does not kick the TIA output.
 

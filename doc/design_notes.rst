@@ -120,6 +120,17 @@ Release kick on the TIA output
    fast_hot the kick fell to 0.16 mV with 40 kohm and to 0.04 mV with 140 kohm, and 75 kohm was taken between them.
    wake_622 from ``signoff sim`` fell from 129 ns to 47 ns at tt and 54 ns at fast_hot.
 
+Acquisition count
+   With the release kick gone the wake-up time is the acquisition itself, so N_ACQ only has to outlast the slowest
+   acquisition. The wake bench's acquisition time (the last instant before release at which the TIA output lies more
+   than 0.5 mV from its value at release) was at most 38 ns at the three corners and 32 ns over the 20 mismatch
+   samples. The crossings were slower: at slow_hot in the 155 mode the loop decays with a time constant near 17 ns
+   and was within 0.5 mV of its release value only 76 ns after en, and with N_ACQ = 8 (102.9 ns) the output still
+   moved by 0.37 mV over the last two periods before release, so the bench flagged it as unsettled. The count is set
+   so that release comes at least 1.5 times the slowest acquisition after en (114 ns, N_ACQ = 9) and the bench's
+   settled flag holds at every corner, crossing and sample, which took N_ACQ = 10 (128.6 ns). The wake-up figures
+   do not move with the count, and the preamble that the port rules ask for grows by 25.7 ns.
+
 Operating point not found
    Cause: the operating point of the closed offset loop (an integrator of high DC gain inside the receiver) failed
    in gmin and source stepping at tt, and ngspice fell back to a transient that ran for minutes.

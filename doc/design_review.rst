@@ -149,8 +149,8 @@ later part says so and is listed in ``signoff/pending``.
      - medium
      - The nmos half of each acquisition switch let go 0.15 ns before the pmos half. 75 kohm in the acq and acqb
        lines of the switches stretch the release edge to a few nanoseconds, which cut the kick to 0.1 mV or less.
-       N_ACQ stays at 8, set from the slowest acquisition over the corners, the crossings and the mismatch samples
-       (datasheet, Operation).
+       N_ACQ is 10, set from the slowest acquisition over the corners, the crossings and the mismatch samples
+       (design notes, Acquisition count).
      - ``wake`` prints kick_*_mv and acq_*_ns at every corner and sample (0.13 mV at most over 20 samples). Rows
        wake_* and wake_*_mismatch. ``make crossings``, outside CI.
    * - R20

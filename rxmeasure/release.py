@@ -1,6 +1,7 @@
 import numpy as np
 
 from .error import MeasurementError
+from .settling import settling_time
 
 
 def _inside(time, instant, what):
@@ -31,29 +32,14 @@ def acquisition_time(time, values, start, release, tolerance, hold):
     """
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
-    if tolerance <= 0:
-        raise MeasurementError("the tolerance must be positive")
     if hold < 0:
         raise MeasurementError("the hold time must not be negative")
     _inside(time, start, "start")
     _inside(time, release, "release")
     if not start < release:
         raise MeasurementError(f"the start {start:g} s must come before the release {release:g} s")
-
-    final = float(np.interp(release, time, values))
-    inside = (time > start) & (time < release)
-    span = np.concatenate(([start], time[inside], [release]))
-    error = np.concatenate(([np.interp(start, time, values)], values[inside], [final])) - final
-
-    outside = np.flatnonzero(np.abs(error) > tolerance)
-    if len(outside) == 0:
-        raise MeasurementError(
-            f"the signal never leaves the {tolerance:g} band around its value at release")
-    last = outside[-1]
-    edge = np.copysign(tolerance, error[last])
-    share = (error[last] - edge) / (error[last] - error[last + 1])
-    settled = span[last] + share * (span[last + 1] - span[last])
-    drift = abs(float(np.interp(release - hold, time, values)) - final)
-    if release - settled < hold or drift > 0.25 * tolerance:
+    settled = settling_time(time, values, start, release, tolerance)
+    drift = abs(float(np.interp(release - hold, time, values)) - float(np.interp(release, time, values)))
+    if release - (start + settled) < hold or drift > 0.25 * tolerance:
         return float(release - start), False
-    return float(settled - start), True
+    return settled, True
