@@ -119,22 +119,22 @@ largest deviation of the TIA output after the falling 50% point of acq, against 
    * - acquisition from en, 622 Mb/s
      - 21.6 ns
      - 22.0 ns
-     - 31.5 ns
+     - 32.4 ns
    * - acquisition from en, 155 Mb/s
      - 26.9 ns
      - 38.2 ns
-     - 36.9 ns
+     - 36.5 ns
    * - kick at release, 622 Mb/s
      - 0.05 mV
-     - 0.04 mV
+     - 0.03 mV
      - 0.10 mV
    * - kick at release, 155 Mb/s
-     - 0.06 mV
-     - 0.02 mV
-     - 0.11 mV
+     - 0.04 mV
+     - 0.01 mV
+     - 0.08 mV
 
-Over the 20 mismatch samples at tt, acquisition takes 20.7 to 31.1 ns (622 Mb/s) and 24.6 to 32.3 ns (155 Mb/s),
-and the kick is at most 0.13 mV. At the crossings of the ranges the slowest acquisition is 76 ns after en, in the
+Over the 20 mismatch samples at tt, acquisition takes 20.7 to 31.1 ns (622 Mb/s) and 24.7 to 32.3 ns (155 Mb/s),
+and the kick is at most 0.08 mV. At the crossings of the ranges the slowest acquisition is 76 ns after en, in the
 155 Mb/s mode at slow_hot (doc/crossings.rst). N_ACQ = 10 releases the loop 128.6 ns after en, 1.7 times that. The
 acq and acqb lines of the offset loop's switches pass through 75 kohm, which stretches the release edge to a few
 nanoseconds so that the switches' charge does not kick the TIA output.
@@ -222,7 +222,7 @@ share of that level. The common mode (out_p + out_n) / 2 is taken from the start
    * - overshoot, 622 Mb/s
      - 16.2%
      - 19.8%
-     - 2.7%
+     - 2.8%
    * - common mode, 622 Mb/s
      - 1015 to 1099 mV
      - 939 to 1058 mV

@@ -54,16 +54,16 @@ listed in signoff/pending with their reasons.
 | high-pass corner after release, 155 Mb/s mode | at most 100 | 10.595 | kHz | tt | 8.388 | 10.595 | met on the schematic | extracted TIA |
 | input-referred noise, 155 Mb/s mode | at most 100 | 98.597 | nA | tt | 98.597 | 98.597 | met on the schematic | extracted TIA |
 | input-referred noise, 622 Mb/s mode | at most 250 | 224.28 | nA | tt | 224.28 | 224.28 | met on the schematic (stretch) | extracted TIA |
-| wake-up from enable, 622 Mb/s mode | at most 200 | 53.488 | ns | fast_hot | 42.571 | 53.488 | met on the schematic | extracted TIA |
-| wake-up from enable, 155 Mb/s mode | at most 200 | 61.03 | ns | slow_cold | 50.757 | 61.03 | met on the schematic | extracted TIA |
-| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 54.988 | ns | tt sample 2 | 41.933 | 54.988 | met on the schematic | extracted TIA |
-| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 52.843 | ns | tt sample 2 | 48.159 | 52.843 | met on the schematic | extracted TIA |
-| power from both rails, 622 Mb/s mode | at most 14 | 7.1813 | mW | tt | 7.1813 | 7.1813 | met on the schematic | extracted TIA |
-| power from both rails, 155 Mb/s mode | at most 5.5 | 2.9681 | mW | tt | 2.9681 | 2.9681 | met on the schematic | extracted TIA |
+| wake-up from enable, 622 Mb/s mode | at most 200 | 53.892 | ns | fast_hot | 42.572 | 53.892 | met on the schematic | extracted TIA |
+| wake-up from enable, 155 Mb/s mode | at most 200 | 61.06 | ns | slow_cold | 50.808 | 61.06 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 54.984 | ns | tt sample 2 | 41.932 | 54.984 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 52.942 | ns | tt sample 2 | 48.187 | 52.942 | met on the schematic | extracted TIA |
+| power from both rails, 622 Mb/s mode | at most 14 | 7.1816 | mW | tt | 7.1816 | 7.1816 | met on the schematic | extracted TIA |
+| power from both rails, 155 Mb/s mode | at most 5.5 | 2.9682 | mW | tt | 2.9682 | 2.9682 | met on the schematic | extracted TIA |
 | power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7192 | uA | fast_hot | 1.7192 | 1.7192 | met on the schematic | extracted TIA |
 | power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.3658 | uA | fast_hot | 1.3658 | 1.3658 | met on the schematic | extracted TIA |
-| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.9905 | UI | tt | 0.9905 | 0.9905 | met on the schematic | extracted TIA |
-| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.9963 | UI | tt | 0.9963 | 0.9963 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99057 | UI | tt | 0.99057 | 0.99057 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.997 | UI | tt | 0.997 | 0.997 | met on the schematic | extracted TIA |
 | bit errors over a PRBS7 record, 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
 | bit errors over a PRBS7 record, 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
 | TIA loop phase margin, 622 Mb/s mode | at least 45 | 59.704 | deg | fast_hot | 59.704 | 68.05 | met on the schematic | extracted TIA |
@@ -74,8 +74,8 @@ listed in signoff/pending with their reasons.
 | offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 67.831 | deg | tt | 67.831 | 78.806 | met on the schematic | extracted TIA |
 | offset loop phase margin after release, 622 Mb/s mode | at least 45 | 80.383 | deg | slow_cold | 80.383 | 90.372 | met on the schematic | extracted TIA |
 | offset loop phase margin after release, 155 Mb/s mode | at least 45 | 88.799 | deg | slow_cold | 88.799 | 94.313 | met on the schematic | extracted TIA |
-| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 43.848 | ns | fast_hot | 33.232 | 43.848 | met on the schematic | extracted TIA |
-| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 53.647 | ns | slow_cold | 42.693 | 53.647 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 44.201 | ns | fast_hot | 33.234 | 44.201 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 53.714 | ns | slow_cold | 42.768 | 53.714 | met on the schematic | extracted TIA |
 | model against the extracted 622 Mb/s bandwidth | at most 10 |  | % |  |  |  | not measured |  |
 | horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 |  | UI |  |  |  | not measured (stretch) |  |
 | self-checking sequencer bench failures | at most 0 |  |  |  |  |  | not measured |  |
@@ -98,7 +98,7 @@ make crossings JOBS=3  # the shortest benches at the crossings of the ranges, ou
 make rail-skew JOBS=3  # rx_ac and rx_prbs with vdda 5% high and vddd 5% low
 ```
 
-Two runs of the port rules at tt are make targets outside CI, each on one core for 15 to 35 minutes. Their
+Two runs of the port rules at tt are make targets outside CI, each on one core for 15 to 50 minutes. Their
 configuration is runs/port_rules.toml, and their results are in the datasheet.
 
 ```
