@@ -6,10 +6,11 @@ both rails 5% low and wcs passives, and fast_hot is ff at 85 C with both rails 5
 specification's ranges also allow them to cross. Each block's shortest testbench, the wake-up bench and the PRBS
 bench are therefore run at the six crossings below.
 
-Every figure on this page comes from one run of ``make crossings JOBS=3``, which calls ``signoff run
-runs/crossings.toml -j 3``. It ran once, outside CI, on the schematic netlists with estimated wire loads, and ended
-with SIGNOFF PASS. No block is drawn or extracted yet. ``make rail-skew`` repeats ``rx_ac`` and ``rx_prbs`` at
-rail_skew alone and gave the same figures.
+Every figure on this page comes from one run of ``make crossings JOBS=2``, which calls ``signoff run
+runs/crossings.toml -j 2``. It ran once, outside CI, and ended with SIGNOFF PASS. Like the sign-off run it simulates
+the TIA as drawn and extracted, with the other blocks' schematics and estimated wire loads between blocks, and the
+acquisition count of 10. ``make rail-skew`` repeats ``rx_ac`` and ``rx_prbs`` at rail_skew alone. It gave the same
+figures in an earlier run on the schematic TIA and was not repeated for this page.
 
 Crossings
 ---------
@@ -66,8 +67,8 @@ vddd is the digital rail that feeds the sequencer and the gate drivers. vdda is 
 Configuration
 -------------
 
-``runs/crossings.toml`` is of kind models with ``models.no_liberty``, like the sign-off configuration, and repeats
-its library, SPICE options and bench definitions. It is kept outside ``signoff/`` because CI runs every
+``runs/crossings.toml`` is of kind models with ``models.no_liberty``, like the sign-off configuration, and takes
+the same blocks, SPICE options and benches from ``benches/receiver.toml``. It is kept outside ``signoff/`` because CI runs every
 configuration there. Each row repeats the limit of the locked row of the same name. The configuration includes no
 locked limits file, and the lock check passes it with the note "this configuration includes no locked
 \*.limits.toml, so its limits are its own".
@@ -107,27 +108,27 @@ No row misses at any crossing. A blank cell is a row that is not judged at that 
 =================  ========================  =====  ========  =========  ============  ======  ======  =========
 Row                Limit                     Unit   slow_hot  fast_cold  fast_hot_low  ss_bcs  ff_wcs  rail_skew
 =================  ========================  =====  ========  =========  ============  ======  ======  =========
-zt_622             at least 60               dBohm  65.65     63.52      61.29         62.58   67.33   61.57
+zt_622             at least 60               dBohm  65.65     63.53      61.30         62.59   67.32   61.58
 zt_155             at least 60               dBohm  64.74     63.63      60.77         61.66   67.49   61.52
-zt_match           at most 2                 dB     0.91      0.10       0.52          0.92    0.16    0.05
-bw_622             at least 430              MHz    529.2     734.5      671.5         675.8   608.1   721.6
-bw_155             at least 90, at most 160  MHz    99.7      155.0      149.1         142.3   110.3   155.5
+zt_match           at most 2                 dB     0.90      0.09       0.53          0.93    0.16    0.06
+bw_622             at least 430              MHz    508.7     713.8      638.8         648.7   598.8   691.0
+bw_155             at least 90, at most 160  MHz    95.9      151.8      146.3         137.2   107.3   153.9
 hp_622             at most 100               kHz    21.7      48.4       22.5          31.9    41.4    23.6
-hp_155             at most 100               kHz    5.2       16.0       6.6           7.8     14.2    8.4
-wake_622           at most 200               ns     53.1      128.8      128.8         128.8   128.8   128.8
-wake_155           at most 200               ns     84.1      47.9       66.0          67.9    52.8    54.5
+hp_155             at most 100               kHz    5.23      16.0       6.64          7.76    14.2    8.37
+wake_622           at most 200               ns     54.8      43.5       48.8          47.3    60.4    53.6
+wake_155           at most 200               ns     89.0      48.6       68.7          71.4    57.3    56.8
 powerdown_622      at most 10                uA                          1.56                          1.79
 powerdown_155      at most 10                uA                          1.27                          1.35
-eye_622            at least 0.7              UI     0.991     0.995      0.989         0.994   0.993   0.987
-eye_155            at least 0.7              UI     0.981     0.997      0.975         0.986   0.992   0.979
+eye_622            at least 0.7              UI     0.985     0.993      0.987         0.992   0.987   0.984
+eye_155            at least 0.7              UI     0.982     0.997      0.976         0.986   0.992   0.979
 errors_622         at most 0                        0         0          0             0       0       0
 errors_155         at most 0                        0         0          0             0       0       0
-tia_pm_622         at least 45               deg    74.3      60.5       68.9          69.2    65.6    64.0
-tia_pm_155         at least 45               deg    108.5     85.5       98.8          103.9   90.7    88.6
-replica_pm_622     at least 45               deg    80.2      62.7       67.2          69.2    75.5    62.1
-replica_pm_155     at least 45               deg    103.8     81.5       91.1          97.2    90.9    81.9
-offset_pm_acq_622  at least 45               deg    66.9      59.2       73.7          69.0    54.9    72.2
-offset_pm_acq_155  at least 45               deg    78.5      62.5       82.6          80.5    51.4    79.1
+tia_pm_622         at least 45               deg    70.9      56.1       66.1          65.7    61.0    60.2
+tia_pm_155         at least 45               deg    110.4     83.1       100.0         105.7   87.8    87.6
+replica_pm_622     at least 45               deg    77.0      58.5       63.6          65.4    71.6    58.0
+replica_pm_155     at least 45               deg    102.3     78.8       88.9          95.3    88.7    79.2
+offset_pm_acq_622  at least 45               deg    66.7      58.9       73.6          68.9    54.6    72.1
+offset_pm_acq_155  at least 45               deg    78.5      62.6       82.6          80.5    51.5    79.1
 offset_pm_rel_622  at least 45               deg    86.4      83.6       89.0          86.4    80.6    90.4
 offset_pm_rel_155  at least 45               deg    91.8      89.1       94.3          91.8    87.7    94.4
 =================  ========================  =====  ========  =========  ============  ======  ======  =========
@@ -136,19 +137,21 @@ The closest figures and their causes are:
 
 zt_155 at fast_hot_low (60.77 dBohm, 0.77 dB above the limit)
    The bcs rhigh array gives the smallest feedback resistance, and the 0.855 V rail leaves the least drop across
-   the stage loads, so the TIA has its lowest open-loop gain. The loop margin at this crossing (98.8 deg against
-   88.6 deg at rail_skew) shows the lower gain. The same row at fast_hot gives 61.52 dBohm.
+   the stage loads, so the TIA has its lowest open-loop gain. The same row at fast_hot gives 61.52 dBohm.
 
-bw_155 at rail_skew and fast_cold (155.5 and 155.0 MHz, under the 160 MHz limit)
-   Both have the bcs MIM banks and fast devices. rail_skew has the analog conditions of fast_hot, and its figure
-   equals the sign-off run's 155.46 MHz there.
+bw_155 at rail_skew (153.9 MHz, under the 160 MHz limit) and at slow_hot (95.9 MHz, over the 90 MHz limit)
+   rail_skew has the analog conditions of fast_hot, and its figure equals the sign-off run's 153.85 MHz there.
+   slow_hot lies 4 MHz above slow_cold's 91.9 MHz, so slow_cold stays the lower end of the window.
 
-bw_622 at slow_hot (529.2 MHz)
+bw_622 at slow_hot (508.7 MHz)
    Slow devices at 85 C have the least transconductance of any corner, and the wcs passives add the largest load.
-   The band lies 14 MHz below slow_cold's 543.3 MHz and 99 MHz above the limit. The 155 Mb/s band is also lowest
-   at slow_hot (99.7 MHz) but stays above slow_cold's 96.7 MHz.
+   The band lies 20 MHz below slow_cold's 528.3 MHz and 79 MHz above the limit.
 
-offset_pm_acq_155 at ff_wcs (51.4 deg)
+tia_pm_622 and replica_pm_622 at fast_cold and rail_skew (56.1 and 58.0 deg)
+   Fast devices give the TIA its highest loop gain, and the extracted wiring on tia_fb and the switch nodes takes a
+   few degrees more than the schematic did (60.5 and 62.1 deg there).
+
+offset_pm_acq_155 at ff_wcs (51.5 deg)
    ff devices and the wcs rhigh array give the highest front-end gain (67.5 dBohm), so the acquisition loop crosses
    unity at 26.8 MHz, against 5.8 to 22.7 MHz at the other crossings. The wcs banks also hold the 155 Mb/s band
    at 110 MHz, only four times that frequency, so the band-limit poles take the most phase here.
@@ -163,9 +166,10 @@ Correction device saturation at ff_wcs (not a row)
 Wake-up and the acquisition count
 ---------------------------------
 
-With N_ACQ = 8 the sequencer raises en 25.5 ns after enable and releases acquisition eight 12.86 ns clock periods
-later, about 128.6 ns after enable. The table gives the wake-up rows and, from the ``wake`` waveforms, the last
-instant before release at which the TIA's differential output lies more than 1 mV from its final value.
+The sequencer raises en 25.5 ns after enable and releases acquisition ten 12.86 ns clock periods later, 154 ns after
+enable. ``wake`` prints the acquisition time (from en to the last instant before release at which the TIA output
+lies more than 0.5 mV from its value at release) and the kick at release (the largest later deviation from that
+value). The acquisition was flagged as settled at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -173,51 +177,58 @@ instant before release at which the TIA's differential output lies more than 1 m
    * - Crossing
      - wake_622_ns
      - wake_155_ns
-     - Acquired, 622 Mb/s (ns)
-     - Acquired, 155 Mb/s (ns)
-     - Peak at release, 622 Mb/s (mV)
+     - acq_622_ns
+     - acq_155_ns
+     - kick_622_mv
+     - kick_155_mv
    * - slow_hot
-     - 53.07
-     - 84.06
-     - 52.9
-     - 83.8
-     - 0.60
+     - 54.75
+     - 89.03
+     - 30.7
+     - 76.0
+     - 0.04
+     - 0.02
    * - fast_cold
-     - 128.75
-     - 47.94
-     - 43.4
-     - 47.7
-     - 1.72
+     - 43.47
+     - 48.59
+     - 18.6
+     - 25.7
+     - 0.08
+     - 0.04
    * - fast_hot_low
-     - 128.76
-     - 66.05
-     - 48.0
-     - 65.2
-     - 1.14
+     - 48.78
+     - 68.73
+     - 24.2
+     - 54.2
+     - 0.08
+     - 0.05
    * - ss_bcs
-     - 128.79
-     - 67.88
-     - 44.7
-     - 67.4
-     - 1.06
+     - 47.26
+     - 71.43
+     - 24.0
+     - 55.7
+     - 0.08
+     - 0.04
    * - ff_wcs
-     - 128.78
-     - 52.79
-     - 60.8
-     - 52.6
-     - 1.13
+     - 60.40
+     - 57.31
+     - 39.4
+     - 33.4
+     - 0.04
+     - 0.04
    * - rail_skew
-     - 128.76
-     - 54.50
-     - 54.2
-     - 54.2
-     - 1.42
+     - 53.58
+     - 56.84
+     - 32.1
+     - 38.1
+     - 0.09
+     - 0.08
 
-In the 622 Mb/s mode the offset loop has acquired by 61 ns at every crossing. At five crossings a spike of 1.06 to
-1.72 mV appears on the TIA output as acq falls, and stays above 1 mV for 26 to 260 ps. Because it leaves the 1 mV
-band, wake_622_ns equals the release time there and moves with N_ACQ by 12.86 ns a count. In the 155 Mb/s mode the
-spike is at most 0.85 mV, and wake_155_ns is the acquisition itself. It is longest at slow_hot (84.1 ns), where the
-acquisition loop crosses unity at its lowest frequency (5.8 MHz). Release at N_ACQ = 8 comes 44 ns after that.
+The slowest acquisition is 76.0 ns, in the 155 Mb/s mode at slow_hot, where the acquisition loop crosses unity at
+its lowest frequency. Release comes 128.6 ns after en, 1.7 times that. An earlier run of this page with N_ACQ = 8
+(102.9 ns) found the same acquisition still moving by 0.37 mV over the last two periods before release, and before
+the release edge was slowed a kick of 1.06 to 1.72 mV at five crossings set wake_622 to the release instant
+(128.8 ns). With the slowed edge the kick is 0.09 mV or less, and every wake-up figure is the acquisition itself.
 
 Rail skew
 ---------
@@ -226,6 +237,6 @@ rail_skew holds vdda 5% high while vddd, which drives the array switches and the
 low. The first array switch of the 622 Mb/s code keeps 398 mV of overdrive, against 209 mV at ss_bcs. The bias
 block's gates in the vdda domain see an input high of 1.14 V on a 1.26 V rail. The high-pass corners after release
 (23.6 and 8.4 kHz) show that the released offset-loop gates stay off. The limited data show no error in either
-mode, with eyes of 0.987 UI at 622 Mb/s and 0.979 UI at 155 Mb/s. Where the sign-off run names fast_hot as the
-worst corner (zt_622, zt_155, bw_155, tia_pm_*, replica_pm_*), rail_skew agrees with it within 0.01 dB, 0.01 MHz
-and 0.6 deg. The power-down current on the 622 Mb/s supplies is 1.79 uA, against 1.72 uA at fast_hot.
+mode, with eyes of 0.984 UI at 622 Mb/s and 0.979 UI at 155 Mb/s. Where the sign-off run names fast_hot as the
+worst corner (zt_622, zt_155, bw_155, replica_pm_622), rail_skew agrees with it within 0.01 dB, 0.1 MHz and 0.1 deg. The
+power-down current on the 622 Mb/s supplies is 1.79 uA.
