@@ -184,14 +184,14 @@ to the last wrong decision, and the margin is the least distance of those decisi
      - 622 Mb/s
      - 3.0 us
      - 0 (no error)
-     - 309 mV
-     - 0.98 UI
+     - 308 mV
+     - 0.96 UI
    * - PRBS7 from enable
      - 155 Mb/s
      - 3.0 us
-     - 0 (no error)
-     - 123 mV
-     - 0.88 UI
+     - not recovered within 3.0 us
+     - -120 mV (wrong by a full level)
+     - not measured
 
 With the one level held, no bit is wrong in these noiseless runs, but the threshold sits within a few millivolts of
 the one level after release, which leaves no room for noise, and 6 to 7 us later the eye is still 0.82 and 0.63 UI

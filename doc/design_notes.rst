@@ -212,3 +212,11 @@ pd_in bus on a higher metal
    of rx_ac on the extracted TIA then gave 91.9 MHz at slow_cold, 119.9 MHz at tt and 153.9 MHz at fast_hot. The
    cost is noise: noise_155 rose from 96.5 to 98.6 nA at tt against the 100 nA limit. A larger step was not taken
    because of that.
+
+Slow operating points with the extracted TIA
+   Cause: the extraction leaves one floating net for the body of each of the 135 resistors, which carries only
+   capacitance and which signoff ties down with 1e15 ohm. Every operating point then needed gmin stepping, and
+   tia_loop at fast_hot took about 6 minutes instead of 8 seconds.
+   Fix: ``rshunt=1e12`` in the SPICE options of both configurations puts 1 pS on every node. tia_loop at fast_hot
+   gave the same four margins to 0.1 deg in a comparison run of both decks, once outside CI, and the whole CI run on a
+   clean clone took 11 minutes on 8 cores with every bench on the extracted TIA.
