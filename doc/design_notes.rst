@@ -218,5 +218,5 @@ Slow operating points with the extracted TIA
    capacitance and which signoff ties down with 1e15 ohm. Every operating point then needed gmin stepping, and
    tia_loop at fast_hot took about 6 minutes instead of 8 seconds.
    Fix: ``rshunt=1e12`` in the SPICE options of both configurations puts 1 pS on every node. tia_loop at fast_hot
-   gave the same four margins to 0.1 deg in a comparison run of both decks, once outside CI, and the whole CI run on a
-   clean clone took 11 minutes on 8 cores with every bench on the extracted TIA.
+   gave the same four margins to 0.1 deg as a run without the shunt (each run once, outside CI), and the whole CI
+   run on a clean clone took 11 minutes on 8 cores with every bench on the extracted TIA.
