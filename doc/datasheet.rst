@@ -171,15 +171,15 @@ to the last wrong decision, and the margin is the least distance of those decisi
    * - one level until release
      - 622 Mb/s
      - 7.0 us
-     - 0 (no error)
-     - 0.48 mV
+     - 570 ns
+     - -31 mV
      - 0.82 UI
    * - one level until release
      - 155 Mb/s
      - 7.0 us
      - 0 (no error)
-     - 5.1 mV
-     - 0.63 UI
+     - 3.0 mV
+     - 0.62 UI
    * - PRBS7 from enable
      - 622 Mb/s
      - 3.0 us
@@ -193,10 +193,13 @@ to the last wrong decision, and the margin is the least distance of those decisi
      - -120 mV (wrong by a full level)
      - not measured
 
-With the one level held, no bit is wrong in these noiseless runs, but the threshold sits within a few millivolts of
-the one level after release, which leaves no room for noise, and 6 to 7 us later the eye is still 0.82 and 0.63 UI
-against 0.99 and 1.00 UI in rx_prbs. With PRBS7 present during acquisition, no bit is wrong and the margin stays
-near the settled swing, but the offset frozen at release still narrows the 155 Mb/s eye to 0.88 UI 2 to 3 us later.
+Both runs simulate the extracted TIA with N_ACQ = 10. With the one level held, the 622 Mb/s mode makes errors for
+570 ns after release, and the 155 Mb/s mode decides every bit right in this noiseless run but with the threshold
+3 mV from the one level. 6 to 7 us after release the eye is still 0.82 and 0.62 UI, against 0.99 and 1.00 UI in
+rx_prbs. With PRBS7 present during acquisition the offset frozen at release depends on where in the pattern the
+release falls. In the 622 Mb/s mode no bit is wrong, and in the 155 Mb/s mode the frozen offset is larger than the
+signal, so every decision after release is wrong by a full level until the end of the 3.0 us record. (A run with
+N_ACQ = 8 and the schematic TIA released elsewhere in the pattern and had no error.) Both cases are recorded misses.
 The rule above stands for both cases.
 
 Output

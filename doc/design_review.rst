@@ -86,9 +86,9 @@ later part says so and is listed in ``signoff/pending``.
      - Acquiring on live data freezes a pattern-dependent offset.
      - medium
      - The input must hold its mean current until acq falls (a burst preamble), stated in the datasheet.
-     - The run ``make preamble-case`` at tt, once outside CI: no bit error after release, a margin of 309 mV
-       (622 Mb/s) and 123 mV (155 Mb/s), and an eye of 0.98 and 0.88 UI 2 to 3 us after release. Results in the
-       datasheet's port rules.
+     - The run ``make preamble-case`` at tt on the extracted TIA, once outside CI: the 622 Mb/s mode has no error
+       and a 0.96 UI eye, and the 155 Mb/s mode has not recovered 3.0 us after release. A recorded miss, listed in
+       ``signoff/pending`` (``preamble-case``). Figures in the datasheet's port rules.
    * - R12
      - rhigh's spread would push the 155 Mb/s pole out of its window.
      - note
@@ -99,9 +99,10 @@ later part says so and is listed in ``signoff/pending``.
      - high
      - Port rule: until acq falls the input sits at the mean current of the coming data (10 uA), not at a one or
        zero level. It is in the datasheet's port rules, and every bench holds the mean before its data.
-     - Benches ``wake`` and ``rx_prbs`` hold 10 uA before the data. The run ``make preamble-level`` at tt, once
-       outside CI, holds a one: no bit error in the noiseless run, but 0.48 mV (622 Mb/s) and 5.1 mV (155 Mb/s) of
-       margin after release, and an eye of 0.82 and 0.63 UI 6 to 7 us later. Results in the datasheet's port rules.
+     - Benches ``wake`` and ``rx_prbs`` hold 10 uA before the data. The run ``make preamble-level`` at tt on the
+       extracted TIA, once outside CI, holds a one: errors for 570 ns after release at 622 Mb/s, a threshold 3 mV
+       from the one level at 155 Mb/s, and eyes of 0.82 and 0.62 UI 6 to 7 us later. A recorded miss, listed in
+       ``signoff/pending`` (``preamble-level``).
    * - R14
      - Power-down needed the clock: with enable dropped and the clock stopped, en stayed high. With the clock
        running, the registers drew about 15 uA in power-down.
