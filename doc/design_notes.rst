@@ -168,8 +168,10 @@ Recovery read as zero with the threshold at the one level
 Layout
 ------
 
-The TIA is drawn by ``layout/tia.py`` and judged alone by ``signoff run signoff/tia.toml``. These notes record the
-DRC and LVS failures met while it was drawn.
+The TIA is drawn by ``layout/tia.py`` and judged alone by ``signoff run signoff/tia.toml``, and the receiver's
+configuration simulates its extracted netlist in every bench. None of the estimated wire loads in spice/thrurx.sp
+stood for the TIA's own wiring, because each of them sits on a net between two blocks, so all of them stay. These
+notes record the failures met while the TIA was drawn and returned to the benches.
 
 Segments written as single devices do not match
    Cause: LVS merges the eight drawn units of a segment into one rhigh of 24 um and compares lengths within 1%.
