@@ -288,13 +288,15 @@ def parser():
     eye = commands.add_parser("eye", parents=[window], help="horizontal eye opening")
     eye.add_argument("--name", type=figure_name, default="eye_ui")
 
-    errors = commands.add_parser("errors", parents=[window], help="bit errors against PRBS7")
-    errors.add_argument("--stimulus-start", type=number, required=True,
-                        help="start time given to the prbs command")
-    errors.add_argument("--stimulus-bits", type=count, help="bits given to the prbs command")
-    errors.add_argument("--max-latency", type=int, default=PERIOD - 1)
-    errors.add_argument("--invert", action="store_true",
-                        help="the chain inverts, so a high photocurrent reads as 0")
+    stimulus = argparse.ArgumentParser(add_help=False)
+    stimulus.add_argument("--stimulus-start", type=number, required=True,
+                          help="start time given to the prbs command")
+    stimulus.add_argument("--stimulus-bits", type=count, help="bits given to the prbs command")
+    stimulus.add_argument("--max-latency", type=int, default=PERIOD - 1)
+    stimulus.add_argument("--invert", action="store_true",
+                          help="the chain inverts, so a high photocurrent reads as 0")
+
+    errors = commands.add_parser("errors", parents=[window, stimulus], help="bit errors against PRBS7")
     errors.add_argument("--name", type=figure_name, default="errors")
 
     swing = commands.add_parser("swing", parents=[window],
@@ -326,16 +328,10 @@ def parser():
     release.add_argument("--settled", type=figure_name, default="acq_settled",
                          help="printed as 1, or 0 when the signal still moves at release")
 
-    recovery = commands.add_parser("recovery", parents=[window],
+    recovery = commands.add_parser("recovery", parents=[window, stimulus],
                                    help="time from release to the last bit error")
     recovery.add_argument("--release-vector", required=True,
                           help="release at the one falling 50%% crossing of this vector")
-    recovery.add_argument("--stimulus-start", type=number, required=True,
-                          help="start time given to the prbs command")
-    recovery.add_argument("--stimulus-bits", type=count, help="bits given to the prbs command")
-    recovery.add_argument("--max-latency", type=int, default=PERIOD - 1)
-    recovery.add_argument("--invert", action="store_true",
-                          help="the chain inverts, so a high photocurrent reads as 0")
     recovery.add_argument("--name", type=figure_name, default="recovery_ns")
     recovery.add_argument("--flag", type=figure_name, default="recovered",
                           help="printed as 1, or 0 when errors last into the window")

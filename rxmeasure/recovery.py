@@ -29,6 +29,7 @@ def recovery_time(time, values, release, start, period, bits, stimulus_start, st
     end = start + bits * period
     instants = crossings(time, values, threshold)
     if np.count_nonzero((instants >= start) & (instants <= end)) < minimum_crossings:
+        # still fails on a window that runs past the record
         decide(time, values, start, period, bits, 0.0, threshold)
         return record, False, None
     _, centre = eye_opening(time, values, start, period, bits, threshold, minimum_crossings)
