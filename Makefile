@@ -5,10 +5,13 @@ JOBS ?= 3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-# the feedback codes live in the benches' parameter file, so the sequencer and the decks agree
-CODE_622 := $(shell sed -n 's/.*code_622=\([0-9]*\).*/\1/p' benches/codes.inc)
-CODE_155 := $(shell sed -n 's/.*code_155=\([0-9]*\).*/\1/p' benches/codes.inc)
-N_ACQ ?= 10
+# the codes and the acquisition count live in the benches' parameter file, so the sequencer and the decks agree;
+# the RTL has no defaults, so a build that misses one fails
+SEQUENCE := benches/sequence.inc
+CODE_622 := $(shell sed -n 's/.*code_622=\([0-9]*\).*/\1/p' $(SEQUENCE))
+CODE_155 := $(shell sed -n 's/.*code_155=\([0-9]*\).*/\1/p' $(SEQUENCE))
+N_ACQ := $(shell sed -n 's/.*n_acq=\([0-9]*\).*/\1/p' $(SEQUENCE))
+$(if $(and $(CODE_622),$(CODE_155),$(N_ACQ)),,$(error $(SEQUENCE) must set code_622, code_155 and n_acq))
 
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc

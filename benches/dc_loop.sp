@@ -1,7 +1,7 @@
 * dc_loop: offset loop gain by Tian's method in acquisition and after release, both modes
 .include ../spice/thrurx.sp
 .include fixtures.inc
-.include codes.inc
+.include sequence.inc
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
 
 * bench supplies

@@ -1,7 +1,7 @@
 * powerdown: supply current with en low and 10 uA of photocurrent, receiver pins and gate drivers, both supplies
 .include ../spice/thrurx.sp
 .include fixtures.inc
-.include codes.inc
+.include sequence.inc
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
 
 * bench supplies

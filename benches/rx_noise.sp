@@ -1,7 +1,7 @@
 * rx_noise: output noise of the receiver from .noise, input-referred over the transimpedance at 1 MHz, both modes
 .include ../spice/thrurx.sp
 .include fixtures.inc
-.include codes.inc
+.include sequence.inc
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
 
 * bench supplies

@@ -3,9 +3,9 @@
 // Two sequencers in one co-simulation, one for each receiver of a bench. ngspice can load only one
 // Icarus instance in a run, so the benches that hold both modes share this wrapper.
 module sequencer_pair #(
-    parameter logic [3:0] CODE_622 = 4'd2,
-    parameter logic [3:0] CODE_155 = 4'd0,
-    parameter int unsigned N_ACQ = 8
+    parameter logic [3:0] CODE_622,
+    parameter logic [3:0] CODE_155,
+    parameter int unsigned N_ACQ
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -4,7 +4,7 @@
 .include ../spice/limiting_amp.sp
 .include ../spice/bias.sp
 .include fixtures.inc
-.include codes.inc
+.include sequence.inc
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
 
 * bench supplies

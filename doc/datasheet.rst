@@ -88,7 +88,7 @@ Modes
      - half
      - 3.0 mW
 
-The codes are set once at the typical corner in ``benches/codes.inc``, from which make also builds the sequencer.
+The codes are set once at the typical corner with the acquisition count in ``benches/sequence.inc``, from which make also builds the sequencer.
 The power figures include the gate drivers on vddd but not the sequencer's own logic, whose share must come from
 the flow's power report (not built yet).
 

@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module wake_sequencer #(
-    parameter logic [3:0] CODE_622 = 4'd3,
-    parameter logic [3:0] CODE_155 = 4'd1,
-    parameter int unsigned N_ACQ = 8
+    parameter logic [3:0] CODE_622,
+    parameter logic [3:0] CODE_155,
+    parameter int unsigned N_ACQ
 ) (
     input  logic        clk,
     input  logic        rst_n,
