@@ -9,8 +9,8 @@ amplifier. Between bursts the receiver is powered down, and the wake sequencer b
 
 Every figure in this document comes from ``signoff run signoff/thrurx.toml`` unless it names another run. That run
 simulates the TIA as drawn and extracted (capacitance only), and the offset loop, limiting amplifier, output buffer
-and bias from their schematics with estimated wire loads between the blocks. The results of every row are in the
-README's table.
+and bias from their schematics with estimated wire loads between the blocks. The results of every row are listed
+under Results below and in the README's table.
 
 Pins
 ----
@@ -265,6 +265,15 @@ The sampler's input pair must therefore accept the following range, taken from t
      - 0.94 to 1.13 V
      - 0.78 to 0.88 V
 
+Results
+-------
+
+The table gives every row of the specification from the sign-off run, with the bench that printed it and what that
+bench simulated. Mismatch rows are run over 20 fixed-seed samples at tt. It is written by
+``python3 doc/results.py build/signoff/thrurx doc/results.rst`` after the run.
+
+.. include:: results.rst
+
 Curves
 ------
 
@@ -279,6 +288,12 @@ Curves
 
    PRBS7 at the outputs after wake-up at tt (rx_prbs), noiseless transistor simulation. The horizontal eye is
    0.99 UI in both modes.
+
+.. figure:: wake.png
+
+   Wake-up of the TIA output (tia_out - ref_out, less its value 5 us after enable) from the 50% point of enable,
+   at the three corners (wake). The shaded band is the 1 mV that ends the wake-up time, and the vertical line
+   is the release of the offset loop, 154 ns after enable.
 
 The curves are drawn by ``PYTHONPATH=. python3 doc/plots.py build/signoff/thrurx`` from the data files of the sign-off run.
 
@@ -323,22 +338,37 @@ Changes from the 65 nm original
 -------------------------------
 
 The technique comes from K. Park, B. C. Kim, B. Jung and W.-S. Oh, "A 1-13 Gbps tunable optical receiver with
-supply voltage scaling", IEICE Electronics Express. thrurx keeps its idea, a supply that falls with the bit rate and a
-switched feedback array that holds the transimpedance, and changes the following.
+supply voltage scaling", IEICE Electronics Express. thrurx keeps its idea, a supply that falls with the bit rate and
+a switched feedback array that holds the transimpedance (Section 2 of that letter), and changes the following.
 
-* Two fixed rates and supplies (622 Mb/s at 1.2 V, 155 Mb/s at 0.9 V) instead of a range of 1 to 13 Gb/s between
-  0.8 and 1.2 V, because the 130 nm devices are slower and the link needs only two rates.
-* The array is one fixed segment of two rhigh units and fifteen switched segments of eight units, instead of
-  sixteen equal 10 kohm segments (Section 2). The NMOS switches must close with a 1.14 V gate at an output level
-  near 0.65 V at slow_cold, so they are long devices, most of the conductance is fixed, and at most two switches
-  are closed.
+* The process is IHP SG13G2, built from its 1.2 V MOS devices, rhigh and rppd resistors and MIM capacitors, in
+  place of a 65 nm CMOS process. The supply scales from 1.2 V to 0.9 V, each +-5%, where the original spans 1.2 V
+  to 0.8 V.
+* There are two fixed rates (622.08 Mb/s and 155.52 Mb/s) instead of a range of 1 to 13 Gb/s. The 130 nm devices
+  are slower, the link needs only two rates, and each rate gets a supply, a code and a band that are checked at
+  every corner.
+* The feedback array is one fixed segment of two rhigh units in parallel (2.3 kohm) and fifteen switched segments
+  of eight units in series (36.8 kohm each), where the original has sixteen equal 10 kohm segments for 0.65 to
+  10 kohm (Section 2). The code is 2 at 622 Mb/s (about 2.05 kohm) and 0 at 155 Mb/s (2.3 kohm). The NMOS switches
+  must close with a 1.14 V gate at an output level near 0.65 V at slow_cold, so they are long devices, the fixed
+  segment holds most of the conductance, and at most two switches are closed.
 * The TIA's three common-source stages take local resistive feedback on stages 2 and 3 instead of the original's
   active feedback stage. It lowers the loop gain to about 20 dB for 63 deg of margin with 0.35 pF at the input,
   with no device added to the signal path.
-* The offset cancellation buffer becomes an active-RC integrator driving a correction pair against a half-scale
-  replica TIA, with fast resistors switched in during acquisition, because the link powers down between bursts
-  and must wake in 200 ns.
-* Switched MIM banks narrow the band in the 155 mode, because at a fixed 60 dBohm the supply alone does not lower
-  the band enough for the noise limit.
-* The output driver sets the common mode of an on-chip sampler instead of driving 50 ohm.
-* Power-down switches and the wake sequencer are added.
+* The band is narrowed by switched MIM banks on the first two limiter stages in the 155 Mb/s mode. At a fixed
+  60 dBohm the lower supply alone does not narrow the band enough for the noise limit, and the original's
+  alternative of a larger feedback resistance (Section 2) would raise the transimpedance instead.
+* The DC-offset cancellation buffer becomes an offset loop: an active-RC integrator drives a correction pair
+  against a half-scale replica TIA, with fast resistors switched in while acq is high and released after N_ACQ
+  clock periods. The link powers down between bursts and must wake in 200 ns, so the loop must acquire fast and
+  then hold a corner below 100 kHz.
+* The wake sequencer, the power-down switches and the vdda-domain gate drivers are added. The original sets its
+  supply and code from outside the chip (Section 4).
+* The output driver sets the common mode of an on-chip sampler pair instead of driving a 50 ohm load.
+
+The original reports under 5 pJ/bit at every rate once supply and feedback are scaled, against 63.4 pJ/bit at
+1 Gb/s without scaling (Section 3). thrurx takes 11.5 pJ/bit at 622 Mb/s (7.18 mW) and 19.1 pJ/bit at 155 Mb/s
+(2.97 mW) at tt. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s mode's power, or 46 pJ/bit
+(an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of 2.4. The energy per bit stays
+above the original's because both rates lie below the original's range with blocks of the same kind, and because the
+155 Mb/s mode's power falls to 41% of the 622 Mb/s mode's while its rate falls to 25%.

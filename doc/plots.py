@@ -2,7 +2,8 @@
 
     PYTHONPATH=. python3 doc/plots.py build/signoff/thrurx
 
-writes doc/response.png (rx_ac at each corner) and doc/eye.png (rx_prbs at tt). The run simulates the extracted
+writes doc/response.png (rx_ac at each corner), doc/eye.png (rx_prbs at tt) and doc/wake.png (wake at each corner).
+The run simulates the extracted
 TIA with the other blocks' schematics; the run folder names the corner of each trace. It needs matplotlib.
 """
 
@@ -65,10 +66,40 @@ def eye(run, out):
     figure.savefig(out)
 
 
+def wake(run, out):
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.8), dpi=100, sharey=True)
+    for axis, (name, acq, title) in zip(axes, (("d622", "v(acq6)", "622 Mb/s"), ("d155", "v(acq1)", "155 Mb/s"))):
+        for corner, style in zip(CORNERS, ("-", "--", ":")):
+            path = run / "spec" / "wake" / corner / "wake.dat"
+            if not path.exists():
+                raise SystemExit(f"plots: no {path}; run signoff first")
+            data = read_wrdata(path, "time")
+            time, enable = data.scale, data.real("v(enable)")
+            start = time[np.argmax(enable > 0.6)]
+            final = data.real(name)[-1]
+            kept = (time >= start - 20e-9) & (time <= start + 300e-9)
+            line, = axis.plot(1e9 * (time[kept] - start), 1e3 * (data.real(name)[kept] - final), style,
+                              label=corner)
+            release = time[(time > start) & (data.real(acq) < 0.6)]
+            if release.size:
+                axis.axvline(1e9 * (release[0] - start), color=line.get_color(), linestyle=style, linewidth=0.6)
+        axis.axhspan(-1, 1, color="0.85")
+        axis.set_yscale("symlog", linthresh=1)
+        axis.set_ylim(-300, 300)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("time from enable (ns)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("TIA output less final (mV)")
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/thrurx")
     response(run, "doc/response.png")
     eye(run, "doc/eye.png")
+    wake(run, "doc/wake.png")
 
 
 if __name__ == "__main__":
