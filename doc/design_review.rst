@@ -93,7 +93,7 @@ later part says so and is listed in ``signoff/pending``.
      - rhigh's spread would push the 155 Mb/s pole out of its window.
      - note
      - The band-limiting loads are rppd.
-     - Row bw_155 at every corner (97 to 155 MHz).
+     - Row bw_155 at every corner (92 to 154 MHz on the extracted TIA).
    * - R13
      - A preamble held at a one or a zero acquires the wrong threshold, and the start of every burst is lost.
      - high
