@@ -16,7 +16,8 @@ $(if $(and $(CODE_622),$(CODE_155),$(N_ACQ)),,$(error $(SEQUENCE) must set code_
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
 
-.PHONY: all rtl stimuli layout picture test eye signoff crossings rail-skew preamble-level preamble-case clean params
+.PHONY: all rtl stimuli layout picture test eye signoff crossings rail-skew preamble-level preamble-case clean params \
+	flow sequencer-power
 
 all: rtl stimuli layout
 
@@ -85,6 +86,14 @@ preamble-level: all build/stimuli/preamble_level_622.inc build/stimuli/preamble_
 
 preamble-case: all build/stimuli/preamble_case_622.inc build/stimuli/preamble_case_155.inc
 	$(SIGNOFF) sim runs/port_rules.toml preamble_case --corner tt --samples 0 -j 1 --out build/runs/preamble_case
+
+# the sequencer through the stock OpenROAD flow on two cores, about three minutes; the power include is held to it
+flow:
+	$(PARAMS) flow/run.sh
+
+# rewrites the committed power include from a fresh flow run
+sequencer-power:
+	$(PARAMS) flow/run.sh --include benches/sequencer_power.inc
 
 signoff: all
 	$(SIGNOFF) run signoff/thrurx.toml

@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# The wake sequencer through the stock OpenROAD-flow-scripts, then each corner's timing, the power in two states,
+# the kit's DRC deck on the GDS, and the figures. Run from the project's root with CODE_622, CODE_155 and N_ACQ set
+# (make flow). With --include FILE it writes the power include instead of comparing against it.
+set -euo pipefail
+
+: "${CODE_622:?}" "${CODE_155:?}" "${N_ACQ:?}" "${FLOW_HOME:?}"
+mode=--compare
+include=benches/sequencer_power.inc
+if [ "${1:-}" = --include ]; then
+  mode=--write
+  include=${2:?}
+fi
+
+root=$(pwd)
+work=$root/build/flow
+check=$work/check
+platform=$FLOW_HOME/platforms/ihp-sg13g2
+export FLOW_RESULTS=$work/results/ihp-sg13g2/wake_sequencer/base
+export PLATFORM_DIR=$platform
+export CHECK_DIR=$check
+export SEQUENCER_SDC=$root/flow/wake_sequencer.sdc
+
+# each step logs to its own file, and a failed one shows its tail
+step() {
+  local log=$1
+  shift
+  if ! "$@" > "$log" 2>&1; then
+    tail -n 30 "$log" >&2
+    echo "flow: step failed, see ${log#"$root"/}" >&2
+    exit 1
+  fi
+}
+
+# a clean run every time, so a changed parameter or RTL can't meet a stale step
+rm -rf "$work"
+mkdir -p "$check"
+step "$work/flow.log" make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME=. \
+  NUM_CORES=2 finish
+
+# The deck's density rules are global ones that the chip's fill meets, and a bare block breaks all of them, so
+# they are switched off here.
+step "$check/drc.log" klayout -zz -rd in_gds="$FLOW_RESULTS/6_final.gds" -rd report_file="$check/drc.lyrdb" \
+  -rd densityRules=false -rd threads=1 -r "$platform/drc/sg13g2_maximal.lydrc"
+
+openroad=(openroad -no_init -no_splash -threads 1 -exit)
+CORNER=slow CORNER_LIB=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+  step "$check/timing_slow.log" "${openroad[@]}" "$root/flow/timing.tcl"
+CORNER=fast CORNER_LIB=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
+  step "$check/timing_fast.log" "${openroad[@]}" "$root/flow/timing.tcl"
+
+# awake on the typical library, as the receiver's power rows; power-down on the hottest library the kit has
+POWER_STATE=awake POWER_LIB=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+  step "$check/power_awake.log" "${openroad[@]}" "$root/flow/power.tcl"
+POWER_STATE=powerdown POWER_LIB=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+  step "$check/power_powerdown.log" "${openroad[@]}" "$root/flow/power.tcl"
+
+python3 -m flowreport --work "$work" --awake-volts 1.2 --powerdown-volts 1.08 "$mode" "$include"

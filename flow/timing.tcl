@@ -1,0 +1,64 @@
+# one corner of the routed sequencer: its library alone, the flow's extraction, the SDC with its 5% derate
+set results $::env(FLOW_RESULTS)
+set report $::env(CHECK_DIR)/timing_$::env(CORNER)
+
+read_lef $::env(PLATFORM_DIR)/lef/sg13g2_tech.lef
+read_lef $::env(PLATFORM_DIR)/lef/sg13g2_stdcell.lef
+read_liberty $::env(CORNER_LIB)
+read_db $results/6_final.odb
+read_spef $results/6_final.spef
+set ::clock_tree_built 1
+read_sdc $::env(SEQUENCER_SDC)
+
+proc file_text {file} {
+  set channel [open $file]
+  set text [read $channel]
+  close $channel
+  return $text
+}
+
+proc count_matches {file pattern} {
+  if {![regexp $pattern [file_text $file] -> count]} {
+    error "no match for '$pattern' in $file"
+  }
+  return $count
+}
+
+# readable reports
+report_checks -path_delay max -group_path_count 3 -fields {slew capacitance fanout} > $report.max.txt
+report_checks -path_delay min -group_path_count 3 -fields {slew capacitance fanout} > $report.min.txt
+report_check_types -max_delay -min_delay -recovery -removal -clock_gating_setup -clock_gating_hold \
+  -min_pulse_width > $report.checks.txt
+report_check_types -max_slew -max_capacitance -max_fanout -violators > $report.electrical.txt
+report_parasitic_annotation > $report.annotation.txt
+check_setup -verbose > $report.setup.txt
+report_power > $report.power.txt
+
+# figures for the parser
+set unannotated [count_matches $report.annotation.txt {Found ([0-9]+) unannotated drivers}]
+set partial [count_matches $report.annotation.txt {Found ([0-9]+) partially unannotated drivers}]
+set setup_lines [llength [regexp -all -inline {[^\n]*\S[^\n]*} [file_text $report.setup.txt]]]
+
+set cells 0
+set area 0
+foreach inst [[ord::get_db_block] getInsts] {
+  set master [$inst getMaster]
+  if {[$master getType] == "CORE"} {
+    incr cells
+    set area [expr {$area + [$master getWidth] * [$master getHeight]}]
+  }
+}
+set units [[ord::get_db_tech] getDbUnitsPerMicron]
+
+set out [open $report.txt w]
+puts $out "setup_slack_ns [format %.4f [sta::worst_slack -max]]"
+puts $out "hold_slack_ns [format %.4f [sta::worst_slack -min]]"
+puts $out "slew_violations [sta::max_slew_violation_count]"
+puts $out "capacitance_violations [sta::max_capacitance_violation_count]"
+puts $out "fanout_violations [sta::max_fanout_violation_count]"
+puts $out "antenna_violations [check_antennas]"
+puts $out "unannotated_drivers [expr {$unannotated + $partial}]"
+puts $out "setup_check_lines $setup_lines"
+puts $out "cells $cells"
+puts $out "cell_area_um2 [format %.2f [expr {double($area) / $units / $units}]]"
+close $out

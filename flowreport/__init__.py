@@ -1,0 +1,2 @@
+from .reports import (ReportError, include_values, klayout_markers, power_totals, read_values, route_violations,
+                      write_include)
