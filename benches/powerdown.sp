@@ -1,4 +1,4 @@
-* powerdown: supply current with en low and 10 uA of photocurrent, receiver pins and gate drivers, both supplies
+* powerdown: supply current with en low and 10 uA of photocurrent, receiver pins, gate drivers and sequencer leakage, both supplies
 .include ../spice/thrurx.sp
 .include fixtures.inc
 .include sequence.inc
@@ -9,6 +9,13 @@ vddd6 vddd6 0 {vdd}
 vddd1 vddd1 0 {vdd}
 vsamp vsamp 0 {vdd}
 vbrail brail 0 {vdd}
+
+* sequencer leakage with enable low, from the flow's power report, one sequencer per receiver
+* The kit has no Liberty at ff and 85 C. The slow one at 125 C is the leakiest it has, but the gate drivers here
+* leak about twelve times its figure at fast_hot, so the sequencer's share there is low by about as much.
+.include sequencer_power.inc
+iseq6 vddd6 0 {1e-9 * sequencer_leakage_na}
+iseq1 vddd1 0 {1e-9 * sequencer_leakage_na}
 
 * receiver on the 622 Mb/s supplies, powered down
 va6 vdda6 0 {vdda_622}
