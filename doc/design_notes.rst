@@ -165,6 +165,12 @@ Recovery read as zero with the threshold at the one level
    Fix: ``rxmeasure recovery`` also prints the least distance of the decisions after release from the threshold
    (``margin_*_mv``), and the port-rule runs report it beside the recovery time.
 
+Power grid wider than the sequencer's core
+   Cause: a core sized for the sequencer's cells at 30% use was 49 um wide, and the flow's grid step stopped on it
+   (PDN-0185), because the kit's grid puts its TopMetal1 straps 13.6 um in from the core's edge and needs room for
+   their total width.
+   Fix: the core is sized at 20% use, about 58 um, which the grid fits. The die with its ring is 95.5 um square.
+
 Layout
 ------
 
