@@ -1,4 +1,4 @@
-# the sequencer's own supply draw on the routed design with its extraction, in one state
+# the sequencer's own supply draw in one state, on the routed design with its extraction
 set results $::env(FLOW_RESULTS)
 
 read_lef $::env(PLATFORM_DIR)/lef/sg13g2_tech.lef

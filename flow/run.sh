@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# The wake sequencer through the stock OpenROAD-flow-scripts, then each corner's timing, the power in two states,
-# the kit's DRC deck on the GDS, and the figures. Run from the project's root with CODE_622, CODE_155 and N_ACQ set
-# (make flow). With --include FILE it writes the power include instead of comparing against it.
+# run from the project's root by make flow, or by make sequencer-power with --include FILE
 set -euo pipefail
 
 : "${CODE_622:?}" "${CODE_155:?}" "${N_ACQ:?}" "${FLOW_HOME:?}"

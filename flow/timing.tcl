@@ -1,4 +1,4 @@
-# one corner of the routed sequencer: its library alone, the flow's extraction, the SDC with its 5% derate
+# one corner alone on the routed sequencer, with the flow's extraction
 set results $::env(FLOW_RESULTS)
 set report $::env(CHECK_DIR)/timing_$::env(CORNER)
 
