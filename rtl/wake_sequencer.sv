@@ -24,8 +24,10 @@ module wake_sequencer #(
     logic enable_sync;
     logic [COUNT_BITS-1:0] count;
 
-    // enable low clears every register at once, so power-down needs no clock edge
-    assign clear_n = rst_n & enable;
+    // enable low clears every register at once, so power-down needs no clock edge.
+    // always_comb runs once at time zero after every process has started, so the registers see clear_n fall
+    // even when rst_n and enable are low from the start. A continuous assignment gives them no such edge.
+    always_comb clear_n = rst_n & enable;
 
     wake_clock_gate clock_gate (
         .clk    (clk),
