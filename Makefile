@@ -1,5 +1,6 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
+VVP ?= vvp
 SIGNOFF ?= signoff
 JOBS ?= 3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -16,7 +17,7 @@ $(if $(and $(CODE_622),$(CODE_155),$(N_ACQ)),,$(error $(SEQUENCE) must set code_
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
 
-.PHONY: all rtl stimuli layout picture test eye signoff crossings rail-skew preamble-level preamble-case clean params
+.PHONY: all rtl logic stimuli layout picture test eye signoff crossings rail-skew preamble-level preamble-case clean params
 
 all: rtl stimuli layout
 
@@ -34,6 +35,17 @@ build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv build/rtl/params
 
 build/rtl/sequencer_pair.vvp: benches/sequencer_pair.sv rtl/wake_sequencer.sv build/rtl/params
 	$(IVERILOG) -g2012 -Wall -s sequencer_pair $(foreach p,$(PARAMS),-P sequencer_pair.$(p)) -o $@ benches/sequencer_pair.sv rtl/wake_sequencer.sv
+
+# the sequencer's testbench and reset test, with the parameters of the co-simulation
+# Both are compiled on every run, so that a patched copy of the RTL is never judged on an older build.
+logic:
+	@mkdir -p build/logic
+	$(IVERILOG) -g2012 -Wall -s wake_sequencer_tb $(foreach p,$(PARAMS),-P wake_sequencer_tb.$(p)) -o build/logic/wake_sequencer_tb.vvp benches/logic/wake_sequencer_tb.sv rtl/wake_sequencer.sv
+	$(IVERILOG) -g2012 -Wall -s reset_tb $(foreach p,$(PARAMS),-P reset_tb.$(p)) -o build/logic/reset_tb.vvp benches/logic/reset_tb.sv rtl/wake_sequencer.sv
+	$(VVP) -n build/logic/wake_sequencer_tb.vvp > build/logic/wake_sequencer_tb.log; status=$$?; cat build/logic/wake_sequencer_tb.log; exit $$status
+	@grep -q '^failures = [0-9][0-9]*$$' build/logic/wake_sequencer_tb.log || { echo 'wake_sequencer_tb printed no failures line'; exit 1; }
+	$(VVP) -n build/logic/reset_tb.vvp > build/logic/reset_tb.log; status=$$?; cat build/logic/reset_tb.log; exit $$status
+	@grep -q '^unknown_outputs = [0-9][0-9]*$$' build/logic/reset_tb.log || { echo 'reset_tb printed no unknown_outputs line'; exit 1; }
 
 # PRBS7 after the wake-up window, the photocurrent held at its mean before
 build/stimuli/prbs7_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
