@@ -144,6 +144,15 @@ One co-simulation a run
    Fix: the benches that hold both modes run ``sequencer_pair``, a bench wrapper of two sequencers in one
    co-simulation.
 
+Registers unknown with reset held from time zero
+   Cause: the registers are cleared when clear_n (rst_n and enable) falls. With both low from time zero, a
+   continuous assignment gives clear_n no falling edge in Icarus, so en, acq, mode_q and therm stayed unknown.
+   After the first enable only en became known, because the counter and the mode latch start from unknown values.
+   Fix: clear_n is written as always_comb, which runs once at time zero after the registers wait on it, so they
+   see it fall. It is the same AND gate in silicon. The reset test (``make logic``) counts no unknown output, and
+   the wake bench at tt gave the same figures before and after the change (wake_622_ns 42.6 ns, wake_155_ns
+   50.8 ns).
+
 Transient benches too slow
    Cause: a 5 us wake-up run took 4 minutes. Two thirds of the time went to the clock's edges after acquisition,
    where they reach nothing but the co-simulated sequencer.
