@@ -63,9 +63,8 @@ later part says so and is listed in ``signoff/pending``.
      - A mode change while enabled runs one mode's code at the other mode's supply.
      - medium
      - The sequencer latches mode when en rises and ignores changes while enabled. thrurx takes the latched copy.
-     - A scratch Icarus simulation of the sequencer alone, run once outside CI, toggled mode while enabled and
-       mode_q and therm kept their values. It is not kept as a test. The logic bench that keeps this case is
-       pending (``logic-bench``).
+     - Row logic_bench: the self-checking testbench (``make logic``) toggles mode while enabled in both modes and
+       compares mode_q and therm with its reference model on every clock.
    * - R8
      - The power-down bench would measure the fixtures' current.
      - medium
@@ -109,17 +108,18 @@ later part says so and is listed in ``signoff/pending``.
      - high
      - enable low clears every register asynchronously, so en falls with no clock edge. A latch-based gate stops
        the sequencer's clock while enable is low.
-     - A scratch Icarus simulation of the sequencer alone, run once outside CI, stopped the clock and dropped
-       enable, and en, acq and therm took their power-down values within 1 ns. The sequencer's own current must
-       come from the flow's power report, which is pending (``sequencer-current``).
+     - Row logic_bench: the testbench stops the clock in power-down and drops enable with the clock stopped, and
+       checks the power-down values at once. The flow's power report gives the sequencer 46 nA of leakage in
+       power-down (slow library, 125 C), which benches/sequencer_power.inc adds to rows powerdown_622 and
+       powerdown_155. The flow bench fails if that file and a fresh report differ by more than 10%.
    * - R15
      - Mode and enable raised on one clock edge latched the old mode for a whole burst.
      - medium
      - mode is quasi-static by port rule (it may change only while enable is low, no later than enable rises) and
        is sampled without a synchroniser on the edge at which en rises, at least one clock period after enable
        rose. No extra cycle is added to the wake-up time.
-     - The same scratch Icarus simulation raised mode and enable together, 0.1 ns after a clock edge, and the new
-       mode was latched in both directions. The logic bench that keeps it is pending (``logic-bench``).
+     - Row logic_bench: the testbench raises mode with enable in both directions, and raises enable at five
+       phases of the clock in each mode. The setup of mode to that edge is timed by the flow (rows flow_setup_*).
    * - R16
      - With vdda high and vddd low the released transmission gate leaks into the integrator and raises the
        high-pass corner.
@@ -180,6 +180,8 @@ later part says so and is listed in ``signoff/pending``.
      - Found in a scratch Icarus run: with enable low from time zero, clear_n never falls after the simulation
        starts, so the sequencer's registers stay unknown until the first enable.
      - medium
-     - Not fixed yet. The registers are cleared in silicon, where the clear is a level, but the reset test must
-       see 0 or 1 on every output.
-     - The Icarus reset test, pending (``logic-reset``).
+     - clear_n is written as always_comb, which runs once at time zero after the registers wait on it, so they see
+       it fall. It is the same AND gate in silicon (design notes, Registers unknown with reset held from time
+       zero).
+     - Row logic_reset: the reset test holds reset, enable and mode from time zero in all combinations, clocked and
+       unclocked, and counts every unknown output. The wake bench gave the same figures before and after.
