@@ -178,7 +178,9 @@ later part says so and is listed in ``signoff/pending``.
      - Rows bw_155 (every corner) and noise_155 (tt), on the extracted TIA.
    * - R23
      - Found in a scratch Icarus run: with enable low from time zero, clear_n never falls after the simulation
-       starts, so the sequencer's registers stay unknown until the first enable.
+       starts, so the sequencer's registers stay unknown. After the first enable only en becomes known, and acq,
+       mode_q and therm stay unknown for the whole first burst, because the counter and the mode latch start
+       unknown.
      - medium
      - clear_n is written as always_comb, which runs once at time zero after the registers wait on it, so they see
        it fall. It is the same AND gate in silicon (design notes, Registers unknown with reset held from time
