@@ -67,38 +67,43 @@ def one_pole(frequency, response, f_low, f_high):
     return float(gain), float(pole), _check_error("one-pole", fitted, magnitude)
 
 
-def _second_order(ratio, damping):
-    return -0.5 * np.log((1 - ratio ** 2) ** 2 + (2 * damping * ratio) ** 2)
+def _second_order(frequency, corner, ratio):
+    # log magnitude of 1 / (1 + a1 s + a2 s^2) with a1 = 1 / (2 pi corner) and a2 = ratio a1^2
+    x = frequency / corner
+    return -0.5 * np.log((1 - ratio * x ** 2) ** 2 + x ** 2)
 
 
 def two_pole(frequency, response, f_low, f_high):
     """Gain, natural frequency (Hz), damping and worst error (dB) of K / (1 + 2 z s / w0 + (s / w0)^2).
 
-    A grid over natural frequency and damping, refined once around its best
-    point, minimises the error of the log magnitude. A best point on the edge
-    of the grid means that the response has no such shape in the band.
+    The search runs over the first-order corner, 1 / (2 pi a1), and the ratio
+    a2 / a1^2 = 1 / (4 z^2), on a grid refined four times around its best
+    point. A ratio at the grid's floor (z = 50) leaves the second pole far
+    beyond the band, which is accepted. A best point on any other edge means
+    that the response has no such shape in the band.
     """
     frequency, magnitude = _band(frequency, response, f_low, f_high)
     gain = magnitude[0]
     target = np.log(magnitude / gain)
 
-    def search(naturals, dampings):
-        ratio = frequency[None, None, :] / naturals[:, None, None]
-        shape = _second_order(ratio, dampings[None, :, None])
+    def search(corners, ratios):
+        shape = _second_order(frequency[None, None, :], corners[:, None, None], ratios[None, :, None])
         cost = np.sum((shape - target) ** 2, axis=2)
         return np.unravel_index(np.argmin(cost), cost.shape)
 
-    naturals = np.geomspace(f_low, 100 * f_high, 241)
-    dampings = np.geomspace(0.1, 100, 221)
-    row, column = search(naturals, dampings)
-    if row in (0, len(naturals) - 1) or column in (0, len(dampings) - 1):
+    corners = np.geomspace(f_low, 100 * f_high, 241)
+    ratios = np.geomspace(1e-4, 25, 241)
+    row, column = search(corners, ratios)
+    if row in (0, len(corners) - 1) or column == len(ratios) - 1:
         raise MeasurementError("the response has no two-pole shape in the band")
-    naturals = np.geomspace(naturals[row - 1], naturals[row + 1], 101)
-    dampings = np.geomspace(dampings[column - 1], dampings[column + 1], 101)
-    row, column = search(naturals, dampings)
-    natural, damping = naturals[row], dampings[column]
-    fitted = gain * np.exp(_second_order(frequency / natural, damping))
-    return float(gain), float(natural), float(damping), _check_error("two-pole", fitted, magnitude)
+    for _ in range(4):
+        corners = np.geomspace(corners[max(row - 2, 0)], corners[min(row + 2, len(corners) - 1)], 41)
+        ratios = np.geomspace(ratios[max(column - 2, 0)], ratios[min(column + 2, len(ratios) - 1)], 41)
+        row, column = search(corners, ratios)
+    corner, ratio = corners[row], ratios[column]
+    fitted = gain * np.exp(_second_order(frequency, corner, ratio))
+    error = _check_error("two-pole", fitted, magnitude)
+    return float(gain), float(corner / np.sqrt(ratio)), float(0.5 / np.sqrt(ratio)), error
 
 
 def loop_crossing(frequency, open_response, closed_response, f_low, f_high):
@@ -126,8 +131,11 @@ def loop_crossing(frequency, open_response, closed_response, f_low, f_high):
 def limiting_swing(level_in, level_out, flatness=0.05):
     """Peak-to-peak output of a limiting transfer, from its two flat ends.
 
-    The transfer must rise through zero, and at both ends of the sweep its
-    slope must have fallen below flatness times its steepest slope.
+    The points come in the order of the sweep. Only the stretch around the
+    rising zero crossing nearest zero input counts, out to where the input
+    stops rising, because a driver swept beyond its range folds back. At both
+    ends of that stretch the slope must have fallen below flatness times its
+    steepest slope.
     """
     level_in = np.asarray(level_in, dtype=float)
     level_out = np.asarray(level_out, dtype=float)
@@ -135,12 +143,21 @@ def limiting_swing(level_in, level_out, flatness=0.05):
         raise MeasurementError("a limiting transfer needs at least 8 points of input and output")
     if not (np.all(np.isfinite(level_in)) and np.all(np.isfinite(level_out))):
         raise MeasurementError("the transfer holds a value that is not finite")
-    order = np.argsort(level_in)
-    level_in, level_out = level_in[order], level_out[order]
-    if np.any(np.diff(level_in) <= 0):
-        raise MeasurementError("the input repeats a value, so the transfer has no slope there")
-    if not level_out[0] < 0 < level_out[-1]:
+
+    rising = np.flatnonzero((level_out[:-1] < 0) & (level_out[1:] >= 0)
+                            & (level_in[1:] > level_in[:-1]))
+    if len(rising) == 0:
         raise MeasurementError("the output does not rise through zero over the sweep")
+    centre = rising[np.argmin(np.abs(level_in[rising]))]
+    first, last = centre, centre + 1
+    while first > 0 and level_in[first - 1] < level_in[first]:
+        first -= 1
+    while last < len(level_in) - 1 and level_in[last + 1] > level_in[last]:
+        last += 1
+    if last - first < 7:
+        raise MeasurementError("fewer than 8 points of the sweep rise through the crossing")
+    level_in, level_out = level_in[first:last + 1], level_out[first:last + 1]
+
     slope = np.diff(level_out) / np.diff(level_in)
     steepest = slope.max()
     if np.any(slope < -flatness * steepest):

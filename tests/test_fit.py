@@ -33,6 +33,15 @@ def test_two_real_poles_recovered():
     assert damping == pytest.approx(3.3e9 / (2 * np.sqrt(300e6 * 3e9)), rel=2e-3)
 
 
+def test_one_pole_as_a_far_second_pole():
+    # the second pole goes beyond the band, and the first stays where it is
+    response = 1700 / (1 + s(FREQUENCY) / (2 * np.pi * 208e6))
+    _, natural, damping, error = two_pole(FREQUENCY, response, 3e6, 311e6)
+    assert natural / (2 * damping) == pytest.approx(208e6, rel=2e-3)
+    assert damping >= 5
+    assert error < 0.01
+
+
 def test_one_pole_recovered():
     response = 3.4 / (1 + s(FREQUENCY) / (2 * np.pi * 1.9e9))
     gain, pole, error = one_pole(FREQUENCY, response, 3e6, TOP)
@@ -122,10 +131,14 @@ def test_tanh_swing_recovered(gain):
     assert limiting_swing(level_in, limiter(level_in, gain, 0.75)) == pytest.approx(0.75, rel=1e-4)
 
 
-def test_swing_takes_unsorted_input():
-    level_in = np.linspace(-0.3, 0.3, 121)
-    order = np.random.default_rng(3).permutation(len(level_in))
-    assert limiting_swing(level_in[order], limiter(level_in, 40, 1.5)[order]) == pytest.approx(1.5, rel=1e-4)
+def test_swing_stops_where_the_driver_folds_back():
+    # the driver turns back at 0.25 of the sweep from each end, and beyond the high turn it falls
+    # through zero once more, as a tia pushed out of its range does
+    sweep = np.linspace(-1, 1, 201)
+    level_in = 0.3 * np.sin(0.8 * np.pi * sweep)
+    level_in[sweep > 0.8] -= 0.5
+    assert limiting_swing(level_in, limiter(level_in, 40, 1.5)) == pytest.approx(1.5, rel=1e-4)
+    assert limiting_swing(level_in[::-1], limiter(level_in[::-1], 40, 1.5)) == pytest.approx(1.5, rel=1e-4)
 
 
 def test_swing_fails_short_of_limiting():
@@ -150,3 +163,6 @@ def test_swing_fails_on_garbled_transfer():
         limiting_swing(level_in, broken)
     with pytest.raises(MeasurementError, match="at least 8 points"):
         limiting_swing(level_in[:5], broken[:5])
+    dip = limiter(level_in, 40, 1.5) - 0.3 * np.exp(-((level_in - 0.05) / 0.005) ** 2)
+    with pytest.raises(MeasurementError, match="falls where it should rise"):
+        limiting_swing(level_in, dip)
