@@ -222,3 +222,37 @@ Slow operating points with the extracted TIA
    Fix: ``rshunt=1e12`` in the SPICE options of both configurations puts 1 pS on every node. tia_loop at fast_hot
    gave the same four margins to 0.1 deg as a run without the shunt (each run once, outside CI), and the whole CI
    run on a clean clone took 11 minutes on 8 cores with every bench on the extracted TIA.
+
+Model
+-----
+
+These notes record the failures met while the Verilog-A model and its bench were built. The figures come from
+``signoff sim signoff/thrurx.toml model`` at tt on the extracted TIA, or from scratch runs of its decks.
+
+Band of the open chain too wide
+   Cause: the first fits took each block from a chain of TIA, limiter and buffer with the offset loop left out. That
+   chain's band was 701 MHz at tt against 618 MHz for the receiver, because the integrator's input resistors load
+   the limiter output (stage 3 pole 1395 MHz alone, 1076 MHz in the receiver) and the standing correction currents
+   raise the TIA output level, which gives stage 1 a gain of 3.41 in place of 3.05.
+   Fix: the small-signal fits take each block between its own ports inside the receiver AC run. Only the limiting
+   swings come from the open chain, which can be swept through limiting at DC.
+
+Poles pulled by the phase
+   Cause: complex fits of each block gave model bands from 586 to 658 MHz at tt as the top of the fitted band went
+   from 0.75 to 1.5 GHz, because the blocks carry more phase than their poles, and the fit traded magnitude for it.
+   Fix: the fits match the magnitude, with the gain taken at 3 MHz, over 3 MHz to twice the bit rate. The model's
+   band is then 608 MHz against 618 MHz.
+
+Sweep short of limiting at fast_hot
+   Cause: a sweep of 40 uA each way gave only 48 mV at the limiter input at fast_hot, where the limiter output still
+   rose at 12% of its steepest slope (30% in the 155 mode), so the swing fit refused it. A sweep of 120 uA each way
+   reaches limiting there, but at slow_cold it drives the TIA out of its range, and its output turns back beyond
+   about 50 uA in the 155 mode.
+   Fix: the sweep runs 120 uA each way, and the swing is taken over the stretch around the null in which the
+   limiter input still rises. At fast_hot the ends then rise at under 0.6% of the steepest slope in both modes.
+
+Long record too slow
+   Cause: the input noise as a pwl source of 131,000 points made the 16.4 us record take 5 minutes, because ngspice
+   searches a pwl's points from the first at every time step.
+   Fix: the noise is read by an XSPICE filesource, and the record deck uses trap with a relative tolerance of 1e-3.
+   The record then takes 15 s and gives the same eye to 0.001 UI.
