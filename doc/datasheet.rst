@@ -88,9 +88,10 @@ Modes
      - half
      - 3.0 mW
 
-The codes are set once at the typical corner with the acquisition count in ``benches/sequence.inc``, from which make also builds the sequencer.
-The power figures include the gate drivers on vddd but not the sequencer's own logic, whose share must come from
-the flow's power report (not built yet).
+The codes are set once at the typical corner with the acquisition count in ``benches/sequence.inc``, from which make
+builds the sequencer for the co-simulation, the logic bench and the flow. The power figures include the gate drivers
+on vddd and the sequencer's own logic. The sequencer runs co-simulated and draws nothing in ngspice, so its share is
+taken from the flow's power report (see Sequencer) and drawn from each receiver's vddd rail in the benches.
 
 Operation
 ---------
@@ -201,6 +202,88 @@ release falls. In the 622 Mb/s mode no bit is wrong, and in the 155 Mb/s mode th
 signal, so every decision after release is wrong by a full level until the end of the 3.0 us record. (A run with
 N_ACQ = 8 and the schematic TIA released elsewhere in the pattern and had no error.) Both cases are recorded misses.
 The rule above stands for both cases.
+
+Sequencer
+---------
+
+The wake sequencer (rtl/wake_sequencer.sv) is 63 cells of the kit's standard-cell library, 914 um2 of cells, after
+the kit's stock OpenROAD flow (``make flow``). Its clock gate is the RTL's latch and AND gate, timed as a clock gate
+with 0.1 ns of setup and hold. The kit's own gate cells are marked dont_use in its Liberty and platform.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - self-checking testbench against a reference model of the sequence (4720 output checks)
+     - 0 failures
+     - ``make logic`` (bench logic)
+   * - reset test in Icarus, 8 sequencers over enable, mode and a running or stopped clock from time zero
+     - 0 unknown outputs in 3680 checks
+     - ``make logic`` (bench logic)
+   * - violations of the routed block (detailed routing, antenna, the kit's KLayout rules, electrical rules)
+     - 0
+     - ``make flow`` (bench flow)
+   * - setup and hold slack at 77.76 MHz, slow corner (1.08 V, 125 C), 5% derate
+     - 3.68 ns and 0.14 ns
+     - ``make flow`` (bench flow)
+   * - setup and hold slack at 77.76 MHz, fast corner (1.32 V, -40 C), 5% derate
+     - 3.48 ns and 0.11 ns
+     - ``make flow`` (bench flow)
+   * - power awake at 77.76 MHz (typical library, routed, with extracted wiring)
+     - 66.7 uW (55.6 uA at 1.2 V)
+     - ``make sequencer-power``
+   * - leakage in power-down (slow library, 125 C)
+     - 46 nA
+     - ``make sequencer-power``
+
+The testbench runs both modes with enable raised at five phases of the clock, mode toggled while enabled and raised
+with enable, enable dropped during acquisition and after release, reset in mid-burst, and the clock stopped in
+power-down. Each corner of the flow is timed in its own OpenSTA session with only its library loaded. The kit's
+KLayout deck runs without its global density rules, which a bare block breaks and the chip's metal fill meets, so
+density is not checked here.
+
+The power and leakage figures are written to ``benches/sequencer_power.inc`` by ``make sequencer-power``, and the
+flow bench fails when a fresh report differs from that file by more than 10%. The awake figure assumes a running
+clock, although the benches stop it after acquisition. The kit has no library at ff and 85 C, so the leakage is taken
+at the slow library's 125 C, its leakiest. The gate drivers in the power-down bench leak about 12 times that
+library's figure at fast_hot, so the sequencer's share there may be about 0.5 uA rather than 46 nA, still well
+inside the 10 uA limit.
+
+Model
+-----
+
+``model/thrurx.va`` is a Verilog-A model of one receiver mode for OpenVAF: a two-pole TIA, the poles of the two
+banked limiter stages, tanh limiting in the limiter and the buffer, the output common mode, and the offset loop as an
+integrator that runs at its acquisition rate while acq is high. The bench ``model`` fits its parameters at each
+corner to block responses inside an AC run of the extracted receiver, and compares the model's band with that run.
+The equations, parameters and fits are given in doc/model.rst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - bw_622, model against the extracted receiver
+     - 607.7 against 618.2 MHz
+     - 513.5 against 528.3 MHz
+     - 692.1 against 696.7 MHz
+   * - bw_622_err_pct (at most 10)
+     - 1.70
+     - 2.79
+     - 0.67
+   * - bw_155, model against the extracted receiver (not judged)
+     - 124.7 against 119.9 MHz
+     - 98.2 against 91.9 MHz
+     - 156.0 against 153.8 MHz
+
+At tt the bench runs 10,000 bits of PRBS7 at 622.08 Mb/s through the model with acquisition, release and the
+receiver's input-referred noise added as a fixed-seed source shaped to the density of a .noise run of the extracted
+receiver. The horizontal eye is 0.968 UI with no error, against the stretch row's 0.75 UI. Records of this length
+are run on the model only. The model has no limit on the correction range, no release kick and no overshoot.
 
 Output
 ------
