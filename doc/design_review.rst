@@ -23,8 +23,9 @@ later part says so and is listed in ``signoff/pending``.
      - high
      - Active-RC integrator between the limiter and a low-transconductance correction pair. The standing error at
        the limiter output is the integrator's input error, 8 mV against 0.7 V of limited swing.
-     - Sign-off rows eye_622, eye_155 (tt) and errors_622, errors_155 (every corner). The 50 us record on the
-       model is not built yet (pending ``model-eye``).
+     - Sign-off rows eye_622, eye_155 (tt) and errors_622, errors_155 (every corner), and the stretch row
+       model_eye_622: 10,000 bits of PRBS7 on the model with the offset loop closed and the input-referred noise
+       added.
    * - R2
      - With its gates at the limiter's common mode the correction pair sits in triode in the 622 mode at fast_hot.
      - high

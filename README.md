@@ -25,7 +25,11 @@ so the noise falls with it. A small SystemVerilog sequencer wakes the receiver f
 | bias: tail line from the 10 uA reference, vdda-domain control gates | spice/bias.sp |
 | top level with estimated wire loads | spice/thrurx.sp |
 | wake sequencer | rtl/wake_sequencer.sv |
-| measurements run by the benches (bandwidth, loop gain, settling, release kick and acquisition, eye, errors, output swing and common mode, recovery after release, noise, PRBS stimulus) | rxmeasure/ |
+| feedback codes and acquisition count, for the benches and every build of the sequencer | benches/sequence.inc |
+| sequencer testbench and reset test (`make logic`) | benches/logic/ |
+| sequencer through the kit's stock OpenROAD flow (`make flow`), and the reader of its reports | flow/, flowreport/ |
+| Verilog-A model of the receiver and its fitting bench | model/ |
+| measurements run by the benches (bandwidth, loop gain, settling, release kick and acquisition, eye, errors, output swing and common mode, recovery after release, noise, PRBS stimulus, the model's fits and noise source) | rxmeasure/ |
 
 The datasheet is doc/datasheet.rst, the design notes doc/design_notes.rst, and the review table
 doc/design_review.rst. doc/crossings.rst holds the figures at the crossings of the supply, temperature and process
@@ -96,6 +100,9 @@ make test              # builds everything and runs the tests; .ci/run calls it,
 make layout            # the TIA's GDS, build/layout/tia.gds
 make crossings JOBS=3  # the shortest benches at the crossings of the ranges, outside CI
 make rail-skew JOBS=3  # rx_ac and rx_prbs with vdda 5% high and vddd 5% low
+make logic             # the sequencer's testbench and reset test in Icarus
+make flow              # the sequencer through the stock OpenROAD flow, about three minutes on two cores
+make sequencer-power   # rewrites benches/sequencer_power.inc from a fresh flow run
 ```
 
 Two runs of the port rules at tt are make targets outside CI, each on one core for 15 to 50 minutes. Their
@@ -113,7 +120,8 @@ make preamble-case    # PRBS7 from enable on
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help` is its manual).
 `signoff run signoff/thrurx.toml` judges every row of the specification over the corners and the mismatch run.
 Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
-signoff/pending. The benches also need ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with numpy, and pytest, which `make test` installs. The datasheet's curves are
+signoff/pending. The benches also need ngspice 45 with its d_cosim Icarus bridge, Icarus Verilog, OpenVAF for the
+model, Yosys, OpenROAD and KLayout with OpenROAD-flow-scripts under `$FLOW_HOME` for the flow, the IHP SG13G2 kit under
+`$PDK_ROOT`, Python 3 with numpy, and pytest, which `make test` installs. The datasheet's curves are
 drawn by doc/plots.py, which needs matplotlib and is not part of CI. The layout script needs the
 KLayout Python module, which `$PYTHON_EXE` has on this machine.
