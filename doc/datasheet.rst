@@ -240,7 +240,7 @@ with 0.1 ns of setup and hold. The kit's own gate cells are marked dont_use in i
 
 The testbench runs both modes with enable raised at five phases of the clock, mode toggled while enabled and raised
 with enable, enable dropped during acquisition and after release, reset in mid-burst, and the clock stopped in
-power-down. Each corner of the flow is timed in its own OpenSTA session with only its library loaded. The kit's
+power-down. Each corner of the flow is timed in its own OpenSTA run with only its library loaded. The kit's
 KLayout deck runs without its global density rules, which a bare block breaks and the chip's metal fill meets, so
 density is not checked here.
 

@@ -26,7 +26,7 @@ proc count_matches {file pattern} {
 
 # readable reports
 # The violation counts come after report_check_types, because sta::max_fanout_violation_count as the first fanout
-# query of a session stops OpenROAD 26Q2 with signal 11.
+# query after the design is read stops OpenROAD 26Q2 with signal 11.
 report_checks -path_delay max -group_path_count 3 -fields {slew capacitance fanout} > $report.max.txt
 report_checks -path_delay min -group_path_count 3 -fields {slew capacitance fanout} > $report.min.txt
 report_check_types -max_delay -min_delay -recovery -removal -clock_gating_setup -clock_gating_hold \

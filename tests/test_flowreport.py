@@ -21,7 +21,7 @@ def work_folder(root):
     places = {
         "route_drc.rpt": root / "reports" / STAGE / "5_route_drc.rpt",
         "route.log": root / "logs" / STAGE / "5_2_route.log",
-        "drc.lyrdb": root / "check" / "drc.lyrdb",
+        "drc_markers.xml": root / "check" / "drc.lyrdb",
         "drc.log": root / "check" / "drc.log",
         "timing_slow.txt": root / "check" / "timing_slow.txt",
         "timing_fast.txt": root / "check" / "timing_fast.txt",
@@ -54,7 +54,7 @@ def test_route_violations_needs_an_agreeing_log(log, message):
 
 
 def test_klayout_markers():
-    assert klayout_markers(case("drc.lyrdb"), case("drc.log"), "wake_sequencer") == 2
+    assert klayout_markers(case("drc_markers.xml"), case("drc.log"), "wake_sequencer") == 2
 
 
 @pytest.mark.parametrize("database, log, message", [
@@ -66,12 +66,12 @@ def test_klayout_markers():
 ])
 def test_klayout_markers_bad_input(database, log, message):
     with pytest.raises(ReportError, match=message):
-        klayout_markers(database or case("drc.lyrdb"), log, "wake_sequencer")
+        klayout_markers(database or case("drc_markers.xml"), log, "wake_sequencer")
 
 
 def test_klayout_markers_other_cell():
     with pytest.raises(ReportError, match="not nokit_top"):
-        klayout_markers(case("drc.lyrdb"), case("drc.log"), "nokit_top")
+        klayout_markers(case("drc_markers.xml"), case("drc.log"), "nokit_top")
 
 
 def test_power_totals():
