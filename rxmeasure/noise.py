@@ -20,20 +20,30 @@ def _log_interpolate(frequency, values, at):
     return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(values))))
 
 
-def integrated_noise(frequency, density, f_low, f_high):
-    """rms of a noise density (unit/sqrt(Hz)) integrated from f_low to f_high."""
+def checked_density(frequency, density, f_low, f_high):
+    """Frequency and density as arrays, refused unless they are a sweep that holds the band f_low..f_high."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if len(frequency) < 2:
-        raise MeasurementError("a noise spectrum needs at least two points")
+    if frequency.shape != density.shape or len(frequency) < 2:
+        raise MeasurementError("a noise spectrum needs at least two points of frequency and density")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasurementError("the noise density holds a value that is not finite")
+    if frequency[0] <= 0:
+        raise MeasurementError("the sweep must start above 0 Hz")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the sweep's frequency must be strictly increasing")
     if np.any(density < 0):
         raise MeasurementError("the noise density has negative values")
     if not frequency[0] <= f_low < f_high <= frequency[-1]:
         raise MeasurementError(
             f"the band {f_low:g} to {f_high:g} Hz is not inside the sweep "
             f"({frequency[0]:g} to {frequency[-1]:g} Hz)")
-    if frequency[0] <= 0:
-        raise MeasurementError("the sweep must start above 0 Hz")
+    return frequency, density
+
+
+def integrated_noise(frequency, density, f_low, f_high):
+    """rms of a noise density (unit/sqrt(Hz)) integrated from f_low to f_high."""
+    frequency, density = checked_density(frequency, density, f_low, f_high)
 
     power = density ** 2
     inside = (frequency > f_low) & (frequency < f_high)

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .error import MeasurementError
+from .noise import checked_density
 
 
 def shaped_noise(frequency, density, f_low, f_high, step, count, seed):
@@ -10,20 +11,7 @@ def shaped_noise(frequency, density, f_low, f_high, step, count, seed):
     source, whose straight lines between samples weigh the spectrum by
     sinc^4(f step), so that weight is divided out here.
     """
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.shape != density.shape or len(frequency) < 2:
-        raise MeasurementError("a noise density needs at least two points of frequency and density")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasurementError("the noise density holds a value that is not finite")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise MeasurementError("frequency must be positive and strictly increasing")
-    if np.any(density < 0):
-        raise MeasurementError("the noise density has negative values")
-    if not frequency[0] <= f_low < f_high <= frequency[-1]:
-        raise MeasurementError(
-            f"the band {f_low:g} to {f_high:g} Hz is not inside the density "
-            f"({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    frequency, density = checked_density(frequency, density, f_low, f_high)
     if not 0 < step or f_high >= 0.5 / step:
         raise MeasurementError(f"a step of {step:g} s does not resolve {f_high:g} Hz")
     if count < 16:
