@@ -1,13 +1,7 @@
 # the sequencer's own supply draw in one state, on the routed design with its extraction
-set results $::env(FLOW_RESULTS)
 
-read_lef $::env(PLATFORM_DIR)/lef/sg13g2_tech.lef
-read_lef $::env(PLATFORM_DIR)/lef/sg13g2_stdcell.lef
-read_liberty $::env(POWER_LIB)
-read_db $results/6_final.odb
-read_spef $results/6_final.spef
-set ::clock_tree_built 1
-read_sdc $::env(SEQUENCER_SDC)
+source [file join [file dirname [info script]] load.tcl]
+load_sequencer $::env(POWER_LIB)
 
 # Awake after release every input is static and the gate passes the 77.76 MHz clock, so no data net toggles
 # (acq = 0 stops the counter). In power-down enable is low and every register is cleared, and only the leakage

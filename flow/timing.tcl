@@ -1,14 +1,8 @@
 # one corner alone on the routed sequencer, with the flow's extraction
-set results $::env(FLOW_RESULTS)
 set report $::env(CHECK_DIR)/timing_$::env(CORNER)
 
-read_lef $::env(PLATFORM_DIR)/lef/sg13g2_tech.lef
-read_lef $::env(PLATFORM_DIR)/lef/sg13g2_stdcell.lef
-read_liberty $::env(CORNER_LIB)
-read_db $results/6_final.odb
-read_spef $results/6_final.spef
-set ::clock_tree_built 1
-read_sdc $::env(SEQUENCER_SDC)
+source [file join [file dirname [info script]] load.tcl]
+load_sequencer $::env(CORNER_LIB)
 
 proc file_text {file} {
   set channel [open $file]
