@@ -9,7 +9,9 @@ bench are therefore run at the six crossings below.
 Every figure on this page comes from one run of ``make crossings JOBS=2``, which calls ``signoff run
 runs/crossings.toml -j 2``. It ran once, outside CI, and ended with SIGNOFF PASS. Like the sign-off run it simulates
 the TIA as drawn and extracted, with the other blocks' schematics and estimated wire loads between blocks, and the
-acquisition count of 10. ``make rail-skew`` repeats ``rx_ac`` and ``rx_prbs`` at rail_skew alone. It gave the same
+acquisition count of 10. The run came before the sequencer's own current was added to the power and power-down
+benches, so its power-down figures hold the gate drivers but not the sequencer's leakage (46 nA from the flow's power
+report). ``make rail-skew`` repeats ``rx_ac`` and ``rx_prbs`` at rail_skew alone. It gave the same
 figures in an earlier run on the schematic TIA and was not repeated for this page.
 
 Crossings

@@ -80,13 +80,13 @@ Modes
      - 2 (two segments closed)
      - open
      - full
-     - 7.2 mW
+     - 7.25 mW
    * - 155 Mb/s
      - 0.9 V +-5%
      - 0 (fixed segment alone)
      - closed
      - half
-     - 3.0 mW
+     - 3.03 mW
 
 The codes are set once at the typical corner with the acquisition count in ``benches/sequence.inc``, from which make
 builds the sequencer for the co-simulation, the logic bench and the flow. The power figures include the gate drivers
@@ -450,8 +450,9 @@ a switched feedback array that holds the transimpedance (Section 2 of that lette
 * The output driver sets the common mode of an on-chip sampler pair instead of driving a 50 ohm load.
 
 The original reports under 5 pJ/bit at every rate once supply and feedback are scaled, against 63.4 pJ/bit at
-1 Gb/s without scaling (Section 3). thrurx takes 11.5 pJ/bit at 622 Mb/s (7.18 mW) and 19.1 pJ/bit at 155 Mb/s
-(2.97 mW) at tt. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s mode's power, or 46 pJ/bit
-(an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of 2.4. The energy per bit stays
-above the original's because both rates lie below the original's range with blocks of the same kind, and because the
-155 Mb/s mode's power falls to 41% of the 622 Mb/s mode's while its rate falls to 25%.
+1 Gb/s without scaling (Section 3). thrurx takes 11.7 pJ/bit at 622 Mb/s (7.25 mW) and 19.5 pJ/bit at 155 Mb/s
+(3.03 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
+mode's power, or 46.6 pJ/bit (an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of
+2.4. The energy per bit stays above the original's because both rates lie below the original's range with blocks of
+the same kind, and because the 155 Mb/s mode's power falls to 42% of the 622 Mb/s mode's while its rate falls to
+25%.

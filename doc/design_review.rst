@@ -76,7 +76,7 @@ later part says so and is listed in ``signoff/pending``.
      - The header widths did not fit the power-down leakage budget at fast_hot.
      - medium
      - Headers of 240 um (TIA and replica) and 96 um (limiter stage 1). Tailed stages are cut by series switches.
-     - Rows powerdown_622, powerdown_155 (1.7 uA at fast_hot).
+     - Rows powerdown_622, powerdown_155 (1.77 and 1.41 uA at fast_hot, the sequencer's leakage included).
    * - R10
      - One MIM pole integrates too much noise at 155 Mb/s.
      - medium

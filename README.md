@@ -38,14 +38,17 @@ ranges, from a run outside CI.
 ## Results
 
 The table below is copied from `build/signoff/thrurx/spec/table.md` of a whole `signoff run
-signoff/thrurx.toml` at the corners tt, slow_cold (ss, 0 C, supplies -5%) and fast_hot (ff, 85 C, supplies +5%),
-with the mismatch rows over 20 fixed-seed samples at tt. The last column is added here. Every measured row
-simulates the TIA as drawn by `layout/tia.py` and extracted (capacitance only), with the offset loop, limiting
-amplifier, output buffer and bias from their schematics and the estimated wire loads between blocks. signoff's
-status names the schematic because those four blocks are not drawn. `signoff run signoff/tia.toml` signs off the
-drawn TIA alone (DRC, LVS, extraction and zt_622 at the three corners), and doc/tia_layout.png shows it. The bench of
-each row is named in benches/receiver.toml by the part of its figure before the dot. Rows that stand open are
-listed in signoff/pending with their reasons.
+signoff/thrurx.toml` on a clean clone under `.ci/run`, which ended with SIGNOFF PASS. It covers the corners tt,
+slow_cold (ss, 0 C, supplies -5%) and fast_hot (ff, 85 C, supplies +5%), with the mismatch rows over 20 fixed-seed
+samples at tt. The last column is added here. Every row on transistors simulates the TIA as drawn by
+`layout/tia.py` and extracted (capacitance only), with the offset loop, limiting amplifier, output buffer and bias
+from their schematics and the estimated wire loads between blocks. signoff's status names the schematic because
+those four blocks are not drawn. The model rows come from the Verilog-A model fitted at each corner to that
+receiver, the sequencer's bench rows from its RTL in Icarus, and the flow rows from the routed sequencer (timed at
+the flow's own slow and fast corners, printed under tt). `signoff run signoff/tia.toml` signs off the drawn TIA alone
+(DRC, LVS, extraction and zt_622 at the three corners), and doc/tia_layout.png shows it. The bench of each row is
+the part of its figure before the dot, defined in benches/receiver.toml or signoff/thrurx.toml. The datasheet gives
+the same rows at each corner. Rows that stand open are listed in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -62,10 +65,10 @@ listed in signoff/pending with their reasons.
 | wake-up from enable, 155 Mb/s mode | at most 200 | 61.06 | ns | slow_cold | 50.808 | 61.06 | met on the schematic | extracted TIA |
 | wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 54.984 | ns | tt sample 2 | 41.932 | 54.984 | met on the schematic | extracted TIA |
 | wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 52.942 | ns | tt sample 2 | 48.187 | 52.942 | met on the schematic | extracted TIA |
-| power from both rails, 622 Mb/s mode | at most 14 | 7.1816 | mW | tt | 7.1816 | 7.1816 | met on the schematic | extracted TIA |
-| power from both rails, 155 Mb/s mode | at most 5.5 | 2.9682 | mW | tt | 2.9682 | 2.9682 | met on the schematic | extracted TIA |
-| power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7192 | uA | fast_hot | 1.7192 | 1.7192 | met on the schematic | extracted TIA |
-| power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.3658 | uA | fast_hot | 1.3658 | 1.3658 | met on the schematic | extracted TIA |
+| power from both rails, 622 Mb/s mode | at most 14 | 7.2483 | mW | tt | 7.2483 | 7.2483 | met on the schematic | extracted TIA |
+| power from both rails, 155 Mb/s mode | at most 5.5 | 3.0349 | mW | tt | 3.0349 | 3.0349 | met on the schematic | extracted TIA |
+| power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7652 | uA | fast_hot | 1.7652 | 1.7652 | met on the schematic | extracted TIA |
+| power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.4118 | uA | fast_hot | 1.4118 | 1.4118 | met on the schematic | extracted TIA |
 | horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99057 | UI | tt | 0.99057 | 0.99057 | met on the schematic | extracted TIA |
 | horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.997 | UI | tt | 0.997 | 0.997 | met on the schematic | extracted TIA |
 | bit errors over a PRBS7 record, 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
@@ -80,15 +83,15 @@ listed in signoff/pending with their reasons.
 | offset loop phase margin after release, 155 Mb/s mode | at least 45 | 88.799 | deg | slow_cold | 88.799 | 94.313 | met on the schematic | extracted TIA |
 | settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 44.201 | ns | fast_hot | 33.234 | 44.201 | met on the schematic | extracted TIA |
 | settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 53.714 | ns | slow_cold | 42.768 | 53.714 | met on the schematic | extracted TIA |
-| model against the extracted 622 Mb/s bandwidth | at most 10 |  | % |  |  |  | not measured |  |
-| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 |  | UI |  |  |  | not measured (stretch) |  |
-| self-checking sequencer bench failures | at most 0 |  |  |  |  |  | not measured |  |
-| sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |  |
-| violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |  |
-| setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| setup slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| model against the extracted 622 Mb/s bandwidth | at most 10 | 2.7913 | % | slow_cold | 0.66642 | 2.7913 | met on the schematic | model fitted to the extracted TIA |
+| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 | 0.96794 | UI | tt | 0.96794 | 0.96794 | met on the schematic (stretch) | model fitted to the extracted TIA |
+| self-checking sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
+| setup slack at the slow corner, 5% derate | at least 0 | 3.681 | ns | tt | 3.681 | 3.681 | met | routed sequencer |
+| hold slack at the slow corner, 5% derate | at least 0 | 0.137 | ns | tt | 0.137 | 0.137 | met | routed sequencer |
+| setup slack at the fast corner, 5% derate | at least 0 | 3.479 | ns | tt | 3.479 | 3.479 | met | routed sequencer |
+| hold slack at the fast corner, 5% derate | at least 0 | 0.112 | ns | tt | 0.112 | 0.112 | met | routed sequencer |
 
 ## Use
 
