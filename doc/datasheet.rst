@@ -352,7 +352,9 @@ Results
 -------
 
 The table gives every row of the specification from the sign-off run, with the bench that printed it and what that
-bench simulated. Mismatch rows are run over 20 fixed-seed samples at tt. It is written by
+bench simulated. Mismatch rows are run over 20 fixed-seed samples at tt. The logic and flow rows have no process
+corner and are printed under tt, and the flow times the sequencer at its own slow and fast corners (see Sequencer).
+It is written by
 ``python3 doc/results.py build/signoff/thrurx doc/results.rst`` after the run.
 
 .. include:: results.rst
