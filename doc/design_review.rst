@@ -188,3 +188,36 @@ later part says so and is listed in ``signoff/pending``.
        zero).
      - Row logic_reset: the reset test holds reset, enable and mode from time zero in all combinations, clocked and
        unclocked, and counts every unknown output. The wake bench gave the same figures before and after.
+
+Planted faults
+--------------
+
+Each fault is a slip that a designer could make, kept as a patch in tests/faults/ and planted in a copy of the
+project by ``signoff run``. The figures are those of the CI run on a clean clone, except the model's, which come from
+``signoff sim signoff/thrurx.toml model --corner tt`` on a patched copy, run once outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 14 34
+
+   * - Patch
+     - Fault
+     - Caught by
+     - Effect
+   * - acq_polarity.patch
+     - the offset loop's acquisition gates take acq and acqb the wrong way round
+     - row hp_622
+     - high-pass corner 569 kHz to 5.71 MHz against 100 kHz
+   * - stage1_bank_inverted.patch
+     - the limiter's stage-1 MIM bank switched by the inverted mode, so it is closed at 622 Mb/s
+     - row bw_622
+     - bw_622 164 to 242 MHz against 430 MHz. At tt the model's fitted stage-1 pole falls from 2053 to 233 MHz and
+       its printed bw_622 from 607.7 to 214.2 MHz (-65%), 7.4% from the faulted receiver.
+   * - short_rhigh_unit.patch (``signoff/tia.toml``)
+     - one fixed rhigh unit of the TIA drawn 10% short
+     - lvs
+     - the drawn resistor no longer matches the schematic
+   * - early_release.patch
+     - the acquisition counter releases acq one clock cycle early
+     - row logic_bench
+     - 49 failures in the sequencer's testbench
