@@ -30,6 +30,13 @@ def compiled(tmp_path_factory):
     return folder
 
 
+def printed(log, name):
+    """A value that print or meas left in the log as 'name = value'."""
+    found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    assert found, f"the log prints no {name}"
+    return float(found.group(1))
+
+
 def card(**changes):
     values = dict(PARAMETERS, **changes)
     return ".model rx thrurx_model " + " ".join(f"{name}={value:g}" for name, value in values.items())
@@ -91,8 +98,8 @@ print level common
 .endc
 .end
 """, compiled)
-    level = float(re.search(r"^level\s*=\s*(\S+)", log, re.MULTILINE).group(1))
-    common = float(re.search(r"^common\s*=\s*(\S+)", log, re.MULTILINE).group(1))
+    level = printed(log, "level")
+    common = printed(log, "common")
     assert level == pytest.approx(sign * PARAMETERS["buf_swing_v"] / 2, rel=1e-3)
     assert common == pytest.approx(PARAMETERS["cm_v"], rel=1e-6)
 
@@ -112,7 +119,7 @@ meas tran late avg v(outp) from=250n to=300n
 .endc
 .end
 """, compiled)
-    early = float(re.search(r"^early\s*=\s*(\S+)", log, re.MULTILINE).group(1))
-    late = float(re.search(r"^late\s*=\s*(\S+)", log, re.MULTILINE).group(1))
+    early = printed(log, "early")
+    late = printed(log, "late")
     assert early > PARAMETERS["cm_v"] + 0.2 * PARAMETERS["buf_swing_v"] / 2
     assert late == pytest.approx(PARAMETERS["cm_v"], abs=1e-3)
