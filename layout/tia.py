@@ -129,13 +129,14 @@ def mim(x, y, side):
 
 # feedback array
 # The switched segments, the fixed segment and the replica's feedback are built from one 1 um by 3 um rhigh unit at
-# one pitch and orientation, so the ratio of main to replica feedback tracks over process and gradient. The
-# replica's unit sits at the centre between the fixed segment's two units, and a shorted dummy closes each end.
+# one pitch and orientation, so the ratio of main to replica feedback tracks over process and gradient. The five
+# centre units alternate fixed and replica (series, replica, single, replica, series), so the fixed segment and the
+# replica share the row's centre against a linear gradient, and a shorted dummy closes each end.
 
 # The units abut their implant and block layers at 1.36 um, which makes the pd_in bus a third shorter than the
 # 2 um pitch that keeps those layers' spacing.
 PITCH = 1.36
-UNITS = 125
+UNITS = 127
 CENTRE = UNITS // 2
 units = [device("rhigh", PITCH * i, 0, w="1u", l="3u", b=0) for i in range(UNITS)]
 low = [pads(unit)[0] for unit in units]
@@ -143,14 +144,28 @@ high = [pads(unit)[1] for unit in units]
 
 # segments as chains from input to output, inputs inward, with the eighth split around the centre units
 segments = [list(range(8 * k, 8 * k - 8, -1)) for k in range(1, 8)]
-segments.append([57, 58, 59, 60, 64, 65, 66, 67])
-segments += [list(range(8 * k - 4, 8 * k + 4)) for k in range(9, 16)]
-fixed, replica = [CENTRE - 1, CENTRE + 1], CENTRE
+segments.append([57, 58, 59, 60, 66, 67, 68, 69])
+segments += [list(range(8 * k - 2, 8 * k + 6)) for k in range(9, 16)]
+series, single, replica = [CENTRE - 2, CENTRE + 2], CENTRE, [CENTRE - 1, CENTRE + 1]
+row = [0, UNITS - 1, single, *series, *replica, *sum(segments, [])]
+assert sorted(row) == list(range(UNITS)), "a unit of the row is missing or used twice"
 
 PD_IN_Y = -1.3
 FB_Y = 6.75
 SWITCH_Y = 7.5
 JUMP_Y = 4.3
+MID_Y = 5.5
+REF_FB_Y = 4.3
+
+
+def jump(a, b, ends, y):
+    """Joins two unit ends over the units between them on metal3."""
+    for unit in (a, b):
+        via(ends[unit].x, ends[unit].y, "m1", "m2")
+        vwire("m2", ends[unit].x, ends[unit].y, y)
+        via(ends[unit].x, y, "m2", "m3")
+    hwire("m3", ends[a].x, ends[b].x, y)
+
 
 # segment chains: in and out at the top, links alternating bottom and top
 for chain in segments:
@@ -159,11 +174,7 @@ for chain in segments:
         if abs(a - b) == 1:
             hwire("m1", ends[a].x, ends[b].x, ends[a].y, 0.26)
         else:
-            for unit in (a, b):
-                via(ends[unit].x, ends[unit].y, "m1", "m2")
-                vwire("m2", ends[unit].x, ends[unit].y, JUMP_Y)
-                via(ends[unit].x, JUMP_Y, "m2", "m3")
-            hwire("m3", ends[a].x, ends[b].x, JUMP_Y)
+            jump(a, b, ends, JUMP_Y)
 
 # segment inputs down to the pd_in bus
 # pd_in runs on minimum-width metal3 and keeps clear of the header and the other buses, because its capacitance
@@ -175,13 +186,15 @@ for chain in segments:
 inputs = [high[chain[0]].x for chain in segments]
 hwire("m3", min(inputs) - 0.1, max(inputs) + 0.1, PD_IN_Y, 0.2)
 
-# fixed segment: pd_in below, tia_fb above
-for unit in fixed:
+# fixed segment: pd_in below, the single unit up to tia_fb, the series pair joined over the group
+# The series pair's tia_fb end is therefore at the bottom, where it joins the feed to the lead capacitor.
+for unit in (series[0], single):
     via(low[unit].x, low[unit].y, "m1", "m3")
     vwire("m3", low[unit].x, PD_IN_Y, low[unit].y)
-    via(high[unit].x, high[unit].y, "m1", "m2")
-    vwire("m2", high[unit].x, high[unit].y, FB_Y)
-    via(high[unit].x, FB_Y, "m2", "m3")
+via(high[single].x, high[single].y, "m1", "m2")
+vwire("m2", high[single].x, high[single].y, FB_Y)
+via(high[single].x, FB_Y, "m2", "m3")
+jump(*series, high, MID_Y)
 
 # switches above the segment outputs, sources on the tia_fb bus
 sources = []
@@ -209,10 +222,11 @@ for dummy, rail in ((0, -0.6), (UNITS - 1, PITCH * UNITS + 1.0)):
     vwire("m1", rail, TAP_LOW + 0.5, TAP_TOP + 0.5)
 label("m1", PITCH * CENTRE + 0.5, TAP_LOW + 0.5, "vss")
 
-# replica unit: ref_in below, ref_fb above
-via(low[replica].x, low[replica].y, "m1", "m2")
-via(high[replica].x, high[replica].y, "m1", "m4")
-label("m4", high[replica].x, 1.0, "ref_fb")
+# replica units: ref_in below, ref_fb above
+for unit in replica:
+    via(low[unit].x, low[unit].y, "m1", "m2")
+    via(high[unit].x, high[unit].y, "m1", "m4")
+    vwire("m4", high[unit].x, high[unit].y, REF_FB_Y)
 
 # amplifier: main stages left of the centre, replica stages right of it
 # XM1 and XM1R sit side by side, so the replica's input device tracks the main one.
@@ -249,7 +263,6 @@ drop("ref_out", XM3R["drain"].x, XM3R["drain"].y)
 # input gates
 via(XM1["gate"].x, XM1["gate"].y, "m1", "m3")
 vwire("m3", XM1["gate"].x, XM1["gate"].y, PD_IN_Y)
-vwire("m2", low[replica].x, XM1R["gate"].y, low[replica].y)
 
 # clamps, on in power-down
 XMC = mos("nmos", XC - 24.5, -5.0, "1u", "0.13u", 1, gate_to=XC - 26.5)
@@ -261,9 +274,12 @@ via(XMC["drain"].x, PD_IN_Y, "m2", "m3")
 
 # ref_in track
 REF_IN_Y = -2.89
-via(low[replica].x, REF_IN_Y, "m2", "m3")
+vwire("m2", XM1R["gate"].x, XM1R["gate"].y, REF_IN_Y)
 vwire("m2", XMCR["drain"].x, XMCR["drain"].y, REF_IN_Y)
-via(XMCR["drain"].x, REF_IN_Y, "m2", "m3")
+for unit in replica:
+    vwire("m2", low[unit].x, REF_IN_Y, low[unit].y)
+for x in (low[replica[0]].x, XM1R["gate"].x, low[replica[1]].x, XMCR["drain"].x):
+    via(x, REF_IN_Y, "m2", "m3")
 
 # loads and local feedback, tops level
 # The long feedback resistors bring their lower end back up beside their body to the channel.
@@ -312,22 +328,27 @@ hwire("m4", XMC["gate"].x, XMCR["gate"].x, PDN_Y)
 label("m4", XMC["gate"].x, -15.0, "pdn")
 
 # lead capacitors and the replica's dummy input capacitor
-# tia_fb and ref_fb come down over the fixed and replica units on metal4 to the bottom plates.
+# tia_fb comes down on metal4 from both its fixed ends to the left plate. ref_fb leaves the group over the top of
+# the row and comes down beside it, because the tia_fb feed closes the space below the group.
 lead = mim(XC - 12.0, -8.0, 4)
 vwire("m3", lead.x, lead.y, PD_IN_Y, 0.4)
-mim(XC + 5.5, REF_IN_Y - 4.51, 3)
-dummy_input = mim(XC + 25.5, REF_IN_Y - 12.31, 10.8)
-hwire("m3", low[replica].x, dummy_input.x, REF_IN_Y)
+mim(XC + 5.5, REF_IN_Y - 5.51, 4)
+dummy_input = mim(XC + 25.5, REF_IN_Y - 16.71, 15.2)
+hwire("m3", low[replica[0]].x, dummy_input.x, REF_IN_Y)
 label("m3", XMCR["drain"].x - 3.0, REF_IN_Y, "ref_in")
 label("m3", XC - 40.0, PD_IN_Y, "pd_in")
 
 FB_DOWN = -2.0
-feed = high[fixed[0]]
-via(feed.x, feed.y, "m1", "m4")
-for start, plate in ((feed.x, pya.DPoint(XC - 7.7, -3.7)), (high[replica].x, pya.DPoint(XC + 5.8, -4.1))):
-    vwire("m4", start, FB_DOWN, feed.y)
-    hwire("m4", start, plate.x, FB_DOWN)
-    vwire("m4", plate.x, plate.y, FB_DOWN)
+lead_plate, replica_plate = pya.DPoint(XC - 7.7, -3.7), pya.DPoint(XC + 5.8, -4.1)
+for end in (high[single], low[series[1]]):
+    via(end.x, end.y, "m1", "m4")
+    vwire("m4", end.x, FB_DOWN, end.y)
+hwire("m4", lead_plate.x, low[series[1]].x, FB_DOWN)
+vwire("m4", lead_plate.x, lead_plate.y, FB_DOWN)
+hwire("m4", high[replica[0]].x, replica_plate.x, REF_FB_Y)
+vwire("m4", replica_plate.x, replica_plate.y, REF_FB_Y)
+label("m4", replica_plate.x, 1.0, "ref_fb")
+for plate in (lead_plate, replica_plate):
     via(plate.x, plate.y, "m4", "m5")
 
 # dummy input capacitor's bottom plate down to the substrate ties

@@ -20,10 +20,11 @@ XRL3 tia_out d2 vss rppd w=2u l=23.15u b=0  $ 3 kohm
 
 * feedback array
 * One rhigh unit (1 um by 3 um, 4.6 kohm) builds every segment, eight in series for a switched one. The fixed
-* segment holds most of the conductance, so a closed switch moves the transimpedance by 0.5 dB and at most two are
-* closed at the used codes.
+* segment is one unit beside two in series (3.07 kohm), so the 155 Mb/s code closes one switch and the 622 Mb/s
+* code four, and a switch moves the transimpedance by 0.5 to 0.7 dB near them.
 XRF0 pd_in tia_fb vss rhigh w=1u l=3u b=0
-XRF1 pd_in tia_fb vss rhigh w=1u l=3u b=0
+XRF1 pd_in fixed_mid vss rhigh w=1u l=3u b=0
+XRF2 fixed_mid tia_fb vss rhigh w=1u l=3u b=0
 XCF pd_in tia_fb cap_cmim w=4u l=4u  $ 24 fF lead, 60 deg margin at fast_hot
 XS1 pd_in tia_fb t1 vss tia_segment
 XS2 pd_in tia_fb t2 vss tia_segment
@@ -44,7 +45,7 @@ XS15 pd_in tia_fb t15 vss tia_segment
 * input clamp, on in power-down
 XMC pd_in pdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* replica at half the current and twice the resistance
+* replica at half the current, with the main feedback resistance
 XM1R r1 ref_in vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XR1R vtop r1 vss rppd w=1u l=7.74u b=0
 XM2R r2 r1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
@@ -53,9 +54,10 @@ XM3R ref_out r2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u
 XR3R vtop ref_out vss rppd w=1u l=7.74u b=0
 XRL2R r2 r1 vss rppd w=1u l=17.02u b=0
 XRL3R ref_out r2 vss rppd w=1u l=23.22u b=0
-XRFR ref_in ref_fb vss rhigh w=1u l=3u b=0  $ one unit, twice the fixed segment
-XCFR ref_in ref_fb cap_cmim w=3u l=3u
-XCR ref_in vss cap_cmim w=10.8u l=10.8u  $ 175 fF dummy, half the diode and pad
+XRFR1 ref_in ref_fb vss rhigh w=1u l=3u b=0  $ two units, the 622 Mb/s feedback, so the replica is quiet
+XRFR2 ref_in ref_fb vss rhigh w=1u l=3u b=0
+XCFR ref_in ref_fb cap_cmim w=4u l=4u  $ twin of XCF
+XCR ref_in vss cap_cmim w=15.2u l=15.2u  $ 350 fF dummy, the diode and pad
 XMCR ref_in pdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends tia
 
