@@ -60,13 +60,13 @@ rref1a brail ib1a 10meg
 
 * measured nodes only
 .save v(outp6) v(outn6) v(outp1) v(outn1)
-.save v(x6.xcore.ref_out) v(x6.xcore.tia_out) v(x6.xcore.xla.o1p) v(x6.xcore.xla.o1n) v(x6.xcore.xla.o2p) v(x6.xcore.xla.o2n) v(x6.la_p) v(x6.la_n)
-.save v(x1.xcore.ref_out) v(x1.xcore.tia_out) v(x1.xcore.xla.o1p) v(x1.xcore.xla.o1n) v(x1.xcore.xla.o2p) v(x1.xcore.xla.o2n) v(x1.la_p) v(x1.la_n)
+.save v(x6.xcore.ref_out) v(x6.xcore.tia_out) v(x6.xcore.xla.o1p) v(x6.xcore.xla.o1n) v(x6.xcore.o2p) v(x6.xcore.o2n) v(x6.xcore.la_p) v(x6.xcore.la_n)
+.save v(x1.xcore.ref_out) v(x1.xcore.tia_out) v(x1.xcore.xla.o1p) v(x1.xcore.xla.o1n) v(x1.xcore.o2p) v(x1.xcore.o2n) v(x1.xcore.la_p) v(x1.xcore.la_n)
 .save v(x6a.xcore.ref_out) v(x6a.xcore.tia_out) v(x1a.xcore.ref_out) v(x1a.xcore.tia_out)
 
 * integrator outputs near their common mode, which the operating point otherwise struggles to find
-.nodeset v(x6.xcore.xol.out_p)=0.7 v(x6.xcore.xol.out_n)=0.7 v(x1.xcore.xol.out_p)=0.7 v(x1.xcore.xol.out_n)=0.7
-.nodeset v(x6a.xcore.xol.out_p)=0.7 v(x6a.xcore.xol.out_n)=0.7 v(x1a.xcore.xol.out_p)=0.7 v(x1a.xcore.xol.out_n)=0.7
+.nodeset v(x6.int_p)=0.7 v(x6.int_n)=0.7 v(x1.int_p)=0.7 v(x1.int_n)=0.7
+.nodeset v(x6a.int_p)=0.7 v(x6a.int_n)=0.7 v(x1a.int_p)=0.7 v(x1a.int_n)=0.7
 
 .control
 set wr_singlescale
@@ -82,12 +82,12 @@ let out622 = v(outp6) - v(outn6)
 let out155 = v(outp1) - v(outn1)
 let tia622 = v(x6.xcore.ref_out) - v(x6.xcore.tia_out)
 let s1622 = v(x6.xcore.xla.o1p) - v(x6.xcore.xla.o1n)
-let s2622 = v(x6.xcore.xla.o2p) - v(x6.xcore.xla.o2n)
-let la622 = v(x6.la_p) - v(x6.la_n)
+let s2622 = v(x6.xcore.o2p) - v(x6.xcore.o2n)
+let la622 = v(x6.xcore.la_p) - v(x6.xcore.la_n)
 let tia155 = v(x1.xcore.ref_out) - v(x1.xcore.tia_out)
 let s1155 = v(x1.xcore.xla.o1p) - v(x1.xcore.xla.o1n)
-let s2155 = v(x1.xcore.xla.o2p) - v(x1.xcore.xla.o2n)
-let la155 = v(x1.la_p) - v(x1.la_n)
+let s2155 = v(x1.xcore.o2p) - v(x1.xcore.o2n)
+let la155 = v(x1.xcore.la_p) - v(x1.xcore.la_n)
 let tiaacq622 = v(x6a.xcore.ref_out) - v(x6a.xcore.tia_out)
 let tiaacq155 = v(x1a.xcore.ref_out) - v(x1a.xcore.tia_out)
 wrdata model_receiver.dat out622 out155 tia622 s1622 s2622 la622 tia155 s1155 s2155 la155 tiaacq622 tiaacq155

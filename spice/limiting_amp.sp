@@ -1,4 +1,4 @@
-.subckt limiting_amp in_p in_n la_p la_n nbias pdn ena m622 m155 vdda vss
+.subckt limiting_amp in_p in_n la_p la_n o2p o2n nbias pdn ena m622 m155 vdda vss
 
 * stage 1
 * pseudo-differential because the inputs sit at V*. the header is on the load side, so each half sees
@@ -10,8 +10,8 @@ XR1P hdr o1p vss rppd w=2u l=4.72u b=0  $ 650 ohm, leaves stage 2 its tail headr
 XR1N hdr o1n vss rppd w=2u l=4.72u b=0  $ twin of XR1P
 
 * stage 1 bank
-XC1P o1p b1p cap_cmim w=27.10u l=27.10u  $ 1.10 pF, pole near 210 MHz with the 650 ohm load
-XC1N o1n b1n cap_cmim w=27.10u l=27.10u  $ twin of XC1P
+XC1P o1p b1p cap_cmim w=25.94u l=25.94u  $ 1.01 pF, pole near 230 MHz with the 650 ohm load
+XC1N o1n b1n cap_cmim w=25.94u l=25.94u  $ twin of XC1P
 XB1P b1p m155 vss vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u  $ 50 ohm at 0.855 V, under a tenth of the load
 XB1N b1n m155 vss vss sg13_lv_nmos w=28u l=0.13u ng=4 as=7.42p ad=5.32p ps=44.12u pd=29.52u  $ twin of XB1P
 
@@ -32,8 +32,8 @@ XS2B t2 m622 x2b vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u
 XT2B x2b nbias vss vss sg13_lv_nmos w=80u l=1u ng=40 as=15.8p ad=15.2p ps=99.8u pd=95.2u  $ equal 622 leg
 
 * stage 2 bank
-XC2P o2p b2p cap_cmim w=20.32u l=20.32u  $ 0.62 pF, pole near 240 MHz with the 980 ohm load
-XC2N o2n b2n cap_cmim w=20.32u l=20.32u  $ twin of XC2P
+XC2P o2p b2p cap_cmim w=19.45u l=19.45u  $ 0.57 pF, pole near 260 MHz with the 980 ohm load
+XC2N o2n b2n cap_cmim w=19.45u l=19.45u  $ twin of XC2P
 XB2P b2p m155 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ 90 ohm at 0.855 V, under a tenth of the load
 XB2N b2n m155 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ twin of XB2P
 

@@ -1,39 +1,36 @@
-.subckt offset_loop la_p la_n corr_main corr_ref acq acqb nbias ena pdn m622 m155 vdda vss
+.subckt offset_loop o2p o2n corr_main corr_ref out_p out_n gate_p gate_n acq acqb nbias ena pdn vdda vss
 
-* slow input resistors, 8.7 Mohm each for a corner near 40 kHz in the 622 mode
-XRSP la_p sum_p vss offset_loop_slow
-XRSN la_n sum_n vss offset_loop_slow
+* The loop senses the stage-2 outputs of the limiting amplifier, so it holds two limiter stages and not three, and
+* its bandwidth spreads less with the limiter's gain. Stage 3 and the buffer stay outside, with offsets small
+* against the stage-2 swing.
+
+* slow input resistors, 8.7 Mohm each
+XRSP o2p sum_p vss offset_loop_slow
+XRSN o2n sum_n vss offset_loop_slow
 
 * fast input resistors, switched in while acq = 1
-* Each path is a T switch. After release the two midpoints are shorted together, so the leakage of the outer gates
-* flows between la_p and la_n and never reaches the summing nodes.
-XRFP la_p short_p vss rppd w=1u l=9.65u b=0  $ 2.5 kohm, acquisition at 10 MHz in the 155 mode
-XRFN la_n short_n vss rppd w=1u l=9.65u b=0
-
-* four times the fast resistance in the 622 mode
-* The 622 mode has four times the loop gain and twice the limited swing. With the 155 mode's 2.5 kohm the summing
-* nodes lost their virtual ground by 0.5 V and acquisition cycled between the ends of the correction range.
-XRMP short_p fast_p vss rppd w=1u l=28.95u b=0  $ 7.5 kohm
-XRMN short_n fast_n vss rppd w=1u l=28.95u b=0
-XGMP short_p fast_p m155 m622 vdda vss offset_loop_gate
-XGMN short_n fast_n m155 m622 vdda vss offset_loop_gate
-XG1P fast_p mid_p acq_slow acqb_slow vdda vss offset_loop_gate
-XG2P mid_p sum_p acq_slow acqb_slow vdda vss offset_loop_gate
-XG1N fast_n mid_n acq_slow acqb_slow vdda vss offset_loop_gate
-XG2N mid_n sum_n acq_slow acqb_slow vdda vss offset_loop_gate
+* rhigh like the tia feedback, so the resistor spread cancels in the loop gain. Each path is a T switch. After
+* release the two midpoints are shorted together, so the leakage of the outer gates flows between o2p and o2n and
+* never reaches the summing nodes.
+XRFP o2p fast_p vss rhigh w=1u l=1.58u b=0  $ 2.5 kohm
+XRFN o2n fast_n vss rhigh w=1u l=1.58u b=0
+XG1P fast_p mid_p acq_slow acqb_slow vdda vss offset_loop_switch
+XG2P mid_p sum_p acq_slow acqb_slow vdda vss offset_loop_switch
+XG1N fast_n mid_n acq_slow acqb_slow vdda vss offset_loop_switch
+XG2N mid_n sum_n acq_slow acqb_slow vdda vss offset_loop_switch
 XG3 mid_p mid_n acqb_slow acq_slow vdda vss offset_loop_gate
 
 * release edge slowed to a few ns
 * With 100 ps gate edges the nmos half of each switch let go 0.15 ns before the pmos half, and its channel charge
 * pulled the summing nodes down by 85 mV in common mode. That kicked the tia output by 1.5 mV for half a
 * nanosecond at fast_hot, which the 1 mV wake-up band counts as unsettled.
-XRAQ acq acq_slow vss rhigh w=0.5u l=25u b=0  $ 75 kohm into about 50 fF of gates
+XRAQ acq acq_slow vss rhigh w=0.5u l=25u b=0  $ 75 kohm into about 120 fF of gates
 XRAB acqb acqb_slow vss rhigh w=0.5u l=25u b=0  $ twin of XRAQ
 
 * integrator capacitors, shorted in power-down
-XCP sum_p zero_n cap_cmim w=57.7u l=57.7u  $ 5 pF
+XCP sum_p zero_n cap_cmim w=36.3u l=36.3u  $ 2 pF
 XRZP zero_n out_n vss rppd w=2u l=7.7u b=0  $ 1 kohm, about 1/gm, nulls the zero of the feedforward
-XCN sum_n zero_p cap_cmim w=57.7u l=57.7u
+XCN sum_n zero_p cap_cmim w=36.3u l=36.3u
 XRZN zero_p out_p vss rppd w=2u l=7.7u b=0
 XGCP sum_p out_n pdn ena vdda vss offset_loop_gate
 XGCN sum_n out_p pdn ena vdda vss offset_loop_gate
@@ -64,11 +61,12 @@ XMRQ cm_ref ref_sink vdda vdda sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p p
 XMRD cm_ref cm_ref ref_drop vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRRD ref_drop vss vss rppd w=1u l=112u b=0  $ 29 kohm, pair saturated at fast_hot, tail at slow_cold
 
-* correction pair, scaled 2:1 like the replica
-XMA corr_main out_p src_a vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-XRA src_a pair_tail vss rppd w=1u l=9.65u b=0  $ 2.5 kohm
-XMB corr_ref out_n src_b vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRB src_b pair_tail vss rppd w=0.5u l=9.65u b=0  $ 5 kohm
+* correction pair, scaled 2:1, so with equal gates it sinks 10 uA more from the tia input than from the replica's,
+* the photocurrent's average, and the integrator needs no standing output to hold it
+XMA corr_main gate_p src_a vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+XRA src_a pair_tail vss rhigh w=1u l=1.58u b=0  $ 2.5 kohm, rhigh so the pair's gain falls where the tia feedback rises
+XMB corr_ref gate_n src_b vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRB src_b pair_tail vss rhigh w=1u l=3.27u b=0  $ 5 kohm
 XMPS pair_tail ena pair_foot vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPT pair_foot nbias vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u  $ 30 uA, the correction range
 .ends offset_loop
@@ -77,6 +75,11 @@ XMPT pair_foot nbias vss vss sg13_lv_nmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12
 XMN a n b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 500 ohm with its pmos at 0.855 V
 XMP a p b vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 .ends offset_loop_gate
+
+.subckt offset_loop_switch a b n p vdda vss
+XMN a n b vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMP a p b vdda sg13_lv_pmos w=32u l=0.13u ng=8 as=7.74p ad=6.08p ps=44.12u pd=35.52u  $ four times the gate above, so the rhigh resistor sets the path
+.ends offset_loop_switch
 
 * The model puts half of a resistor's parasitic capacitance at each terminal, so one 3 mm device put 140 fF on the
 * limiter output and cost 25 MHz of the 622 Mb/s band. Ten units in series are also what is drawn.

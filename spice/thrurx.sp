@@ -1,20 +1,22 @@
 * top level with estimated wire loads: 5 fF plus 0.2 fF/um of the expected route
 
-* integrator input brought out as int_p and int_n, so a bench can break the offset loop there
-.subckt thrurx_open pd_in out_p out_n en acq mode t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibias la_p la_n int_p int_n vdda vss
+* integrator outputs and correction gates brought out, so a bench can break the offset loop between them
+.subckt thrurx_open pd_in out_p out_n en acq mode t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibias int_p int_n gate_p gate_n vdda vss
 xbias ibias en mode acq nbias pdn ena m622 m155 acqb vdda vss bias
 xtia pd_in ref_in tia_out tia_out ref_out ref_out t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 pdn vdda vss tia
-xla ref_out tia_out la_p la_n nbias pdn ena m622 m155 vdda vss limiting_amp
+xla ref_out tia_out la_p la_n o2p o2n nbias pdn ena m622 m155 vdda vss limiting_amp
 xbuf la_p la_n out_p out_n nbias ena m622 vdda vss output_buffer
-xol int_p int_n pd_in ref_in acq acqb nbias ena pdn m622 m155 vdda vss offset_loop
+xol o2p o2n pd_in ref_in int_p int_n gate_p gate_n acq acqb nbias ena pdn vdda vss offset_loop
 
 * wires
 cw_pd pd_in vss 25f  $ correction drain to the tia input, 100 um
 cw_ref ref_in vss 25f
 cw_tia tia_out vss 25f  $ tia to stage 1, 100 um
 cw_rout ref_out vss 25f
-cw_lap la_p vss 45f  $ stage 3 to buffer and integrator, 200 um
-cw_lan la_n vss 45f
+cw_lap la_p vss 25f  $ stage 3 to buffer, 100 um
+cw_lan la_n vss 25f
+cw_o2p o2p vss 45f  $ stage 2 to the integrator, 200 um
+cw_o2n o2n vss 45f
 cw_out_p out_p vss 25f  $ to the sampler, 100 um
 cw_out_n out_n vss 25f
 cw_nbias nbias vss 85f  $ tail line, 400 um
@@ -41,5 +43,5 @@ cw_t15 t15 vss 25f
 .ends thrurx_open
 
 .subckt thrurx pd_in out_p out_n en acq mode t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibias vdda vss
-xcore pd_in out_p out_n en acq mode t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibias la_p la_n la_p la_n vdda vss thrurx_open
+xcore pd_in out_p out_n en acq mode t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ibias int_p int_n int_p int_n vdda vss thrurx_open
 .ends thrurx
