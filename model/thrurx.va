@@ -63,9 +63,9 @@ module thrurx_model(pd_in, acq, out_p, out_n, vss);
         V(out_p, vss) <+ cm_v + V(buffer) / 2;
         V(out_n, vss) <+ cm_v - V(buffer) / 2;
 
-        // offset loop: the integrator sums the limiter output, so its loop gain is 2 pi f / s
+        // offset loop: the integrator sums the stage-2 output, so its loop gain is 2 pi f / s
         acquiring = 0.5 * (1 + tanh((V(acq, vss) - acq_threshold_v) / acq_width));
         crossing = hp_release_hz + (hp_acq_hz - hp_release_hz) * acquiring;
-        I(correction) <+ ddt(V(correction)) - 2 * `M_PI * crossing * V(la) / la_gain;
+        I(correction) <+ ddt(V(correction)) - 2 * `M_PI * crossing * V(stage2);
     end
 endmodule

@@ -45,13 +45,14 @@ def card(**changes):
 def expected_response(frequency, crossing):
     s = 2j * np.pi * frequency
     natural = 2 * np.pi * PARAMETERS["tia_natural_hz"]
-    limiter = 1 / (1 + 2 * PARAMETERS["tia_damping"] * s / natural + (s / natural) ** 2)
-    for name in ("la_pole1_hz", "la_pole2_hz", "la_pole3_hz"):
-        limiter = limiter / (1 + s / (2 * np.pi * PARAMETERS[name]))
+    sensed = 1 / (1 + 2 * PARAMETERS["tia_damping"] * s / natural + (s / natural) ** 2)
+    for name in ("la_pole1_hz", "la_pole2_hz"):
+        sensed = sensed / (1 + s / (2 * np.pi * PARAMETERS[name]))
+    limiter = sensed / (1 + s / (2 * np.pi * PARAMETERS["la_pole3_hz"]))
     forward = (10 ** (PARAMETERS["zt_dbohm"] / 20) * PARAMETERS["la_gain"] * PARAMETERS["buf_gain"]
                * limiter / (1 + s / (2 * np.pi * PARAMETERS["buf_pole_hz"])))
-    # the integrator sums the limiter output, so the loop holds every pole up to it
-    return forward / (1 + 2 * np.pi * crossing / s * limiter)
+    # the integrator sums the stage-2 output, so the loop holds the poles up to it
+    return forward / (1 + 2 * np.pi * crossing / s * sensed)
 
 
 @pytest.mark.parametrize("acq, crossing", [(0.0, 40e3), (1.2, 1e6)])
