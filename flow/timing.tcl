@@ -26,11 +26,21 @@ report_checks -path_delay min -group_path_count 3 -fields {slew capacitance fano
 report_check_types -max_delay -min_delay -recovery -removal -clock_gating_setup -clock_gating_hold \
   -min_pulse_width > $report.checks.txt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $report.electrical.txt
-report_parasitic_annotation > $report.annotation.txt
+report_parasitic_annotation -report_unannotated > $report.annotation.txt
 check_setup -verbose > $report.setup.txt
 
 # figures for the parser
-set unannotated [count_matches $report.annotation.txt {Found ([0-9]+) unannotated drivers}]
+count_matches $report.annotation.txt {Found ([0-9]+) unannotated drivers}
+
+# A clock-tree load cell drives no net, so its output has nothing to annotate and is left out of the count.
+set unannotated 0
+set listed [lindex [regexp -inline {Found [0-9]+ unannotated drivers\.\n((?:[ \t]+\S+\n)*)} \
+  [file_text $report.annotation.txt]] 1]
+foreach pin $listed {
+  if {[get_nets -quiet -of_objects [get_pins $pin]] ni {"" NULL}} {
+    incr unannotated
+  }
+}
 set partial [count_matches $report.annotation.txt {Found ([0-9]+) partially unannotated drivers}]
 set setup_lines [llength [regexp -all -inline {[^\n]*\S[^\n]*} [file_text $report.setup.txt]]]
 
