@@ -17,7 +17,7 @@ $(if $(and $(CODE_622),$(CODE_155),$(N_ACQ)),,$(error $(SEQUENCE) must set code_
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
 
-.PHONY: all rtl logic stimuli layout picture test eye signoff crossings rail-skew preamble-level preamble-case clean \
+.PHONY: all rtl logic stimuli layout picture test eye signoff crossings preamble-level preamble-case clean \
 	params flow sequencer-power
 
 all: rtl stimuli layout
@@ -110,13 +110,10 @@ sequencer-power:
 signoff: all
 	$(SIGNOFF) run signoff/thrurx.toml
 
-# crossings of the supply, temperature and process ranges, kept out of CI and of make test
+# every extreme crossing of the supply, temperature, process and passive ranges, and the rail skews, kept out of CI
+# and of make test
 crossings: all
 	$(SIGNOFF) run runs/crossings.toml -j $(JOBS)
-
-# vdda high with vddd low, run into its own folder so the crossings run's results stay
-rail-skew: all
-	$(SIGNOFF) sim runs/crossings.toml rx_ac rx_prbs --corner rail_skew -j $(JOBS) --out build/signoff/rail_skew
 
 clean:
 	rm -rf build
