@@ -242,7 +242,7 @@ def main():
     receiver = read_wrdata(folder / "model_receiver.dat", "frequency")
     parameters = {}
     for mode in RATES:
-        swing = read_wrdata(folder / f"model_swing_{mode}.dat", "i-sweep")
+        swing = read_wrdata(folder / f"model_swing_{mode}.dat", "v-sweep")
         parameters[mode] = fit_mode(receiver, swing, mode, printed(receiver_log, f"cm_{mode}_v"))
         for key, name, scale in FIGURES:
             emit(name.format(mode=mode), parameters[mode][key] / scale)
