@@ -45,7 +45,40 @@ Where the 155 Mb/s noise comes from
    correction pair with its source resistor (7%) and the two halves of limiter stage 1 (3.5% each). Capacitance
    on pd_in only acts through the input devices' noise at the top of the band, which is why 60 fF more on pd_in
    moved the figure by 0.3 nA. The margin is spent by a wider band, not by the extracted wiring: the drawn TIA
-   gave 96.5 nA, and the banks trimmed for it give 98.6 nA.
+   gave 96.5 nA, and the banks trimmed for it give 98.6 nA. These figures are those of the design before the
+   replica's feedback was doubled (see the next notes).
+
+Transimpedance short in the 155 mode at slow_hot_bcs
+   Cause: the corner puts the rhigh array at its lowest (bcs, and -2300 ppm/K at 85 C) and the devices at their
+   slowest at 0.855 V, where the TIA's loop gain falls to about 1.3, so the transimpedance is only 0.57 of the
+   feedback resistance. ``signoff sim`` of tia_ac on the extracted TIA gave zt_155 59.22 dBohm and zt_match 1.72 dB
+   there, while fast_cold_wcs put the 155 mode 0.33 dB above the 622 mode. The 155 code was already the fixed segment
+   alone, so no code could raise it.
+   Fix: the fixed segment is one unit beside two units in series (1.5 units of conductance, 3.07 kohm) in place of
+   two units in parallel, and the codes are 1 in the 155 mode (2.83 kohm) and 4 in the 622 mode (2.3 kohm). Both
+   modes gain transimpedance, the 155 mode 0.8 dB more than the 622 mode, which centres the mode difference between
+   the two new corners. tia_ac on the extracted TIA then gave 62.04 and 61.31 dBohm at slow_hot_bcs and a mode
+   difference of at most 1.14 dB (fast_cold_wcs) over the five corners. Four closed switches at 622 carry a quarter
+   of the feedback conductance, and their on-resistance at slow_cold is 3.5% of a segment, so they move the
+   transimpedance by under 0.1 dB.
+
+Replica noise
+   Cause: the replica's one feedback unit had twice the main feedback resistance, and its output is referred to pd_in
+   through the main transimpedance, so its unit gave 27% of the 155 Mb/s noise power and the replica in all 46%,
+   although the replica only supplies the limiter's reference level and the correction pair's return.
+   Fix: the replica's feedback is two units in parallel (2.3 kohm, the 622 feedback), its dummy input capacitor 350
+   fF and its lead capacitor the twin of XCF, so it keeps the main TIA's time constants. Its feedback then gives half
+   the noise power of before at the same main feedback. The correction pair's 2:1 ratio now puts the two halves into
+   equal transimpedances, so the integrator's common mode is no longer rejected (see Offset loop).
+
+Where the 155 Mb/s noise comes from, five corners
+   The .noise contributions of the same scratch run on the schematic TIA, with the present circuit, total 81.5 nA
+   against 81.6 nA on the extracted TIA in ``signoff sim`` of rx_noise. The TIA holds 59% of the output noise power,
+   the offset loop 28% and the limiter 12%. The replica gives 29% in all, of which its two feedback units give 12.8%
+   and its input device 7.3%. The fixed segment gives 13.7% (its single unit 9.2%) and the main input device 5.9%.
+   The integrator's common-mode reference gives 12.5%, because the 2:1 correction pair on equal transimpedances
+   passes common mode at two thirds of the differential gain. The correction pair with its tail gives 6.7%, the
+   integrator's common-mode feedback 4.5%, and the two halves of limiter stage 1 3.3% each.
 
 Limiting amplifier and buffer
 -----------------------------
@@ -69,6 +102,12 @@ Kick on the tail line at wake-up
    corners, because the TIA, the wires and the offset loop add their own poles.
    Fix: both banks 13% smaller (1.16 pF and 0.65 pF). The sign-off run gave 97 to 155 MHz against the 90 to
    160 MHz limit. They were later made 5% smaller again for the drawn TIA (see Layout).
+
+155 Mb/s band short after the corner repairs
+   Cause: the higher 155 Mb/s feedback slowed the TIA, and the offset loop's resistors and the 45 fF wire now hang on
+   the stage-2 outputs. ``signoff sim`` of rx_ac on the extracted TIA gave bw_155 87.7 MHz at slow_cold.
+   Fix: both banks 8% smaller again (1.01 pF and 0.57 pF). rx_ac then gave 91.7 MHz at slow_cold and 157.1 MHz at
+   fast_hot, a spread of 1.71 against the window's 1.78, so about 2% of margin stays at each edge.
 
 Buffer overshoot (not fixed)
    The buffer's output overshoots by about 26% on limited edges and settles within 0.4 ns, well inside a bit.
@@ -106,7 +145,8 @@ Acquisition cycling in the 622 mode
    2.5 kohm fast resistors the summing nodes lost their virtual ground by 0.5 V, and the loop cycled between the
    ends of the correction range with a 60 ns period. Release froze 8.6 mV of error, and wake-up took 3.7 us.
    Fix: the fast resistance is 10 kohm in the 622 mode (a 7.5 kohm resistor bypassed by a gate in the 155 mode)
-   and the integrator amplifier carries 120 uA. Acquisition now settles in about 40 ns.
+   and the integrator amplifier carries 120 uA. Acquisition now settles in about 40 ns. The mode resistor was
+   dropped later, when the loop moved to the stage-2 outputs, whose swing is smaller.
 
 Release kick on the TIA output
    Cause: the sequencer's buffer pulled acq down in about 100 ps, and the vdda-domain inverter raised acqb 0.15 ns
@@ -130,6 +170,43 @@ Acquisition count
    so that release comes at least 1.5 times the slowest acquisition after en (114 ns, N_ACQ = 9) and the bench's
    settled flag holds at every corner, crossing and sample, which took N_ACQ = 10 (128.6 ns). The wake-up figures
    do not move with the count, and the preamble that the port rules ask for grows by 25.7 ns.
+
+Acquisition margin at fast_cold_wcs
+   Cause: the acquisition loop held the whole limiter, whose small-signal gain in the 155 mode spreads 3.9 to 1
+   between slow_hot_bcs (6.8) and fast_cold_wcs (26), and the TIA's transimpedance, which spreads 2.9 to 1 (rhigh 2
+   to 1 and the loop gain the rest). The fast resistors were rppd, and the 155 path held three small gates in series
+   with them. ``signoff sim`` of dc_loop gave acquisition crossings of 2.8 to 40 MHz in the 155 mode, and 41.8 deg of
+   margin at fast_cold_wcs, where 40 MHz meets the banks' band. At slow_hot_bcs the wake bench flagged the 155
+   acquisition as unsettled at release.
+   Fix: both paths of the integrator take the limiter's stage-2 outputs, so stage 3 and its gain spread are left out
+   of the loop. The fast resistors are rhigh, so their spread cancels the feedback array's in the loop gain, and so
+   are the correction pair's source resistors. The fast switches are four times wider (in a scratch run with the loop
+   still on the limiter output, that alone raised the slowest 155 crossing from 3.5 to 5.0 MHz), the mode gate and
+   its 7.5 kohm resistor are gone (one fast resistor of 2.5 kohm serves both modes), and the integrator capacitors
+   are 2 pF, which keeps the high-pass corner below its old value at one stage less gain. The acquisition crossing
+   now spreads 5.3 to 1 in the 155 mode (5.4 to 28 MHz, 64 deg or more) and 3 to 1 in the 622 mode (20 to 59 MHz, 64
+   deg or more), and every acquisition of the wake bench settles before release. Stage 3 and the buffer are outside
+   the loop. Over 20 mismatch samples of a scratch operating-point run at tt in the 622 mode, the limiter output
+   then stood 14 mV rms and 28 mV at most off zero, against a limited swing of 0.8 V each way.
+
+Integrator amplifier at the stage-2 common mode
+   Cause: the summing nodes sit at the common mode of the stage-2 outputs, which follows vdda (0.67 V at slow_cold
+   155, 0.91 V at fast_hot 622), and the amplifier's outputs sit near the correction gates (0.56 to 0.73 V). At
+   fast_hot 622 the input pair is then at the edge of triode and the single stage has a gain of 3, against 12 to 16
+   at the other corners. With equal correction halves the integrator had to hold about 57 mV of standing output for
+   the 10 uA average, which left 26 mV at the stage-2 outputs there. The wake bench at fast_hot 622 showed an
+   acquisition that drifted for 100 ns, did not settle before release and kicked by 1.7 mV (wake_622 159 ns), and the
+   622 Mb/s eye fell to 0.91 UI. Three changes failed. Raising the amplifier's output common mode by 150 mV in the
+   622 mode put the correction devices 91 and 124 mV into triode at fast_hot and fast_cold_wcs. A second stage behind
+   PMOS diode loads left the input pair's drains too low at 0.855 V, with a gain of 0.4 in the 155 mode. A 1 pF
+   filter on the common-mode reference, tried against its noise, made the reference rise slowly at wake-up, and
+   wake_155 at slow_cold reached 2.1 us.
+   Fix: the correction pair is 2:1 again (8 um with 2.5 kohm against 4 um with 5 kohm) on the equal feedback of main
+   and replica, so with equal gates it sinks 10 uA more from pd_in than from ref_in, the average of the photocurrent,
+   and the integrator needs no standing output to hold it. The amplifier's low gain at fast_hot 622 then costs
+   little, and the wake bench settles at every corner with kicks of 0.26 mV or less. The cost is the common-mode
+   rejection of the pair, so the reference's noise reaches the output (see the TIA's noise note), and a photocurrent
+   average far from 10 uA needs a standing output again. The single-stage amplifier stays.
 
 Operating point not found
    Cause: the operating point of the closed offset loop (an integrator of high DC gain inside the receiver) failed
