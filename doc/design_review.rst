@@ -6,7 +6,8 @@ kit's figures without simulation and reported faults only where they could show 
 the plan added cases R13 to R17, and the cases from R18 on were found in design and layout.
 Each finding below gives its failing case, its severity, the fix taken in the design, and the test or run that
 covers it. "Sign-off" means a row of ``signoff/thrurx.toml`` run by ``signoff run`` in CI. A run that belongs to a
-later part says so and is listed in ``signoff/pending``.
+later part says so and is listed in ``signoff/pending``. R24 to R30 were found when the sign-off grew from three to
+five corners, by a review of the signed-off design and in the repairs that followed.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +142,7 @@ later part says so and is listed in ``signoff/pending``.
        acquisition and cycled between the ends of the correction range (8.6 mV left at release, 3.7 us wake-up).
      - high
      - Fast resistance four times larger in the 622 mode by a bypassed resistor, and 120 uA in the integrator
-       amplifier.
+       amplifier. The bypassed resistor went with R25.
      - Rows wake_622 and offset_pm_acq_622.
    * - R19
      - Acquisition settled about 30 ns after en at every corner, but the release of acq kicked the TIA output by
@@ -188,6 +189,65 @@ later part says so and is listed in ``signoff/pending``.
        zero).
      - Row logic_reset: the reset test holds reset, enable and mode from time zero in all combinations, clocked and
        unclocked, and counts every unknown output. The wake bench gave the same figures before and after.
+   * - R24
+     - At slow_hot_bcs (ss, bcs, 85 C, rails -5%) the rhigh array is at its lowest and the TIA's loop gain in the
+       155 mode about 1.3, so zt_155 was 59.22 dBohm and zt_match 1.72 dB. The 155 code was already the fixed
+       segment alone.
+     - high
+     - The fixed segment is one unit beside two in series (3.07 kohm), with codes 1 (155) and 4 (622), which
+       raises both modes and centres their difference between slow_hot_bcs and fast_cold_wcs (design notes,
+       Transimpedance short in the 155 mode at slow_hot_bcs).
+     - Rows zt_622, zt_155 and zt_match at the five corners. ``make crossings``, outside CI.
+   * - R25
+     - The acquisition loop held the whole limiter, so its crossing in the 155 mode spread 14 to 1 with the
+       limiter's gain (2.8 MHz at slow_hot_bcs, 40 MHz at fast_cold_wcs). Margin was 41.8 deg at fast_cold_wcs,
+       and at slow_hot_bcs the acquisition had not settled at release.
+     - high
+     - The integrator takes the limiter's stage-2 outputs. Its fast resistors and the correction pair's source
+       resistors are rhigh, the fast switches are four times wider, one fast resistor serves both modes and the
+       integrator capacitors are 2 pF. The crossing spreads 5.3 to 1 in the 155 mode (design notes, Acquisition
+       margin at fast_cold_wcs).
+     - Rows offset_pm_acq_*, offset_pm_rel_*, hp_*, wake_* and wake_*_mismatch. ``dc_loop`` prints the crossings
+       (``ugf_*_mhz``) and ``wake`` the acquisition times and settled flags at every corner and sample.
+   * - R26
+     - noise_155 was 98.6 nA against 100 nA. The replica's feedback unit and input device gave 35% of the output
+       noise power, and the replica in all 46%.
+     - medium
+     - The replica's feedback is two units in parallel (the 622 feedback) with a 350 fF dummy input, which halves
+       its feedback's noise power at the same main feedback. The higher 155 feedback of R24 lowers every source
+       after it (design notes, Replica noise).
+     - Row noise_155 at tt, and the noise contributions in the design notes.
+   * - R27
+     - Found in design: the integrator's summing nodes sit at the stage-2 common mode, 0.91 V at fast_hot 622,
+       where its single-stage amplifier has a gain of 3. With equal correction halves it had to hold 57 mV of
+       standing output, and the acquisition at fast_hot 622 drifted and did not settle (wake_622 159 ns, 1.7 mV
+       kick).
+     - high
+     - The correction pair is 2:1 on the equal feedback of main and replica, so it sinks the 10 uA average with
+       equal gates and the integrator needs no standing output. The pair then passes common mode, so the
+       integrator's reference gives 12.5% of the 155 Mb/s noise power, and an average far from 10 uA needs a
+       standing output again (design notes, Integrator amplifier at the stage-2 common mode).
+     - Rows wake_* at every corner and wake_*_mismatch, with ``acq_*_settled`` printed. Row noise_155.
+   * - R28
+     - The higher 155 feedback and the offset loop's resistors on the stage-2 outputs took bw_155 to 87.7 MHz at
+       slow_cold.
+     - high
+     - Both limiter banks 8% smaller (1.01 and 0.57 pF). The band spreads 1.71 to 1 over the corners against the
+       window's 1.78 to 1, so about 2% of margin stays at each edge.
+     - Row bw_155 at the five corners. ``make crossings``, outside CI.
+   * - R29
+     - The sign-off ran three corners, and the crossings run six of the sixteen extreme combinations of MOS,
+       passives, temperature and rails, so MOS and passives at opposite ends were never run.
+     - medium
+     - Five locked corners in the sign-off, and ``make crossings`` runs the other twelve extreme combinations and
+       both rail skews.
+     - doc/crossings.rst, from one run of ``make crossings`` outside CI.
+   * - R30
+     - Found in the flow: with the new codes clock-tree synthesis placed a load cell whose output has no net, and
+       the timing script counted it as a driver without extracted parasitics, which failed the flow bench.
+     - low
+     - A driver with no net is left out of that count.
+     - Rows flow_*.
 
 Planted faults
 --------------

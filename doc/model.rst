@@ -20,12 +20,12 @@ The photocurrent ``i`` enters a 1 ohm sense resistor at ``pd_in``, and the offse
    v_la   = (la_swing_v / 2) tanh(2 la_gain v_2 / la_swing_v) / (1 + s / 2 pi la_pole3_hz)
    v_out  = (buf_swing_v / 2) tanh(2 buf_gain v_la / buf_swing_v) / (1 + s / 2 pi buf_pole_hz)
    out_p  = cm_v + v_out / 2,   out_n = cm_v - v_out / 2
-   d(Zt ic)/dt = 2 pi f_hp v_la / la_gain
+   d(Zt ic)/dt = 2 pi f_hp v_2
 
 The rate ``f_hp`` is ``hp_acq_hz`` while ``acq`` is above ``acq_threshold_v`` and ``hp_release_hz`` after it
-falls, with a smooth step 20 mV wide between them. The loop gain is ``2 pi f_hp / s`` while the limiter is linear, so ``f_hp``
-is the loop's unity-gain frequency and the high-pass corner. In limiting, the integrator sums the limited output,
-as the circuit's integrator does. The poles of stages 1 and 2 are the band limit that the MIM banks set in the
+falls, with a smooth step 20 mV wide between them. The loop gain is ``2 pi f_hp / s``, so ``f_hp`` is the loop's
+unity-gain frequency and the high-pass corner. The integrator takes the stage-2 output, as the circuit's integrator
+does. The model keeps that output linear, and the data's swing leaves the circuit's stage 2 short of limiting. The poles of stages 1 and 2 are the band limit that the MIM banks set in the
 155 Mb/s mode, and the parasitic poles of the same stages in the 622 Mb/s mode.
 
 .. list-table::
@@ -49,8 +49,10 @@ The bench runs three decks on the corner's header and cell netlist, so the TIA i
 ``benches/model_receiver.sp`` is the whole receiver of each mode at the operating point of its closed offset loop,
 released and in acquisition, and gives the AC response of every block between its own ports. Each response is
 fitted by its magnitude from 3 MHz to twice the bit rate, with the gain taken at 3 MHz. ``benches/model_swing.sp``
-is the chain of TIA, limiting amplifier and output buffer without the offset loop, swept at DC by 120 uA of
-photocurrent each way, and gives the limiting swings from the flat ends of the transfer.
+is the chain of TIA, limiting amplifier and output buffer without the offset loop, with the limiter's input swept
+at DC by 0.2 V each way from a source in series with its reference input, and gives the limiting swings from the
+flat ends of the transfer. The sweep bypasses the TIA because at slow_hot_bcs in the 155 Mb/s mode the TIA's
+output range ends before the limiter limits.
 
 .. list-table::
    :header-rows: 1

@@ -18,12 +18,13 @@ import numpy as np
 
 from rxmeasure.wrdata import read_wrdata
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot_bcs", "fast_cold_wcs")
+STYLES = ("-", "--", ":", "-.", (0, (5, 1, 1, 1, 1, 1)))
 
 
 def response(run, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for corner, style in zip(CORNERS, ("-", "--", ":")):
+    for corner, style in zip(CORNERS, STYLES):
         path = run / "spec" / "rx_ac" / corner / "rx_ac.dat"
         if not path.exists():
             raise SystemExit(f"plots: no {path}; run signoff first")
@@ -31,7 +32,7 @@ def response(run, out):
         frequency = data.scale
         for name, colour in (("out622", "tab:blue"), ("out155", "tab:red")):
             gain = 20 * np.log10(data.magnitude(name))
-            axis.semilogx(frequency, gain, style, color=colour, label=f"{name[3:]} Mb/s, {corner}")
+            axis.semilogx(frequency, gain, linestyle=style, color=colour, label=f"{name[3:]} Mb/s, {corner}")
     axis.set_xlim(1e3, 1e10)
     axis.set_ylim(60, 130)
     axis.set_xlabel("frequency (Hz)")
@@ -69,7 +70,7 @@ def eye(run, out):
 def wake(run, out):
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.8), dpi=100, sharey=True)
     for axis, (name, acq, title) in zip(axes, (("d622", "v(acq6)", "622 Mb/s"), ("d155", "v(acq1)", "155 Mb/s"))):
-        for corner, style in zip(CORNERS, ("-", "--", ":")):
+        for corner, style in zip(CORNERS, STYLES):
             path = run / "spec" / "wake" / corner / "wake.dat"
             if not path.exists():
                 raise SystemExit(f"plots: no {path}; run signoff first")
@@ -78,7 +79,7 @@ def wake(run, out):
             start = time[np.argmax(enable > 0.6)]
             final = data.real(name)[-1]
             kept = (time >= start - 20e-9) & (time <= start + 300e-9)
-            line, = axis.plot(1e9 * (time[kept] - start), 1e3 * (data.real(name)[kept] - final), style,
+            line, = axis.plot(1e9 * (time[kept] - start), 1e3 * (data.real(name)[kept] - final), linestyle=style,
                               label=corner)
             release = time[(time > start) & (data.real(acq) < 0.6)]
             if release.size:

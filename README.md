@@ -9,7 +9,7 @@ so the noise falls with it. A small SystemVerilog sequencer wakes the receiver f
 ```
                  vdda (1.2 V or 0.9 V)
  pd_in ─┬─► tia ── tia_out, tia_ref ──► limiting_amp ── la_p/la_n ──► output_buffer ──► out_p/out_n ──► sampler
-        │    ▲ feedback array t1..t15     cap banks (mode)      │
+        │    ▲ feedback array t1..t15     cap banks (mode), stage-2 outputs ───────┐
         │    └── correction pair ◄── offset_loop (integrator, fast while acq = 1) ◄┘
  ibias ─┴─► bias: tail line, mode legs, vdda-domain gates for power-down (en)
  clk, rst_n, enable, mode ──► wake_sequencer ──► en, acq, mode_q, therm ──► kit buffers on vddd ──► thrurx
@@ -17,9 +17,9 @@ so the noise falls with it. A small SystemVerilog sequencer wakes the receiver f
 
 | Block | Source |
 |---|---|
-| TIA: three common-source stages, feedback array of one fixed and fifteen switched rhigh segments, half-scale replica | spice/tia.sp |
+| TIA: three common-source stages, feedback array of one fixed and fifteen switched rhigh segments, half-current replica | spice/tia.sp |
 | TIA layout: the kit's device cells placed and wired by script | layout/tia.py |
-| offset loop: active-RC integrator with switched fast resistors, correction pair against the replica | spice/offset_loop.sp |
+| offset loop: active-RC integrator on the limiter's stage-2 outputs with switched fast resistors, correction pair against the replica | spice/offset_loop.sp |
 | limiting amplifier: three stages, MIM banks on stages 1 and 2 | spice/limiting_amp.sp |
 | output buffer: drives the sampler pair and sets its common mode | spice/output_buffer.sp |
 | bias: tail line from the 10 uA reference, vdda-domain control gates | spice/bias.sp |
@@ -32,8 +32,8 @@ so the noise falls with it. A small SystemVerilog sequencer wakes the receiver f
 | measurements run by the benches (bandwidth, loop gain, settling, release kick and acquisition, eye, errors, output swing and common mode, recovery after release, noise, PRBS stimulus, the model's fits and noise source) | rxmeasure/ |
 
 The datasheet is doc/datasheet.rst, the design notes doc/design_notes.rst, and the review table
-doc/design_review.rst. doc/crossings.rst holds the figures at the crossings of the supply, temperature and process
-ranges, from a run outside CI.
+doc/design_review.rst. doc/crossings.rst holds the figures at every other extreme crossing of the supply,
+temperature, process and passive ranges and at the two rail skews, from a run outside CI.
 
 ## Results
 
@@ -101,8 +101,7 @@ On a fresh machine of this kind, from the project's root:
 make eye               # the main job: PRBS7 eye and bit errors at tt in both modes
 make test              # builds everything and runs the tests; .ci/run calls it, then signs off
 make layout            # the TIA's GDS, build/layout/tia.gds
-make crossings JOBS=3  # the shortest benches at the crossings of the ranges, outside CI
-make rail-skew JOBS=3  # rx_ac and rx_prbs with vdda 5% high and vddd 5% low
+make crossings JOBS=8  # the shortest benches at the other twelve extreme crossings and both rail skews, outside CI
 make logic             # the sequencer's testbench and reset test in Icarus
 make flow              # the sequencer through the stock OpenROAD flow, about three minutes on two cores
 make sequencer-power   # rewrites benches/sequencer_power.inc from a fresh flow run
