@@ -1,244 +1,257 @@
 Crossings of the ranges
 =======================
 
-The sign-off corners of thrurx move process, rails, temperature and passives together. slow_cold is ss at 0 C with
-both rails 5% low and wcs passives, and fast_hot is ff at 85 C with both rails 5% high and bcs passives. The
-specification's ranges also allow them to cross. Each block's shortest testbench, the wake-up bench and the PRBS
-bench are therefore run at the six crossings below.
+The specification's ranges let process, passives, temperature and the two rails move apart. The sign-off runs five
+corners: tt, slow_cold (ss, wcs passives, 0 C, rails -5%), fast_hot (ff, bcs, 85 C, rails +5%), slow_hot_bcs (ss,
+bcs, 85 C, rails -5%) and fast_cold_wcs (ff, wcs, 0 C, rails +5%). MOS at ss or ff, passives at wcs or bcs, 0 or
+85 C and both rails 5% low or high make sixteen extreme combinations, of which those four are signed off. The other
+twelve and the two rail skews are run here with the shortest benches of every block, the wake-up bench and the
+PRBS bench.
 
-Every figure on this page comes from one run of ``make crossings JOBS=2``, which calls ``signoff run
-runs/crossings.toml -j 2``. It ran once, outside CI, and ended with SIGNOFF PASS. Like the sign-off run it simulates
-the TIA as drawn and extracted, with the other blocks' schematics and estimated wire loads between blocks, and the
-acquisition count of 10. The run came before the sequencer's own current was added to the power and power-down
-benches, so its power-down figures hold the gate drivers but not the sequencer's leakage (46 nA from the flow's power
-report). ``make rail-skew`` repeats ``rx_ac`` and ``rx_prbs`` at rail_skew alone. It gave the same
-figures in an earlier run on the schematic TIA and was not repeated for this page.
+Every figure on this page comes from one run of ``make crossings JOBS=8``, which calls ``signoff run
+runs/crossings.toml -j 8``. It ran once, outside CI, on the design of the five-corner sign-off, and ended with
+SIGNOFF PASS (21 of 21 rows at every crossing). Like the sign-off run it simulates the TIA as drawn and extracted,
+with the other blocks' schematics and estimated wire loads between blocks, the acquisition count of 10, and the
+sequencer's own current in the power-down bench.
 
 Crossings
 ---------
 
-vddd is the digital rail that feeds the sequencer and the gate drivers. vdda is the analog rail, given for the
-622 Mb/s and the 155 Mb/s mode.
+Each name gives the MOS corner, the passives, the temperature (cold 0 C, hot 85 C) and the rails (low -5%, high
++5%). vddd is the digital rail that feeds the sequencer and the gate drivers, and vdda the analog rail of each mode
+(1.14 or 1.26 V at 622 Mb/s, 0.855 or 0.945 V at 155 Mb/s). The rail skews hold the two rails at opposite ends.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Process
+     - Passives
      - Temperature
      - vdda
      - vddd
-     - Passives
-   * - slow_hot
+   * - ss_wcs_cold_high, ss_wcs_hot_low, ss_wcs_hot_high
      - ss
-     - 85 C
-     - 1.14 V, 0.855 V
-     - 1.14 V
      - wcs
-   * - fast_cold
+     - as named
+     - as named
+     - same end
+   * - ss_bcs_cold_low, ss_bcs_cold_high, ss_bcs_hot_high
+     - ss
+     - bcs
+     - as named
+     - as named
+     - same end
+   * - ff_wcs_cold_low, ff_wcs_hot_low, ff_wcs_hot_high
      - ff
+     - wcs
+     - as named
+     - as named
+     - same end
+   * - ff_bcs_cold_low, ff_bcs_cold_high, ff_bcs_hot_low
+     - ff
+     - bcs
+     - as named
+     - as named
+     - same end
+   * - rail_skew_vdda_high
+     - ff
+     - bcs
+     - 85 C
+     - +5%
+     - 1.14 V
+   * - rail_skew_vdda_low
+     - ss
+     - wcs
      - 0 C
-     - 1.26 V, 0.945 V
+     - -5%
      - 1.26 V
-     - bcs
-   * - fast_hot_low
-     - ff
-     - 85 C
-     - 1.14 V, 0.855 V
-     - 1.14 V
-     - bcs
-   * - ss_bcs
-     - ss
-     - 27 C
-     - 1.2 V, 0.9 V
-     - 1.2 V
-     - bcs
-   * - ff_wcs
-     - ff
-     - 27 C
-     - 1.2 V, 0.9 V
-     - 1.2 V
-     - wcs
-   * - rail_skew
-     - ff
-     - 85 C
-     - 1.26 V, 0.945 V
-     - 1.14 V
-     - bcs
 
 Configuration
 -------------
 
 ``runs/crossings.toml`` is of kind models with ``models.no_liberty``, like the sign-off configuration, and takes
-the same blocks, SPICE options and benches from ``benches/receiver.toml``. It is kept outside ``signoff/`` because CI runs every
-configuration there. Each row repeats the limit of the locked row of the same name. The configuration includes no
-locked limits file, and the lock check passes it with the note "this configuration includes no locked
+the same blocks, SPICE options and benches from ``benches/receiver.toml``. It is kept outside ``signoff/`` because CI
+runs every configuration there. Each row repeats the limit of the locked row of the same name. The configuration
+includes no locked limits file, and the lock check passes it with the note "this configuration includes no locked
 \*.limits.toml, so its limits are its own".
 
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - Testbench
-     - Rows
-   * - tia
-     - ``tia_ac``, ``tia_loop``
-     - zt_622, zt_155, zt_match, tia_pm_*, replica_pm_*
-   * - limiting_amp, output_buffer
-     - ``rx_ac``
-     - bw_622, bw_155
-   * - offset_loop
-     - ``rx_ac``, ``dc_loop``, ``wake``
-     - hp_622, hp_155, offset_pm_*, wake_622, wake_155
-   * - bias
-     - ``powerdown``
-     - powerdown_622, powerdown_155
-   * - whole receiver
-     - ``rx_prbs``
-     - errors_622, errors_155, eye_622, eye_155
-
-The power-down rows are judged at fast_hot_low and rail_skew only, the crossings at the fast corner and 85 C where
-the specification sets power-down current. The eye rows are stretch rows here, printed and judging nothing, because
-the specification judges the noiseless eye at the typical corner only. Noise and power are typical-only rows and are
-not run. The mismatch rows, ``startup`` and the model rows are not part of this run.
+The power-down rows are judged at the crossings at ff and 85 C, where the specification sets power-down current. The
+eye rows are stretch rows here, printed and judging nothing, because the specification judges the noiseless eye at
+the typical corner only. Noise and power are typical-only rows and are not run. The mismatch rows, ``startup`` and
+the model rows are not part of this run.
 
 Results
 -------
 
-No row misses at any crossing. A blank cell is a row that is not judged at that crossing.
+No row misses at any crossing. Transimpedance in dBohm, bands in MHz and high-pass corners in kHz:
 
-=================  ========================  =====  ========  =========  ============  ======  ======  =========
-Row                Limit                     Unit   slow_hot  fast_cold  fast_hot_low  ss_bcs  ff_wcs  rail_skew
-=================  ========================  =====  ========  =========  ============  ======  ======  =========
-zt_622             at least 60               dBohm  65.65     63.53      61.30         62.59   67.32   61.58
-zt_155             at least 60               dBohm  64.74     63.63      60.77         61.66   67.49   61.52
-zt_match           at most 2                 dB     0.90      0.09       0.53          0.93    0.16    0.06
-bw_622             at least 430              MHz    508.7     713.8      638.8         648.7   598.8   691.0
-bw_155             at least 90, at most 160  MHz    95.9      151.8      146.3         137.2   107.3   153.9
-hp_622             at most 100               kHz    21.7      48.4       22.5          31.9    41.4    23.6
-hp_155             at most 100               kHz    5.23      16.0       6.64          7.76    14.2    8.37
-wake_622           at most 200               ns     54.8      43.5       48.8          47.3    60.4    53.6
-wake_155           at most 200               ns     89.0      48.6       68.7          71.4    57.3    56.8
-powerdown_622      at most 10                uA                          1.56                          1.79
-powerdown_155      at most 10                uA                          1.27                          1.35
-eye_622            at least 0.7              UI     0.985     0.993      0.987         0.992   0.987   0.984
-eye_155            at least 0.7              UI     0.982     0.997      0.976         0.986   0.992   0.979
-errors_622         at most 0                        0         0          0             0       0       0
-errors_155         at most 0                        0         0          0             0       0       0
-tia_pm_622         at least 45               deg    70.9      56.1       66.1          65.7    61.0    60.2
-tia_pm_155         at least 45               deg    110.4     83.1       100.0         105.7   87.8    87.6
-replica_pm_622     at least 45               deg    77.0      58.5       63.6          65.4    71.6    58.0
-replica_pm_155     at least 45               deg    102.3     78.8       88.9          95.3    88.7    79.2
-offset_pm_acq_622  at least 45               deg    66.7      58.9       73.6          68.9    54.6    72.1
-offset_pm_acq_155  at least 45               deg    78.5      62.6       82.6          80.5    51.5    79.1
-offset_pm_rel_622  at least 45               deg    86.4      83.6       89.0          86.4    80.6    90.4
-offset_pm_rel_155  at least 45               deg    91.8      89.1       94.3          91.8    87.7    94.4
-=================  ========================  =====  ========  =========  ============  ======  ======  =========
+===================  ======  ======  ========  ======  ======  ======  ======
+Crossing             zt_622  zt_155  zt_match  bw_622  bw_155  hp_622  hp_155
+===================  ======  ======  ========  ======  ======  ======  ======
+ss_wcs_cold_high     68.91   69.68   0.77      576.6   103.5   21.1    9.9
+ss_wcs_hot_low       66.71   66.70   0.02      486.6   96.4    12.9    5.1
+ss_wcs_hot_high      66.99   67.62   0.63      556.3   105.8   15.1    7.0
+ss_bcs_cold_low      64.13   63.58   0.54      603.2   127.1   21.4    7.3
+ss_bcs_cold_high     64.42   64.82   0.40      679.2   143.4   25.0    10.9
+ss_bcs_hot_high      62.42   62.61   0.20      641.0   146.1   16.9    7.4
+ff_wcs_cold_low      68.86   69.68   0.83      551.4   104.3   20.8    10.2
+ff_wcs_hot_low       66.94   67.67   0.73      536.2   107.2   14.8    7.3
+ff_wcs_hot_high      67.14   68.18   1.04      594.7   113.3   16.8    9.0
+ff_bcs_cold_low      64.36   64.86   0.50      651.9   144.5   25.0    11.4
+ff_bcs_cold_high     64.58   65.51   0.93      722.8   154.6   28.0    14.5
+ff_bcs_hot_low       62.37   62.74   0.36      626.0   148.2   17.1    8.1
+rail_skew_vdda_high  62.65   63.44   0.79      687.6   157.1   18.0    10.1
+rail_skew_vdda_low   68.67   68.79   0.11      504.1   92.3    18.2    7.0
+===================  ======  ======  ========  ======  ======  ======  ======
+
+Wake-up in ns, eyes in UI and bit errors:
+
+===================  ========  ========  =======  =======  ==========  ==========
+Crossing             wake_622  wake_155  eye_622  eye_155  errors_622  errors_155
+===================  ========  ========  =======  =======  ==========  ==========
+ss_wcs_cold_high     56.8      77.5      0.984    0.973    0           0
+ss_wcs_hot_low       59.3      72.5      0.989    0.977    0           0
+ss_wcs_hot_high      57.6      65.6      0.989    0.978    0           0
+ss_bcs_cold_low      54.3      70.3      0.993    0.985    0           0
+ss_bcs_cold_high     52.8      62.1      0.995    0.984    0           0
+ss_bcs_hot_high      54.4      65.5      0.996    0.984    0           0
+ff_wcs_cold_low      52.6      73.6      0.981    0.974    0           0
+ff_wcs_hot_low       55.2      61.7      0.985    0.977    0           0
+ff_wcs_hot_high      53.3      73.1      0.989    0.976    0           0
+ff_bcs_cold_low      48.7      57.4      0.994    0.984    0           0
+ff_bcs_cold_high     48.8      53.9      0.994    0.984    0           0
+ff_bcs_hot_low       49.6      58.8      0.996    0.981    0           0
+rail_skew_vdda_high  48.0      54.9      0.988    0.975    0           0
+rail_skew_vdda_low   57.8      68.8      0.983    0.972    0           0
+===================  ========  ========  =======  =======  ==========  ==========
+
+Power-down current from both rails in uA, at the crossings at ff and 85 C:
+
+===================  =============  =============
+Crossing             powerdown_622  powerdown_155
+===================  =============  =============
+ff_wcs_hot_low       1.61           1.31
+ff_wcs_hot_high      1.77           1.41
+ff_bcs_hot_low       1.61           1.31
+rail_skew_vdda_high  1.84           1.40
+===================  =============  =============
+
+Phase margins in degrees, of the TIA loops:
+
+===================  ==========  ==========  ==============  ==============
+Crossing             tia_pm_622  tia_pm_155  replica_pm_622  replica_pm_155
+===================  ==========  ==========  ==============  ==============
+ss_wcs_cold_high     61.9        94.6        70.9            91.3
+ss_wcs_hot_low       70.0        109.1       76.5            102.2
+ss_wcs_hot_high      64.2        97.3        70.8            92.1
+ss_bcs_cold_low      68.2        111.5       69.4            103.9
+ss_bcs_cold_high     61.6        97.5        62.3            89.5
+ss_bcs_hot_high      66.2        100.4       64.2            92.0
+ff_wcs_cold_low      61.8        94.8        72.1            91.3
+ff_wcs_hot_low       64.0        96.7        71.8            91.5
+ff_wcs_hot_high      59.5        86.8        67.3            84.7
+ff_bcs_cold_low      61.6        97.0        63.4            88.9
+ff_bcs_cold_high     56.3        85.3        57.7            79.3
+ff_bcs_hot_low       65.7        99.1        64.8            90.5
+rail_skew_vdda_high  60.8        89.2        58.7            80.9
+rail_skew_vdda_low   66.1        108.1       76.1            101.1
+===================  ==========  ==========  ==============  ==============
+
+and of the offset loop:
+
+===================  =================  =================  =================  =================
+Crossing             offset_pm_acq_622  offset_pm_acq_155  offset_pm_rel_622  offset_pm_rel_155
+===================  =================  =================  =================  =================
+ss_wcs_cold_high     66.3               69.2               86.0               90.1
+ss_wcs_hot_low       71.6               84.5               89.7               96.3
+ss_wcs_hot_high      68.7               77.6               89.0               93.4
+ss_bcs_cold_low      70.5               85.7               89.1               96.4
+ss_bcs_cold_high     67.3               77.7               88.4               93.2
+ss_bcs_hot_high      75.4               89.3               92.5               99.5
+ff_wcs_cold_low      66.2               68.6               86.1               90.2
+ff_wcs_hot_low       68.6               76.9               89.2               94.1
+ff_wcs_hot_high      66.2               72.6               88.8               92.6
+ff_bcs_cold_low      66.9               76.7               88.5               93.2
+ff_bcs_cold_high     64.5               71.6               88.7               91.9
+ff_bcs_hot_low       75.6               88.8               93.3               101.1
+rail_skew_vdda_high  81.5               87.0               101.0              101.7
+rail_skew_vdda_low   68.4               75.9               86.9               92.1
+===================  =================  =================  =================  =================
 
 The closest figures and their causes are:
 
-zt_155 at fast_hot_low (60.77 dBohm, 0.77 dB above the limit)
-   The bcs rhigh array gives the smallest feedback resistance, and the 0.855 V rail leaves the least drop across
-   the stage loads, so the TIA has its lowest open-loop gain. The same row at fast_hot gives 61.52 dBohm.
+zt_622 and zt_155 at ff_bcs_hot_low and ss_bcs_hot_high (62.37 and 62.61 dBohm)
+   The bcs rhigh array at 85 C gives the smallest feedback resistance, and the low rail the least drop across the
+   TIA's loads. The sign-off run's lowest is 61.31 dBohm at slow_hot_bcs, where both come together.
 
-bw_155 at rail_skew (153.9 MHz, under the 160 MHz limit) and at slow_hot (95.9 MHz, over the 90 MHz limit)
-   rail_skew has the analog conditions of fast_hot, and its figure equals the sign-off run's 153.85 MHz there.
-   slow_hot lies 4 MHz above slow_cold's 91.9 MHz, so slow_cold stays the lower end of the window.
+zt_match at ff_wcs_hot_high (1.04 dB)
+   The 155 Mb/s mode sits above the 622 Mb/s mode by most where the TIA has the most loop gain, at ff with the
+   high rail, and the wcs array raises both modes alike.
 
-bw_622 at slow_hot (508.7 MHz)
-   Slow devices at 85 C have the least transconductance of any corner, and the wcs passives add the largest load.
-   The band lies 20 MHz below slow_cold's 528.3 MHz and 79 MHz above the limit.
+bw_622 at ss_wcs_hot_low (486.6 MHz)
+   Slow devices at 85 C and the low rail with wcs loads give the slowest stages. The band is 25 MHz below
+   slow_cold's and 57 MHz above the limit.
 
-tia_pm_622 and replica_pm_622 at fast_cold and rail_skew (56.1 and 58.0 deg)
-   Fast devices give the TIA its highest loop gain, and the extracted wiring on tia_fb and the switch nodes takes a
-   few degrees more than the schematic did (60.5 and 62.1 deg there).
+bw_155 at rail_skew_vdda_low and rail_skew_vdda_high (92.3 and 157.1 MHz)
+   The two skews hold the analog conditions of slow_cold and fast_hot, which bound the band in the sign-off run
+   (91.7 and 157.1 MHz). The window's edges are 2% away on each side.
 
-offset_pm_acq_155 at ff_wcs (51.5 deg)
-   ff devices and the wcs rhigh array give the highest front-end gain (67.5 dBohm), so the acquisition loop crosses
-   unity at 26.8 MHz, against 5.8 to 22.7 MHz at the other crossings. The wcs banks also hold the 155 Mb/s band
-   at 110 MHz, only four times that frequency, so the band-limit poles take the most phase here.
+tia_pm_622 and replica_pm_622 at ff_bcs_cold_high (56.3 and 57.7 deg)
+   Fast cold devices on the high rail give the TIA its highest loop gain, and the bcs array the lowest feedback
+   resistance.
 
-Correction device saturation at ff_wcs (not a row)
-   ``dc_loop`` prints the margin of the main correction device. It is 19.5 mV in the 622 Mb/s mode and 39.2 mV in
-   the 155 Mb/s mode at ff_wcs, against 41 to 229 mV at the other crossings and 46 mV or more at the sign-off
-   corners. The operating point shows why. The gate common mode follows the 29 kohm replica drop, which the wcs
-   rppd raises (cm_ref 0.701 V at ff_wcs, 0.650 V at fast_cold), while the drain at V* follows the fast devices
-   (0.550 V at ff_wcs, 0.587 V at fast_cold). The device stays saturated, and every offset-loop row is met.
+Correction device saturation at ff_wcs_hot_low and ff_wcs_hot_high (not a row)
+   ``dc_loop`` prints the saturation margin of the main correction device. It is 7 and 8 mV in the 622 Mb/s mode
+   and 26 to 28 mV in the 155 Mb/s mode at these two crossings, against 86 mV or more at every other crossing and at
+   the sign-off corners. The gate common mode follows the replica drop, which the wcs rppd raises, while the drain at
+   V* falls with fast hot devices. The device stays saturated, and every offset-loop row is met there.
 
-Wake-up and the acquisition count
----------------------------------
+155 Mb/s output swing at ss_bcs_hot_high and ff_bcs_hot_low (not a row)
+   ``rx_prbs`` prints the settled level at the sampler, +-75.6 and +-83.2 mV (151 and 166 mV peak-to-peak) in the
+   155 Mb/s mode at these crossings, where the bcs loads and the hot devices take the limiter's gain lowest. The eye
+   and error rows hold, and the swing is below the 200 mV peak-to-peak that the plan sets for every corner.
+
+Wake-up and acquisition
+-----------------------
 
 The sequencer raises en 25.5 ns after enable and releases acquisition ten 12.86 ns clock periods later, 154 ns after
-enable. ``wake`` prints the acquisition time (from en to the last instant before release at which the TIA output
-lies more than 0.5 mV from its value at release) and the kick at release (the largest later deviation from that
-value). The acquisition was flagged as settled at every crossing.
+enable. ``wake`` prints the acquisition time (from en to the last instant before release at which the TIA output lies
+more than 0.5 mV from its value at release), the kick at release (the largest later deviation from that value) and
+whether the acquisition settled before release. ``dc_loop`` prints the acquisition loop's unity-gain frequency and
+the saturation margin of the main correction device. The acquisition settled at every crossing. Times in ns, kicks
+in mV, frequencies in MHz and margins in mV:
 
-.. list-table::
-   :header-rows: 1
+===================  ==========  ==========  ===========  ===========  ==========  ==========  ===========  ===========
+Crossing             acq_622     acq_155     kick_622     kick_155     ugf_622     ugf_155     sat_622      sat_155    
+===================  ==========  ==========  ===========  ===========  ==========  ==========  ===========  ===========
+ss_wcs_cold_high     34.0        54.9        0.10         0.11         50.6        21.2        221          243
+ss_wcs_hot_low       35.5        49.7        0.06         0.15         24.3        8.0         131          153
+ss_wcs_hot_high      33.9        55.3        0.06         0.15         29.8        12.3        134          150
+ss_bcs_cold_low      30.2        47.5        0.07         0.08         37.8        10.5        290          301
+ss_bcs_cold_high     28.7        49.5        0.08         0.12         46.5        17.5        294          299
+ss_bcs_hot_high      30.7        42.8        0.08         0.13         24.2        8.9         212          213
+ff_wcs_cold_low      29.8        52.1        0.05         0.08         50.2        22.2        97           123
+ff_wcs_hot_low       43.1        54.3        0.09         0.14         29.6        13.1        7            28
+ff_wcs_hot_high      41.2        51.8        0.08         0.23         34.5        16.7        8            26
+ff_bcs_cold_low      24.4        45.9        0.05         0.10         47.0        18.9        171          180
+ff_bcs_cold_high     23.9        42.7        0.12         0.16         53.5        25.0        173          181
+ff_bcs_hot_low       25.9        35.9        0.10         0.13         24.7        10.0        86           91
+rail_skew_vdda_high  24.1        31.9        0.26         0.29         23.8        12.6        91           92
+rail_skew_vdda_low   34.5        61.4        0.10         0.11         41.5        14.0        222          245
+===================  ==========  ==========  ===========  ===========  ==========  ==========  ===========  ===========
 
-   * - Crossing
-     - wake_622_ns
-     - wake_155_ns
-     - acq_622_ns
-     - acq_155_ns
-     - kick_622_mv
-     - kick_155_mv
-   * - slow_hot
-     - 54.75
-     - 89.03
-     - 30.7
-     - 76.0
-     - 0.04
-     - 0.02
-   * - fast_cold
-     - 43.47
-     - 48.59
-     - 18.6
-     - 25.7
-     - 0.08
-     - 0.04
-   * - fast_hot_low
-     - 48.78
-     - 68.73
-     - 24.2
-     - 54.2
-     - 0.08
-     - 0.05
-   * - ss_bcs
-     - 47.26
-     - 71.43
-     - 24.0
-     - 55.7
-     - 0.08
-     - 0.04
-   * - ff_wcs
-     - 60.40
-     - 57.31
-     - 39.4
-     - 33.4
-     - 0.04
-     - 0.04
-   * - rail_skew
-     - 53.58
-     - 56.84
-     - 32.1
-     - 38.1
-     - 0.09
-     - 0.08
+The slowest acquisition is 61.4 ns, in the 155 Mb/s mode at rail_skew_vdda_low, and release comes 128.6 ns after en.
+The acquisition loop crosses unity between 8.0 and 25.0 MHz in the 155 Mb/s mode and between 23.8 and 53.5 MHz in
+the 622 Mb/s mode over the crossings, so the five sign-off corners (5.4 to 28.4 and 19.7 to 58.6 MHz) hold both
+ends.
 
-The slowest acquisition is 76.0 ns, in the 155 Mb/s mode at slow_hot, where the acquisition loop crosses unity at
-its lowest frequency. Release comes 128.6 ns after en, 1.7 times that. An earlier run of this page with N_ACQ = 8
-(102.9 ns) found the same acquisition still moving by 0.37 mV over the last two periods before release, and before
-the release edge was slowed a kick of 1.06 to 1.72 mV at five crossings set wake_622 to the release instant
-(128.8 ns). With the slowed edge the kick is 0.09 mV or less, and every wake-up figure is the acquisition itself.
+Rail skews
+----------
 
-Rail skew
----------
-
-rail_skew holds vdda 5% high while vddd, which drives the array switches and the acq, en and mode inputs, is 5%
-low. The first array switch of the 622 Mb/s code keeps 398 mV of overdrive, against 209 mV at ss_bcs. The bias
-block's gates in the vdda domain see an input high of 1.14 V on a 1.26 V rail. The high-pass corners after release
-(23.6 and 8.4 kHz) show that the released offset-loop gates stay off. The limited data show no error in either
-mode, with eyes of 0.984 UI at 622 Mb/s and 0.979 UI at 155 Mb/s. Where the sign-off run names fast_hot as the
-worst corner (zt_622, zt_155, bw_155, replica_pm_622), rail_skew agrees with it within 0.01 dB, 0.1 MHz and 0.1 deg. The
-power-down current on the 622 Mb/s supplies is 1.79 uA.
+rail_skew_vdda_high holds vdda 5% high while vddd, which drives the array switches and the acq, en and mode inputs,
+is 5% low, at ff, bcs and 85 C. The bias block's gates in the vdda domain then see an input high of 1.14 V on a 1.26 V
+rail, and the high-pass corners after release (18.0 and 10.1 kHz) show that the released offset-loop gates stay off.
+Its power-down current on the 622 Mb/s supplies, 1.84 uA, is the highest of the run. rail_skew_vdda_low holds vdda
+5% low and vddd 5% high at ss, wcs and 0 C. The first array switch of the 622 Mb/s code keeps 278 mV of overdrive
+there, and 131 mV at ss_bcs_cold_low, the least of the run. Both skews show no error in either mode.

@@ -77,16 +77,16 @@ Modes
      - Power at tt
    * - 622 Mb/s
      - 1.2 V +-5%
-     - 2 (two segments closed)
+     - 4 (four segments closed)
      - open
      - full
-     - 7.25 mW
+     - 7.19 mW
    * - 155 Mb/s
      - 0.9 V +-5%
-     - 0 (fixed segment alone)
+     - 1 (one segment closed)
      - closed
      - half
-     - 3.03 mW
+     - 3.01 mW
 
 The codes are set once at the typical corner with the acquisition count in ``benches/sequence.inc``, from which make
 builds the sequencer for the co-simulation, the logic bench and the flow. The power figures include the gate drivers
@@ -99,9 +99,9 @@ Operation
 The controller sets vdda for the mode while enable is low, sets mode, and raises enable. The sequencer synchronises
 enable in two flip-flops, latches mode, drives the mode's code as a thermometer word, and holds acq high for
 N_ACQ = 10 clock periods (128.6 ns). While acq is high the offset loop runs through its fast resistors and nulls the
-average of the limiter output. At release the fast resistors are switched out, and the high-pass corner falls below
-40 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 61 ns at the three corners and
-55 ns over the 20 mismatch samples.
+average of the limiter's stage-2 outputs. At release the fast resistors are switched out, and the high-pass corner
+falls below 30 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 73 ns at
+the five corners and 75 ns over the 20 mismatch samples.
 
 Acquisition and release are measured by ``wake`` from the receiver's own en and acq pins, after the gate drivers.
 The acquisition time runs from the 50% rise of en to the last instant before release at which the TIA output
@@ -117,26 +117,37 @@ largest deviation of the TIA output after the falling 50% point of acq, against 
      - tt
      - slow_cold
      - fast_hot
+     - slow_hot_bcs
+     - fast_cold_wcs
    * - acquisition from en, 622 Mb/s
-     - 21.6 ns
-     - 22.0 ns
-     - 32.4 ns
+     - 29.3 ns
+     - 34.6 ns
+     - 24.0 ns
+     - 32.9 ns
+     - 27.8 ns
    * - acquisition from en, 155 Mb/s
-     - 26.9 ns
-     - 38.2 ns
-     - 36.5 ns
+     - 52.0 ns
+     - 61.4 ns
+     - 31.9 ns
+     - 54.8 ns
+     - 48.5 ns
    * - kick at release, 622 Mb/s
-     - 0.05 mV
-     - 0.03 mV
+     - 0.07 mV
+     - 0.09 mV
+     - 0.22 mV
+     - 0.11 mV
      - 0.10 mV
    * - kick at release, 155 Mb/s
-     - 0.04 mV
-     - 0.01 mV
-     - 0.08 mV
+     - 0.09 mV
+     - 0.09 mV
+     - 0.25 mV
+     - 0.13 mV
+     - 0.12 mV
 
-Over the 20 mismatch samples at tt, acquisition takes 20.7 to 31.1 ns (622 Mb/s) and 24.7 to 32.3 ns (155 Mb/s),
-and the kick is at most 0.08 mV. At the crossings of the ranges the slowest acquisition is 76 ns after en, in the
-155 Mb/s mode at slow_hot (doc/crossings.rst). N_ACQ = 10 releases the loop 128.6 ns after en, 1.7 times that. The
+Over the 20 mismatch samples at tt, acquisition takes 26.3 to 39.1 ns (622 Mb/s) and 48.4 to 54.0 ns (155 Mb/s),
+and the kick is at most 0.16 mV. The slowest acquisition is 61.4 ns after en, in the 155 Mb/s mode at slow_cold and
+at the rail_skew_vdda_low crossing (doc/crossings.rst). N_ACQ = 10 releases the loop 128.6 ns after en, 2.1 times
+that. The
 acq and acqb lines of the offset loop's switches pass through 75 kohm, which stretches the release edge to a few
 nanoseconds so that the switches' charge does not kick the TIA output.
 
@@ -206,7 +217,7 @@ The rule above stands for both cases.
 Sequencer
 ---------
 
-The wake sequencer (rtl/wake_sequencer.sv) is 63 cells of the kit's standard-cell library, 914 um2 of cells, after
+The wake sequencer (rtl/wake_sequencer.sv) is 66 cells of the kit's standard-cell library, 976 um2 of cells, after
 the kit's stock OpenROAD flow (``make flow``). Its clock gate is the RTL's latch and AND gate, timed as a clock gate
 with 0.1 ns of setup and hold. The kit's own gate cells are marked dont_use in its Liberty and platform.
 
@@ -226,10 +237,10 @@ with 0.1 ns of setup and hold. The kit's own gate cells are marked dont_use in i
      - 0
      - ``make flow`` (bench flow)
    * - setup and hold slack at 77.76 MHz, slow corner (1.08 V, 125 C), 5% derate
-     - 3.68 ns and 0.14 ns
+     - 3.57 ns and 0.27 ns
      - ``make flow`` (bench flow)
    * - setup and hold slack at 77.76 MHz, fast corner (1.32 V, -40 C), 5% derate
-     - 3.48 ns and 0.11 ns
+     - 3.43 ns and 0.11 ns
      - ``make flow`` (bench flow)
    * - power awake at 77.76 MHz (typical library, routed, with extracted wiring)
      - 66.7 uW (55.6 uA at 1.2 V)
@@ -245,7 +256,9 @@ KLayout deck runs without its global density rules, which a bare block breaks an
 density is not checked here.
 
 The power and leakage figures are written to ``benches/sequencer_power.inc`` by ``make sequencer-power``, and the
-flow bench fails when a fresh report differs from that file by more than 10%. The awake figure assumes a running
+flow bench fails when a fresh report differs from that file by more than 10%. The figures above were written with the
+feedback codes 2 and 0. With the codes 4 and 1 the flow of the sign-off run gave 71.9 uW awake and 49 nA of leakage,
+within that 10%, and the file was not rewritten. The awake figure assumes a running
 clock, although the benches stop it after acquisition. The kit has no library at ff and 85 C, so the leakage is taken
 at the slow library's 125 C, its leakiest. The gate drivers in the power-down bench leak about 12 times that
 library's figure at fast_hot, so the sequencer's share there may be about 0.5 uA rather than 46 nA, still well
@@ -267,22 +280,30 @@ The equations, parameters and fits are given in doc/model.rst.
      - tt
      - slow_cold
      - fast_hot
-   * - bw_622, model against the extracted receiver
-     - 607.7 against 618.2 MHz
-     - 513.5 against 528.3 MHz
-     - 692.1 against 696.7 MHz
+     - slow_hot_bcs
+     - fast_cold_wcs
+   * - bw_622, model against the extracted receiver (MHz)
+     - 582.0 against 597.1
+     - 489.3 against 512.3
+     - 683.4 against 692.9
+     - 556.1 against 563.1
+     - 585.8 against 609.4
    * - bw_622_err_pct (at most 10)
-     - 1.70
-     - 2.79
-     - 0.67
-   * - bw_155, model against the extracted receiver (not judged)
-     - 124.7 against 119.9 MHz
-     - 98.2 against 91.9 MHz
-     - 156.0 against 153.8 MHz
+     - 2.53
+     - 4.49
+     - 1.38
+     - 1.23
+     - 3.86
+   * - bw_155, model against the extracted receiver (MHz, not judged)
+     - 125.5 against 121.2
+     - 97.7 against 92.2
+     - 159.0 against 157.2
+     - 134.4 against 132.3
+     - 116.1 against 111.4
 
 At tt the bench runs 10,000 bits of PRBS7 at 622.08 Mb/s through the model with acquisition, release and the
 receiver's input-referred noise added as a fixed-seed source shaped to the density of a .noise run of the extracted
-receiver. The horizontal eye is 0.968 UI with no error, against the stretch row's 0.75 UI. Records of this length
+receiver. The horizontal eye is 0.971 UI with no error, against the stretch row's 0.75 UI. Records of this length
 are run on the model only. The model has no limit on the correction range, no release kick and no overshoot.
 
 Output
@@ -301,36 +322,52 @@ share of that level. The common mode (out_p + out_n) / 2 is taken from the start
      - tt
      - slow_cold
      - fast_hot
+     - slow_hot_bcs
+     - fast_cold_wcs
    * - swing, 622 Mb/s
-     - 311 mV
-     - 323 mV
-     - 286 mV
+     - 312 mV
+     - 324 mV
+     - 290 mV
+     - 251 mV
+     - 358 mV
    * - overshoot, 622 Mb/s
-     - 16.2%
-     - 19.8%
-     - 2.8%
+     - 18.8%
+     - 24.8%
+     - 6.6%
+     - 1.7%
+     - 29.1%
    * - common mode, 622 Mb/s
-     - 1015 to 1099 mV
-     - 939 to 1058 mV
-     - 1105 to 1133 mV
+     - 1010 to 1099 mV
+     - 930 to 1057 mV
+     - 1101 to 1135 mV
+     - 1003 to 1019 mV
+     - 1020 to 1177 mV
    * - swing, 155 Mb/s
-     - 141 mV
-     - 147 mV
-     - 87 mV
+     - 143 mV
+     - 148 mV
+     - 101 mV
+     - 54 mV
+     - 167 mV
    * - overshoot, 155 Mb/s
-     - 0.1%
+     - 0.2%
+     - 0.4%
      - 0.3%
      - 0.3%
+     - 3.4%
    * - common mode, 155 Mb/s
-     - 828 to 831 mV
-     - 780 to 786 mV
-     - 875 to 876 mV
+     - 827 to 831 mV
+     - 780 to 787 mV
+     - 875 to 877 mV
+     - 792 to 793 mV
+     - 857 to 872 mV
 
-The 155 Mb/s swing at fast_hot (174 mV peak-to-peak) is below the 200 mV peak-to-peak planned for every corner,
-because the halved tails and the rppd loads both fall there. The eye and error rows are met there. The common mode
+The 155 Mb/s swing at slow_hot_bcs (107 mV peak-to-peak) is below the 200 mV peak-to-peak planned for every corner,
+and at fast_hot (201 mV) only just above it. At slow_hot_bcs the limiter's gain in the 155 Mb/s mode is at its lowest
+(6.8, from the bcs loads and the slow devices at 85 C and 0.855 V), and the 20 uA peak-to-peak input does not drive
+it into limiting. The eye and error rows are met there. The common mode
 moves with the data edges in the 622 Mb/s mode, and it stays above the 0.65 V that the sampler pair needs.
 
-The sampler's input pair must therefore accept the following range, taken from the same run at the three corners:
+The sampler's input pair must therefore accept the following range, taken from the same run at the five corners:
 
 .. list-table::
    :header-rows: 1
@@ -339,13 +376,13 @@ The sampler's input pair must therefore accept the following range, taken from t
      - 622 Mb/s
      - 155 Mb/s
    * - settled differential level, least
-     - +-286 mV
-     - +-87 mV
+     - +-251 mV
+     - +-54 mV
    * - largest differential peak (level with overshoot)
-     - +-387 mV
-     - +-148 mV
+     - +-462 mV
+     - +-172 mV
    * - common mode
-     - 0.94 to 1.13 V
+     - 0.93 to 1.18 V
      - 0.78 to 0.88 V
 
 Results
@@ -364,20 +401,20 @@ Curves
 
 .. figure:: response.png
 
-   Transimpedance from pd_in to out_p - out_n with the offset loop released, in both modes at the three corners
-   (rx_ac). The band is 528 to 697 MHz at 622 Mb/s and 92 to 154 MHz at 155 Mb/s, and the high-pass corner is
-   8 to 40 kHz. The released offset loop leaves about 1 dB of peaking near 200 kHz, above
-   the high-pass corner.
+   Transimpedance from pd_in to out_p - out_n with the offset loop released, in both modes at the five corners
+   (rx_ac). The band is 512 to 693 MHz at 622 Mb/s and 92 to 157 MHz at 155 Mb/s, and the high-pass corner is
+   5 to 24 kHz. The released offset loop leaves up to 0.7 dB of peaking between 100 and 250 kHz, above the
+   high-pass corner.
 
 .. figure:: eye.png
 
    PRBS7 at the outputs after wake-up at tt (rx_prbs), noiseless transistor simulation. The horizontal eye is
-   0.99 UI in both modes.
+   0.99 UI at 622 Mb/s and 0.98 UI at 155 Mb/s.
 
 .. figure:: wake.png
 
    Wake-up of the TIA output (tia_out - ref_out, less its value 5 us after enable) from the 50% point of enable,
-   at the three corners (wake). The shaded band is the 1 mV that ends the wake-up time, and the vertical line
+   at the five corners (wake). The shaded band is the 1 mV that ends the wake-up time, and the vertical line
    is the release of the offset loop, 154 ns after enable.
 
 The curves are drawn by ``PYTHONPATH=. python3 doc/plots.py build/signoff/thrurx`` from the data files of the sign-off run.
@@ -386,16 +423,18 @@ Layout
 ------
 
 The TIA is drawn by ``layout/tia.py``, which places the kit's device cells and joins them with straight metal. The
-feedback array is one row of 125 rhigh units of 1 um by 3 um at a pitch of 1.36 um. Each switched segment is eight
-adjacent units in series, with its switch above the segment's output end on the tia_fb bus. The fixed segment's two
-units sit at the centre of the row with the replica's unit between them, and a shorted dummy closes each end. The
+feedback array is one row of 127 rhigh units of 1 um by 3 um at a pitch of 1.36 um. Each switched segment is eight
+adjacent units in series, with its switch above the segment's output end on the tia_fb bus. The five units at the
+centre of the row alternate fixed and replica units (a unit of the fixed segment's series pair, a replica unit, the
+fixed segment's single unit, a replica unit, the other unit of the series pair), so both sit on the row's centre, and
+a shorted dummy closes each end. The
 amplifier sits below the row, with the main stages on the left, the replica's on the right and XM1 beside XM1R.
 The rppd loads and local feedback resistors are placed below the stages, and the header at the bottom, away from
 pd_in.
 
 .. figure:: tia_layout.png
 
-   The drawn TIA, 174 um by 54 um, with the array and its switches across the top and the amplifier below. The
+   The drawn TIA, 177 um by 54 um, with the array and its switches across the top and the amplifier below. The
    picture is drawn from build/layout/tia.gds by ``make picture``.
 
 ``signoff run signoff/tia.toml`` judges the drawn TIA alone, with the limiting amplifier and bias of the schematic
@@ -409,11 +448,11 @@ as its load in tia_ac:
    * - drc
      - no errors in the kit's KLayout decks
    * - lvs
-     - 160 devices and 24 ports match
+     - 162 devices and 24 ports match
    * - pex
-     - 242 devices and 346 fF of wiring capacitance, of which 23 fF is on pd_in
+     - 244 devices and 353 fF of wiring capacitance, of which 24 fF is on pd_in
    * - zt_622 (at least 60 dBohm)
-     - 65.24 dBohm at tt, 67.63 at slow_cold, 61.58 at fast_hot
+     - 66.29 dBohm at tt, 68.68 at slow_cold, 62.64 at fast_hot, 62.04 at slow_hot_bcs, 69.02 at fast_cold_wcs
    * - planted fault (one fixed unit 10% short)
      - caught by lvs
 
@@ -432,29 +471,29 @@ a switched feedback array that holds the transimpedance (Section 2 of that lette
 * There are two fixed rates (622.08 Mb/s and 155.52 Mb/s) instead of a range of 1 to 13 Gb/s. The 130 nm devices
   are slower, the link needs only two rates, and each rate gets a supply, a code and a band that are checked at
   every corner.
-* The feedback array is one fixed segment of two rhigh units in parallel (2.3 kohm) and fifteen switched segments
-  of eight units in series (36.8 kohm each), where the original has sixteen equal 10 kohm segments for 0.65 to
-  10 kohm (Section 2). The code is 2 at 622 Mb/s (about 2.05 kohm) and 0 at 155 Mb/s (2.3 kohm). The NMOS switches
+* The feedback array is one fixed segment of one rhigh unit beside two in series (3.07 kohm) and fifteen switched
+  segments of eight units in series (36.8 kohm each), where the original has sixteen equal 10 kohm segments for
+  0.65 to 10 kohm (Section 2). The code is 4 at 622 Mb/s (2.3 kohm) and 1 at 155 Mb/s (2.83 kohm). The NMOS switches
   must close with a 1.14 V gate at an output level near 0.65 V at slow_cold, so they are long devices, the fixed
-  segment holds most of the conductance, and at most two switches are closed.
+  segment holds most of the conductance, and at most four switches are closed.
 * The TIA's three common-source stages take local resistive feedback on stages 2 and 3 instead of the original's
   active feedback stage. It lowers the loop gain to about 20 dB for 63 deg of margin with 0.35 pF at the input,
   with no device added to the signal path.
 * The band is narrowed by switched MIM banks on the first two limiter stages in the 155 Mb/s mode. At a fixed
   60 dBohm the lower supply alone does not narrow the band enough for the noise limit, and the original's
   alternative of a larger feedback resistance (Section 2) would raise the transimpedance instead.
-* The DC-offset cancellation buffer becomes an offset loop: an active-RC integrator drives a correction pair
-  against a half-scale replica TIA, with fast resistors switched in while acq is high and released after N_ACQ
-  clock periods. The link powers down between bursts and must wake in 200 ns, so the loop must acquire fast and
+* The DC-offset cancellation buffer becomes an offset loop: an active-RC integrator on the limiter's stage-2
+  outputs drives a correction pair against a half-current replica TIA, with fast resistors switched in while acq is
+  high and released after N_ACQ clock periods. The link powers down between bursts and must wake in 200 ns, so the loop must acquire fast and
   then hold a corner below 100 kHz.
 * The wake sequencer, the power-down switches and the vdda-domain gate drivers are added. The original sets its
   supply and code from outside the chip (Section 4).
 * The output driver sets the common mode of an on-chip sampler pair instead of driving a 50 ohm load.
 
 The original reports under 5 pJ/bit at every rate once supply and feedback are scaled, against 63.4 pJ/bit at
-1 Gb/s without scaling (Section 3). thrurx takes 11.7 pJ/bit at 622 Mb/s (7.25 mW) and 19.5 pJ/bit at 155 Mb/s
-(3.03 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
-mode's power, or 46.6 pJ/bit (an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of
+1 Gb/s without scaling (Section 3). thrurx takes 11.6 pJ/bit at 622 Mb/s (7.19 mW) and 19.4 pJ/bit at 155 Mb/s
+(3.01 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
+mode's power, or 46.2 pJ/bit (an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of
 2.4. The energy per bit stays above the original's because both rates lie below the original's range with blocks of
 the same kind, and because the 155 Mb/s mode's power falls to 42% of the 622 Mb/s mode's while its rate falls to
 25%.

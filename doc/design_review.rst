@@ -31,8 +31,9 @@ five corners, by a review of the signed-off design and in the repairs that follo
      - With its gates at the limiter's common mode the correction pair sits in triode in the 622 mode at fast_hot.
      - high
      - The integrator sets its own output common mode from a replica of the correction device above its tail, so
-       the device keeps 46 mV or more of saturation margin at the three sign-off corners. At the ff_wcs crossing
-       the margin falls to 19.5 mV in the 622 mode, because the wcs resistors raise the replica's drop.
+       the device keeps 90 mV or more of saturation margin at the five sign-off corners. At the ff_wcs_hot_low and
+       ff_wcs_hot_high crossings the margin falls to 7 and 8 mV in the 622 mode, because the wcs resistors raise the
+       replica's drop while fast hot devices lower V*.
      - ``dc_loop`` prints the pair's gate-source, drain-source and saturation margin (``corr_sat_*_mv``) and its
        tail voltage at every corner. Rows offset_pm_* and wake_* at fast_hot. ``make crossings``, outside CI, for
        the crossings (doc/crossings.rst).
@@ -265,14 +266,15 @@ project by ``signoff run``. The figures are those of the CI run on a clean clone
      - Caught by
      - Effect
    * - acq_polarity.patch
-     - the offset loop's acquisition gates take acq and acqb the wrong way round
+     - the offset loop's slowed switch lines take acqb and acq the wrong way round, so the fast resistors are in
+       after release
      - row hp_622
-     - high-pass corner 569 kHz to 5.71 MHz against 100 kHz
+     - high-pass corner 5.34 to 7.02 MHz against 100 kHz
    * - stage1_bank_inverted.patch
      - the limiter's stage-1 MIM bank switched by the inverted mode, so it is closed at 622 Mb/s
      - row bw_622
-     - bw_622 164 to 242 MHz against 430 MHz. At tt the model's fitted stage-1 pole falls from 2053 to 233 MHz and
-       its printed bw_622 from 607.7 to 214.2 MHz (-65%), 7.4% from the faulted receiver.
+     - bw_622 182 to 264 MHz against 430 MHz. At tt the model's fitted stage-1 pole falls from 1986 to 249 MHz and
+       its printed bw_622 from 582.0 to 228.8 MHz (-61%), 4.1% from the faulted receiver.
    * - short_rhigh_unit.patch (``signoff/tia.toml``)
      - one fixed rhigh unit of the TIA drawn 10% short
      - lvs

@@ -38,60 +38,62 @@ temperature, process and passive ranges and at the two rail skews, from a run ou
 ## Results
 
 The table below is copied from `build/signoff/thrurx/spec/table.md` of a whole `signoff run
-signoff/thrurx.toml` on a clean clone under `.ci/run`, which ended with SIGNOFF PASS. It covers the corners tt,
-slow_cold (ss, 0 C, supplies -5%) and fast_hot (ff, 85 C, supplies +5%), with the mismatch rows over 20 fixed-seed
-samples at tt. The last column is added here. Every row on transistors simulates the TIA as drawn by
-`layout/tia.py` and extracted (capacitance only), with the offset loop, limiting amplifier, output buffer and bias
-from their schematics and the estimated wire loads between blocks. signoff's status names the schematic because
-those four blocks are not drawn. The model rows come from the Verilog-A model fitted at each corner to that
-receiver, the sequencer's bench rows from its RTL in Icarus, and the flow rows from the routed sequencer (timed at
-the flow's own slow and fast corners, printed under tt). `signoff run signoff/tia.toml` signs off the drawn TIA alone
-(DRC, LVS, extraction and zt_622 at the three corners), and doc/tia_layout.png shows it. The bench of each row is
-the part of its figure before the dot, defined in benches/receiver.toml or signoff/thrurx.toml. The datasheet gives
-the same rows at each corner. Rows that stand open are listed in signoff/pending with their reasons.
+signoff/thrurx.toml` on a clean clone under `.ci/run` (22 minutes on 8 cores with an empty HOME), which ended with
+SIGNOFF PASS. It covers the five corners tt, slow_cold (ss, wcs passives, 0 C, supplies -5%), fast_hot (ff, bcs,
+85 C, supplies +5%), slow_hot_bcs (ss, bcs, 85 C, supplies -5%) and fast_cold_wcs (ff, wcs, 0 C, supplies +5%), with
+the mismatch rows over 20 fixed-seed samples at tt. The last column is added here. Every row on transistors
+simulates the TIA as drawn by `layout/tia.py` and extracted (capacitance only), with the offset loop, limiting
+amplifier, output buffer and bias from their schematics and the estimated wire loads between blocks. signoff's
+status names the schematic because those four blocks are not drawn. The model rows come from the Verilog-A model
+fitted at each corner to that receiver, the sequencer's bench rows from its RTL in Icarus, and the flow rows from
+the routed sequencer (timed at the flow's own slow and fast corners, printed under tt). `signoff run
+signoff/tia.toml` signs off the drawn TIA alone (DRC, LVS, extraction and zt_622 at the five corners), and
+doc/tia_layout.png shows it. The bench of each row is the part of its figure before the dot, defined in
+benches/receiver.toml or signoff/thrurx.toml. The datasheet gives the same rows at each corner. Rows that stand open
+are listed in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| TIA transimpedance at 1 MHz, 622 Mb/s mode | at least 60 | 61.578 | dBohm | fast_hot | 61.578 | 67.629 | met on the schematic | extracted TIA |
-| TIA transimpedance at 1 MHz, 155 Mb/s mode | at least 60 | 61.518 | dBohm | fast_hot | 61.518 | 66.878 | met on the schematic | extracted TIA |
-| transimpedance difference between the modes | at most 2 | 0.75027 | dB | slow_cold | 0.059807 | 0.75027 | met on the schematic | extracted TIA |
-| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 528.29 | MHz | slow_cold | 528.29 | 696.7 | met on the schematic | extracted TIA |
-| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 91.902 | MHz | slow_cold | 91.902 | 153.85 | met on the schematic | extracted TIA |
-| high-pass corner after release, 622 Mb/s mode | at most 100 | 39.502 | kHz | slow_cold | 23.722 | 39.502 | met on the schematic | extracted TIA |
-| high-pass corner after release, 155 Mb/s mode | at most 100 | 10.595 | kHz | tt | 8.388 | 10.595 | met on the schematic | extracted TIA |
-| input-referred noise, 155 Mb/s mode | at most 100 | 98.597 | nA | tt | 98.597 | 98.597 | met on the schematic | extracted TIA |
-| input-referred noise, 622 Mb/s mode | at most 250 | 224.28 | nA | tt | 224.28 | 224.28 | met on the schematic (stretch) | extracted TIA |
-| wake-up from enable, 622 Mb/s mode | at most 200 | 53.892 | ns | fast_hot | 42.572 | 53.892 | met on the schematic | extracted TIA |
-| wake-up from enable, 155 Mb/s mode | at most 200 | 61.06 | ns | slow_cold | 50.808 | 61.06 | met on the schematic | extracted TIA |
-| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 54.984 | ns | tt sample 2 | 41.932 | 54.984 | met on the schematic | extracted TIA |
-| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 52.942 | ns | tt sample 2 | 48.187 | 52.942 | met on the schematic | extracted TIA |
-| power from both rails, 622 Mb/s mode | at most 14 | 7.2483 | mW | tt | 7.2483 | 7.2483 | met on the schematic | extracted TIA |
-| power from both rails, 155 Mb/s mode | at most 5.5 | 3.0349 | mW | tt | 3.0349 | 3.0349 | met on the schematic | extracted TIA |
-| power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7652 | uA | fast_hot | 1.7652 | 1.7652 | met on the schematic | extracted TIA |
-| power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.4118 | uA | fast_hot | 1.4118 | 1.4118 | met on the schematic | extracted TIA |
-| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99057 | UI | tt | 0.99057 | 0.99057 | met on the schematic | extracted TIA |
-| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.997 | UI | tt | 0.997 | 0.997 | met on the schematic | extracted TIA |
+| TIA transimpedance at 1 MHz, 622 Mb/s mode | at least 60 | 62.045 | dBohm | slow_hot_bcs | 62.045 | 69.025 | met on the schematic | extracted TIA |
+| TIA transimpedance at 1 MHz, 155 Mb/s mode | at least 60 | 61.308 | dBohm | slow_hot_bcs | 61.308 | 70.161 | met on the schematic | extracted TIA |
+| transimpedance difference between the modes | at most 2 | 1.136 | dB | fast_cold_wcs | 0.105 | 1.136 | met on the schematic | extracted TIA |
+| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 512.32 | MHz | slow_cold | 512.32 | 692.9 | met on the schematic | extracted TIA |
+| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 92.225 | MHz | slow_cold | 92.225 | 157.19 | met on the schematic | extracted TIA |
+| high-pass corner after release, 622 Mb/s mode | at most 100 | 23.566 | kHz | fast_cold_wcs | 14.347 | 23.566 | met on the schematic | extracted TIA |
+| high-pass corner after release, 155 Mb/s mode | at most 100 | 12.586 | kHz | fast_cold_wcs | 5.0729 | 12.586 | met on the schematic | extracted TIA |
+| input-referred noise, 155 Mb/s mode | at most 100 | 81.608 | nA | tt | 81.608 | 81.608 | met on the schematic | extracted TIA |
+| input-referred noise, 622 Mb/s mode | at most 250 | 176.41 | nA | tt | 176.41 | 176.41 | met on the schematic (stretch) | extracted TIA |
+| wake-up from enable, 622 Mb/s mode | at most 200 | 57.976 | ns | slow_cold | 47.932 | 57.976 | met on the schematic | extracted TIA |
+| wake-up from enable, 155 Mb/s mode | at most 200 | 73.329 | ns | slow_hot_bcs | 54.952 | 73.329 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 57.052 | ns | tt sample 3 | 50.377 | 57.052 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 74.715 | ns | tt sample 6 | 57.153 | 74.715 | met on the schematic | extracted TIA |
+| power from both rails, 622 Mb/s mode | at most 14 | 7.1924 | mW | tt | 7.1924 | 7.1924 | met on the schematic | extracted TIA |
+| power from both rails, 155 Mb/s mode | at most 5.5 | 3.0096 | mW | tt | 3.0096 | 3.0096 | met on the schematic | extracted TIA |
+| power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7717 | uA | fast_hot | 1.7717 | 1.7717 | met on the schematic | extracted TIA |
+| power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.4132 | uA | fast_hot | 1.4132 | 1.4132 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99062 | UI | tt | 0.99062 | 0.99062 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.98076 | UI | tt | 0.98076 | 0.98076 | met on the schematic | extracted TIA |
 | bit errors over a PRBS7 record, 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
 | bit errors over a PRBS7 record, 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
-| TIA loop phase margin, 622 Mb/s mode | at least 45 | 59.704 | deg | fast_hot | 59.704 | 68.05 | met on the schematic | extracted TIA |
-| TIA loop phase margin, 155 Mb/s mode | at least 45 | 87.519 | deg | fast_hot | 87.519 | 108.95 | met on the schematic | extracted TIA |
-| replica TIA loop phase margin, 622 Mb/s mode | at least 45 | 57.967 | deg | fast_hot | 57.967 | 77.788 | met on the schematic | extracted TIA |
-| replica TIA loop phase margin, 155 Mb/s mode | at least 45 | 79.225 | deg | fast_hot | 79.225 | 101.78 | met on the schematic | extracted TIA |
-| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 59.335 | deg | slow_cold | 59.335 | 72.056 | met on the schematic | extracted TIA |
-| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 67.831 | deg | tt | 67.831 | 78.806 | met on the schematic | extracted TIA |
-| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 80.383 | deg | slow_cold | 80.383 | 90.372 | met on the schematic | extracted TIA |
-| offset loop phase margin after release, 155 Mb/s mode | at least 45 | 88.799 | deg | slow_cold | 88.799 | 94.313 | met on the schematic | extracted TIA |
-| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 44.201 | ns | fast_hot | 33.234 | 44.201 | met on the schematic | extracted TIA |
-| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 53.714 | ns | slow_cold | 42.768 | 53.714 | met on the schematic | extracted TIA |
-| model against the extracted 622 Mb/s bandwidth | at most 10 | 2.7913 | % | slow_cold | 0.66642 | 2.7913 | met on the schematic | model fitted to the extracted TIA |
-| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 | 0.96794 | UI | tt | 0.96794 | 0.96794 | met on the schematic (stretch) | model fitted to the extracted TIA |
+| TIA loop phase margin, 622 Mb/s mode | at least 45 | 57.941 | deg | fast_cold_wcs | 57.941 | 73.223 | met on the schematic | extracted TIA |
+| TIA loop phase margin, 155 Mb/s mode | at least 45 | 84.449 | deg | fast_cold_wcs | 84.449 | 112.92 | met on the schematic | extracted TIA |
+| replica TIA loop phase margin, 622 Mb/s mode | at least 45 | 58.686 | deg | fast_hot | 58.686 | 76.076 | met on the schematic | extracted TIA |
+| replica TIA loop phase margin, 155 Mb/s mode | at least 45 | 80.937 | deg | fast_hot | 80.937 | 106.38 | met on the schematic | extracted TIA |
+| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 64.435 | deg | fast_cold_wcs | 64.435 | 81.276 | met on the schematic | extracted TIA |
+| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 63.789 | deg | fast_cold_wcs | 63.789 | 98.332 | met on the schematic | extracted TIA |
+| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 85.349 | deg | fast_cold_wcs | 85.349 | 100.84 | met on the schematic | extracted TIA |
+| offset loop phase margin after release, 155 Mb/s mode | at least 45 | 89.041 | deg | fast_cold_wcs | 89.041 | 105.2 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 47.82 | ns | slow_cold | 37.362 | 47.82 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 65.097 | ns | slow_hot_bcs | 45.388 | 65.097 | met on the schematic | extracted TIA |
+| model against the extracted 622 Mb/s bandwidth | at most 10 | 4.4883 | % | slow_cold | 1.2293 | 4.4883 | met on the schematic | model fitted to the extracted TIA |
+| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 | 0.97115 | UI | tt | 0.97115 | 0.97115 | met on the schematic (stretch) | model fitted to the extracted TIA |
 | self-checking sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
-| setup slack at the slow corner, 5% derate | at least 0 | 3.681 | ns | tt | 3.681 | 3.681 | met | routed sequencer |
-| hold slack at the slow corner, 5% derate | at least 0 | 0.137 | ns | tt | 0.137 | 0.137 | met | routed sequencer |
-| setup slack at the fast corner, 5% derate | at least 0 | 3.479 | ns | tt | 3.479 | 3.479 | met | routed sequencer |
-| hold slack at the fast corner, 5% derate | at least 0 | 0.112 | ns | tt | 0.112 | 0.112 | met | routed sequencer |
+| setup slack at the slow corner, 5% derate | at least 0 | 3.571 | ns | tt | 3.571 | 3.571 | met | routed sequencer |
+| hold slack at the slow corner, 5% derate | at least 0 | 0.266 | ns | tt | 0.266 | 0.266 | met | routed sequencer |
+| setup slack at the fast corner, 5% derate | at least 0 | 3.426 | ns | tt | 3.426 | 3.426 | met | routed sequencer |
+| hold slack at the fast corner, 5% derate | at least 0 | 0.108 | ns | tt | 0.108 | 0.108 | met | routed sequencer |
 
 ## Use
 
