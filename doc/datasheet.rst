@@ -183,36 +183,35 @@ to the last wrong decision, and the margin is the least distance of those decisi
    * - one level until release
      - 622 Mb/s
      - 7.0 us
-     - 570 ns
-     - -31 mV
-     - 0.82 UI
+     - 0 (no error)
+     - 302 mV
+     - 0.91 UI
    * - one level until release
      - 155 Mb/s
      - 7.0 us
      - 0 (no error)
-     - 3.0 mV
-     - 0.62 UI
+     - 119 mV
+     - 0.85 UI
    * - PRBS7 from enable
      - 622 Mb/s
      - 3.0 us
      - 0 (no error)
-     - 308 mV
-     - 0.96 UI
+     - 304 mV
+     - 0.88 UI
    * - PRBS7 from enable
      - 155 Mb/s
      - 3.0 us
-     - not recovered within 3.0 us
-     - -120 mV (wrong by a full level)
-     - not measured
+     - 0 (no error)
+     - 135 mV
+     - 0.89 UI
 
-Both runs simulate the extracted TIA with N_ACQ = 10. With the one level held, the 622 Mb/s mode makes errors for
-570 ns after release, and the 155 Mb/s mode decides every bit right in this noiseless run but with the threshold
-3 mV from the one level. 6 to 7 us after release the eye is still 0.82 and 0.62 UI, against 0.99 and 1.00 UI in
-rx_prbs. With PRBS7 present during acquisition the offset frozen at release depends on where in the pattern the
-release falls. In the 622 Mb/s mode no bit is wrong, and in the 155 Mb/s mode the frozen offset is larger than the
-signal, so every decision after release is wrong by a full level until the end of the 3.0 us record. (A run with
-N_ACQ = 8 and the schematic TIA released elsewhere in the pattern and had no error.) Both cases are recorded misses.
-The rule above stands for both cases.
+Both runs simulate the extracted TIA with N_ACQ = 10 and the offset loop on the limiter's stage-2 outputs, and each
+was run once after the five-corner repairs. Neither makes an error after release in either mode, but the eyes over the
+last microsecond (0.85 to 0.91 UI) stay below the 0.98 to 0.99 UI of rx_prbs, because the offset frozen at release
+is still decaying with the high-pass time constant. Why the one-level run kept its decisions so far from the
+threshold right after release was not examined. Before the repairs, the one level held gave errors for 570 ns at
+622 Mb/s and a threshold 3 mV from the one level at 155 Mb/s, and PRBS7 from enable left the 155 Mb/s mode wrong by a
+full level for the whole 3.0 us record. Both runs cover tt only, so the rule above stands.
 
 Sequencer
 ---------

@@ -88,9 +88,10 @@ five corners, by a review of the signed-off design and in the repairs that follo
      - Acquiring on live data freezes a pattern-dependent offset.
      - medium
      - The input must hold its mean current until acq falls (a burst preamble), stated in the datasheet.
-     - The run ``make preamble-case`` at tt on the extracted TIA, once outside CI: the 622 Mb/s mode has no error
-       and a 0.96 UI eye, and the 155 Mb/s mode has not recovered 3.0 us after release. A recorded miss, listed in
-       ``signoff/pending`` (``preamble-case``). Figures in the datasheet's port rules.
+     - The run ``make preamble-case`` at tt on the extracted TIA, once outside CI on the five-corner design: neither
+       mode makes an error after release (least margin 304 mV at 622 Mb/s and 135 mV at 155 Mb/s), with eyes of 0.88
+       and 0.89 UI over the last microsecond of the 3.0 us record. Before the offset loop moved to the stage-2
+       outputs, the 155 Mb/s mode had not recovered within 3.0 us. Figures in the datasheet's port rules.
    * - R12
      - rhigh's spread would push the 155 Mb/s pole out of its window.
      - note
@@ -102,9 +103,9 @@ five corners, by a review of the signed-off design and in the repairs that follo
      - Port rule: until acq falls the input sits at the mean current of the coming data (10 uA), not at a one or
        zero level. It is in the datasheet's port rules, and every bench holds the mean before its data.
      - Benches ``wake`` and ``rx_prbs`` hold 10 uA before the data. The run ``make preamble-level`` at tt on the
-       extracted TIA, once outside CI, holds a one: errors for 570 ns after release at 622 Mb/s, a threshold 3 mV
-       from the one level at 155 Mb/s, and eyes of 0.82 and 0.62 UI 6 to 7 us later. A recorded miss, listed in
-       ``signoff/pending`` (``preamble-level``).
+       extracted TIA, once outside CI on the five-corner design, holds a one: no error after release in either
+       mode (least margin 302 and 119 mV), and eyes of 0.91 and 0.85 UI 6 to 7 us later. Before the offset loop
+       moved to the stage-2 outputs the same run gave errors for 570 ns at 622 Mb/s.
    * - R14
      - Power-down needed the clock: with enable dropped and the clock stopped, en stayed high. With the clock
        running, the registers drew about 15 uA in power-down.

@@ -50,7 +50,7 @@ the routed sequencer (timed at the flow's own slow and fast corners, printed und
 signoff/tia.toml` signs off the drawn TIA alone (DRC, LVS, extraction and zt_622 at the five corners), and
 doc/tia_layout.png shows it. The bench of each row is the part of its figure before the dot, defined in
 benches/receiver.toml or signoff/thrurx.toml. The datasheet gives the same rows at each corner. Rows that stand open
-are listed in signoff/pending with their reasons.
+are listed in signoff/pending with their reasons, and it lists none after this run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -109,7 +109,7 @@ make flow              # the sequencer through the stock OpenROAD flow, about th
 make sequencer-power   # rewrites benches/sequencer_power.inc from a fresh flow run
 ```
 
-Two runs of the port rules at tt are make targets outside CI, each on one core for 15 to 50 minutes. Their
+Two runs of the port rules at tt are make targets outside CI, each on one core for 40 to 90 minutes. Their
 configuration is runs/port_rules.toml, and their results are in the datasheet.
 
 ```
