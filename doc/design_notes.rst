@@ -12,7 +12,7 @@ Three plain stages oscillate
    across its load, about 4 at 1.2 V. Three such stages gave 38 dB of loop gain against a 200 MHz input pole and
    three stage poles near 1.5 GHz, with -30 deg of phase margin.
    Fix: stages 2 and 3 are shunted from drain to gate (2.2 and 3 kohm), which lowers the loop gain to about 20 dB
-   and leaves the operating point where it was, and a 24 fF MIM across the array adds lead. The plan called for
+   and leaves the operating point where it was, and a 24 fF MIM across the array adds a zero to the loop. The plan called for
    plain resistor-loaded stages, and this is the change from it.
 
 A second operating point with one local resistor
@@ -67,7 +67,7 @@ Replica noise
    through the main transimpedance, so its unit gave 27% of the 155 Mb/s noise power and the replica in all 46%,
    although the replica only supplies the limiter's reference level and the correction pair's return.
    Fix: the replica's feedback is two units in parallel (2.3 kohm, the 622 feedback), its dummy input capacitor 350
-   fF and its lead capacitor the twin of XCF, so it keeps the main TIA's time constants. Its feedback then gives half
+   fF and its feedback capacitor the twin of XCF, so it keeps the main TIA's time constants. Its feedback then gives half
    the noise power of before at the same main feedback. The correction pair's 2:1 ratio now puts the two halves into
    equal transimpedances, so the integrator's common mode is no longer rejected (see Offset loop).
 

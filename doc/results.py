@@ -2,9 +2,9 @@
 
     python3 doc/results.py build/signoff/thrurx doc/results.rst
 
-Each row of signoff/thrurx.limits.toml gets its figure at each corner of that file, the range over mismatch samples, the bench
-that printed it and the netlist that the bench simulated. A row with no figure in the run is printed as not
-measured.
+Each row of signoff/thrurx.limits.toml gets its figure at each corner of that file, the range over mismatch
+samples, the bench that printed it and the netlist that the bench simulated. A row with no figure in the run is
+printed as not measured.
 """
 
 import csv

@@ -30,12 +30,14 @@ report_parasitic_annotation -report_unannotated > $report.annotation.txt
 check_setup -verbose > $report.setup.txt
 
 # figures for the parser
-count_matches $report.annotation.txt {Found ([0-9]+) unannotated drivers}
-
 # A clock-tree load cell drives no net, so its output has nothing to annotate and is left out of the count.
-set unannotated 0
+set found [count_matches $report.annotation.txt {Found ([0-9]+) unannotated drivers}]
 set listed [lindex [regexp -inline {Found [0-9]+ unannotated drivers\.\n((?:[ \t]+\S+\n)*)} \
   [file_text $report.annotation.txt]] 1]
+if {[llength $listed] != $found} {
+  error "$report.annotation.txt lists [llength $listed] of its $found unannotated drivers"
+}
+set unannotated 0
 foreach pin $listed {
   if {[get_nets -quiet -of_objects [get_pins $pin]] ni {"" NULL}} {
     incr unannotated

@@ -187,7 +187,7 @@ inputs = [high[chain[0]].x for chain in segments]
 hwire("m3", min(inputs) - 0.1, max(inputs) + 0.1, PD_IN_Y, 0.2)
 
 # fixed segment: pd_in below, the single unit up to tia_fb, the series pair joined over the group
-# The series pair's tia_fb end is therefore at the bottom, where it joins the feed to the lead capacitor.
+# The series pair's tia_fb end is therefore at the bottom, where it joins the feed to XCF.
 for unit in (series[0], single):
     via(low[unit].x, low[unit].y, "m1", "m3")
     vwire("m3", low[unit].x, PD_IN_Y, low[unit].y)
@@ -327,11 +327,11 @@ for clamp in (XMC, XMCR):
 hwire("m4", XMC["gate"].x, XMCR["gate"].x, PDN_Y)
 label("m4", XMC["gate"].x, -15.0, "pdn")
 
-# lead capacitors and the replica's dummy input capacitor
+# feedback capacitors XCF and XCFR, and the replica's dummy input capacitor
 # tia_fb comes down on metal4 from both its fixed ends to the left plate. ref_fb leaves the group over the top of
 # the row and comes down beside it, because the tia_fb feed closes the space below the group.
-lead = mim(XC - 12.0, -8.0, 4)
-vwire("m3", lead.x, lead.y, PD_IN_Y, 0.4)
+xcf = mim(XC - 12.0, -8.0, 4)
+vwire("m3", xcf.x, xcf.y, PD_IN_Y, 0.4)
 mim(XC + 5.5, REF_IN_Y - 5.51, 4)
 dummy_input = mim(XC + 25.5, REF_IN_Y - 16.71, 15.2)
 hwire("m3", low[replica[0]].x, dummy_input.x, REF_IN_Y)

@@ -25,7 +25,7 @@ XRL3 tia_out d2 vss rppd w=2u l=23.15u b=0  $ 3 kohm
 XRF0 pd_in tia_fb vss rhigh w=1u l=3u b=0
 XRF1 pd_in fixed_mid vss rhigh w=1u l=3u b=0
 XRF2 fixed_mid tia_fb vss rhigh w=1u l=3u b=0
-XCF pd_in tia_fb cap_cmim w=4u l=4u  $ 24 fF lead, 60 deg margin at fast_hot
+XCF pd_in tia_fb cap_cmim w=4u l=4u  $ 24 fF, a zero in the loop for 60 deg margin at fast_hot
 XS1 pd_in tia_fb t1 vss tia_segment
 XS2 pd_in tia_fb t2 vss tia_segment
 XS3 pd_in tia_fb t3 vss tia_segment
