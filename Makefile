@@ -37,16 +37,28 @@ build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv build/rtl/params
 build/rtl/sequencer_pair.vvp: benches/sequencer_pair.sv rtl/wake_sequencer.sv build/rtl/params
 	$(IVERILOG) -g2012 -Wall -s sequencer_pair $(foreach p,$(PARAMS),-P sequencer_pair.$(p)) -o $@ benches/sequencer_pair.sv rtl/wake_sequencer.sv
 
-# the sequencer's testbench and reset test, with the parameters of the co-simulation
-# Both are compiled on every run, so that a patched copy of the RTL is never judged on an older build.
+# the sequencer's testbench and reset test at three points: the parameters of the co-simulation, the largest codes
+# with a longer count, and the shortest count, each with codes away from the cleared word
+# Both are compiled on every run, so that a patched copy of the RTL is never judged on an older build. Every point
+# must print its own failures and unknown_outputs lines, which the logic rows judge one by one.
+LOGIC_POINTS := $(CODE_622)-$(CODE_155)-$(N_ACQ) 15-7-16 9-3-1
+logic_values = $(subst -, ,$(1))
+logic_params = CODE_622=$(word 1,$(logic_values)) CODE_155=$(word 2,$(logic_values)) N_ACQ=$(word 3,$(logic_values))
+
+define logic_point
+	@mkdir -p build/logic/$(1)
+	@echo 'sequencer at CODE_622 $(word 1,$(logic_values)), CODE_155 $(word 2,$(logic_values)), N_ACQ $(word 3,$(logic_values))'
+	$(IVERILOG) -g2012 -Wall -s wake_sequencer_tb $(foreach p,$(logic_params),-P wake_sequencer_tb.$(p)) -o build/logic/$(1)/wake_sequencer_tb.vvp benches/logic/wake_sequencer_tb.sv rtl/wake_sequencer.sv
+	$(IVERILOG) -g2012 -Wall -s reset_tb $(foreach p,$(logic_params),-P reset_tb.$(p)) -o build/logic/$(1)/reset_tb.vvp benches/logic/reset_tb.sv rtl/wake_sequencer.sv
+	$(VVP) -n build/logic/$(1)/wake_sequencer_tb.vvp > build/logic/$(1)/wake_sequencer_tb.log; status=$$?; cat build/logic/$(1)/wake_sequencer_tb.log; exit $$status
+	@test "$$(grep -c '^failures = [0-9][0-9]*$$' build/logic/$(1)/wake_sequencer_tb.log)" = 1 || { echo 'wake_sequencer_tb at $(1) printed no single failures line'; exit 1; }
+	$(VVP) -n build/logic/$(1)/reset_tb.vvp > build/logic/$(1)/reset_tb.log; status=$$?; cat build/logic/$(1)/reset_tb.log; exit $$status
+	@test "$$(grep -c '^unknown_outputs = [0-9][0-9]*$$' build/logic/$(1)/reset_tb.log)" = 1 || { echo 'reset_tb at $(1) printed no single unknown_outputs line'; exit 1; }
+
+endef
+
 logic:
-	@mkdir -p build/logic
-	$(IVERILOG) -g2012 -Wall -s wake_sequencer_tb $(foreach p,$(PARAMS),-P wake_sequencer_tb.$(p)) -o build/logic/wake_sequencer_tb.vvp benches/logic/wake_sequencer_tb.sv rtl/wake_sequencer.sv
-	$(IVERILOG) -g2012 -Wall -s reset_tb $(foreach p,$(PARAMS),-P reset_tb.$(p)) -o build/logic/reset_tb.vvp benches/logic/reset_tb.sv rtl/wake_sequencer.sv
-	$(VVP) -n build/logic/wake_sequencer_tb.vvp > build/logic/wake_sequencer_tb.log; status=$$?; cat build/logic/wake_sequencer_tb.log; exit $$status
-	@grep -q '^failures = [0-9][0-9]*$$' build/logic/wake_sequencer_tb.log || { echo 'wake_sequencer_tb printed no failures line'; exit 1; }
-	$(VVP) -n build/logic/reset_tb.vvp > build/logic/reset_tb.log; status=$$?; cat build/logic/reset_tb.log; exit $$status
-	@grep -q '^unknown_outputs = [0-9][0-9]*$$' build/logic/reset_tb.log || { echo 'reset_tb printed no unknown_outputs line'; exit 1; }
+	$(foreach point,$(LOGIC_POINTS),$(call logic_point,$(point)))
 
 # PRBS7 after the wake-up window, the photocurrent held at its mean before
 build/stimuli/prbs7_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py

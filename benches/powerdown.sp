@@ -10,12 +10,13 @@ vddd1 vddd1 0 {vdd}
 vsamp vsamp 0 {vdd}
 vbrail brail 0 {vdd}
 
-* sequencer leakage with enable low, from the flow's power report, one sequencer per receiver
-* The kit has no Liberty at ff and 85 C. The slow one at 125 C is the leakiest it has, but the gate drivers here
-* leak about twelve times its figure at fast_hot, so the sequencer's share there is low by about as much.
+* sequencer in power-down with its clock still running at 77.76 MHz, from the flow's power report, one per receiver
+* The kit has no Liberty at ff and 85 C, so the figure is the larger of its slow (125 C) and fast (-40 C) libraries'.
+* The gate drivers here leak about twelve times the slow library's figure at fast_hot, so the sequencer's share
+* there may be low by about as much.
 .include sequencer_power.inc
-iseq6 vddd6 0 {1e-9 * sequencer_leakage_na}
-iseq1 vddd1 0 {1e-9 * sequencer_leakage_na}
+iseq6 vddd6 0 {1e-6 * sequencer_powerdown_clock_running_ua}
+iseq1 vddd1 0 {1e-6 * sequencer_powerdown_clock_running_ua}
 
 * receiver on the 622 Mb/s supplies, powered down
 va6 vdda6 0 {vdda_622}

@@ -14,8 +14,8 @@ va1 vdda1 0 {vdda_155}
 * The co-simulated sequencer draws nothing, so its awake current from the flow's power report is drawn from each
 * vddd rail here. It stands for a running clock, as in operation, although the harness stops the clock.
 .include sequencer_power.inc
-iseq6 vddd6 0 {1e-6 * sequencer_current_ua}
-iseq1 vddd1 0 {1e-6 * sequencer_current_ua}
+iseq6 vddd6 0 {1e-6 * sequencer_awake_ua}
+iseq1 vddd1 0 {1e-6 * sequencer_awake_ua}
 
 * photocurrent
 .include ../build/stimuli/prbs7_622.inc

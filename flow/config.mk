@@ -11,6 +11,12 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(SEQUENCER_FLOW)/wake_sequencer.sdc
 export SEQUENCER_SDC = $(SDC_FILE)
 
+# The clock gate stays a black box through synthesis and is then mapped cell for cell. Synthesis would fold the
+# latch's clear into its gate and put clk on an inverting input, and both toggle in power-down. The platform sets
+# its own latch map after this file, hence the override.
+export SYNTH_BLACKBOXES = wake_clock_gate
+override export LATCH_MAP_FILE = $(SEQUENCER_FLOW)/clock_gate_map.v
+
 # both corners repaired, each from its own library
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
@@ -26,9 +32,11 @@ export PLACE_DENSITY = 0.6
 export MAKE_TRACKS = $(SEQUENCER_FLOW)/tracks.tcl
 export FASTROUTE_TCL = $(SEQUENCER_FLOW)/fastroute.tcl
 
-# Liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The tree is built behind the gate only. Left to find the clock itself, CTS also buffers clk ahead of the gate and
+# adds delay buffers there to balance the gate's latch against the registers, and all of them run in power-down.
+# Liberty's fanout limit of 8 binds the clock tree too.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 -sink_clustering_size 8 \
+  -clk_nets gclk
 
 # timing repair once the tree is built, with the SDC read again on it (SDC_FILE is unset by then)
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -47,10 +47,18 @@ CORNER=slow CORNER_LIB=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
 CORNER=fast CORNER_LIB=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
   step "$check/timing_fast.log" "${openroad[@]}" "$root/flow/timing.tcl"
 
-# awake on the typical library, as the receiver's power rows; power-down on the hottest library the kit has
-POWER_STATE=awake POWER_LIB=$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
-  step "$check/power_awake.log" "${openroad[@]}" "$root/flow/power.tcl"
-POWER_STATE=powerdown POWER_LIB=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
-  step "$check/power_powerdown.log" "${openroad[@]}" "$root/flow/power.tcl"
+# Awake on the typical library, as the receiver's power rows. The power-down rows are at fast_hot (ff, 85 C), for
+# which the kit has no library, so power-down is reported on both its slow (125 C) and fast (-40 C) libraries and
+# flowreport takes the larger Total. Power-down with the clock running is reported on the typical library too.
+power() {
+  POWER_STATE=$1 POWER_LIB=$platform/lib/sg13g2_stdcell_$2.lib POWER_REPORT=$check/power_$1_$3.txt \
+    step "$check/power_$1_$3.log" "${openroad[@]}" "$root/flow/power.tcl"
+}
+power awake typ_1p20V_25C typ
+for state in powerdown_clock_running powerdown_clock_stopped; do
+  power $state slow_1p08V_125C slow
+  power $state fast_1p32V_m40C fast
+done
+power powerdown_clock_running typ_1p20V_25C typ
 
-python3 -m flowreport --work "$work" --awake-volts 1.2 --powerdown-volts 1.08 "$mode" "$include"
+python3 -m flowreport --work "$work" "$mode" "$include"

@@ -27,7 +27,9 @@ report_check_types -max_delay -min_delay -recovery -removal -clock_gating_setup 
   -min_pulse_width > $report.checks.txt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $report.electrical.txt
 report_parasitic_annotation -report_unannotated > $report.annotation.txt
-check_setup -verbose > $report.setup.txt
+# enable and rst_n are asynchronous and mode is bounded by a path delay, so no input has an input delay
+check_setup -verbose -no_clock -unconstrained_endpoints -multiple_clock -loops -generated_clocks -no_output_delay \
+  > $report.setup.txt
 
 # figures for the parser
 # A clock-tree load cell drives no net, so its output has nothing to annotate and is left out of the count.
@@ -45,6 +47,20 @@ foreach pin $listed {
 }
 set partial [count_matches $report.annotation.txt {Found ([0-9]+) partially unannotated drivers}]
 set setup_lines [llength [regexp -all -inline {[^\n]*\S[^\n]*} [file_text $report.setup.txt]]]
+
+# The clk port must drive the clock gate's two cells and nothing else, so that no buffer ahead of the gate runs in
+# power-down.
+set gate_cells {clock_gate.gate clock_gate.latch_gate_cell}
+set root_cells {}
+foreach pin [get_pins -of_objects [get_nets clk] -filter "direction == input"] {
+  lappend root_cells [get_full_name [get_cells -of_objects $pin]]
+}
+foreach cell $gate_cells {
+  if {$cell ni $root_cells} {
+    error "clk does not reach $cell directly"
+  }
+}
+set root_others [llength [lmap cell $root_cells {if {$cell in $gate_cells} continue; set cell}]]
 
 set cells 0
 set area 0
@@ -66,6 +82,7 @@ puts $out "fanout_violations [sta::max_fanout_violation_count]"
 puts $out "antenna_violations [check_antennas]"
 puts $out "unannotated_drivers [expr {$unannotated + $partial}]"
 puts $out "setup_check_lines $setup_lines"
+puts $out "clock_root_other_loads $root_others"
 puts $out "cells $cells"
 puts $out "cell_area_um2 [format %.2f [expr {double($area) / $units / $units}]]"
 close $out

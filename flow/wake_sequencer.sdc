@@ -12,9 +12,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 }
 
 # clock gate
-# The RTL's latch and AND (sg13g2_dllrq_1 and sg13g2_and2_1 after synthesis) are kept, and OpenSTA infers a gating
-# check on the AND: the latched enable must settle before clk rises and hold until it falls. The kit's own gate
-# cells, sg13g2_lgcp_1 and sg13g2_slgcp_1, are dont_use in its Liberty and in the platform, so they are not used.
+# The RTL's latch and AND (sg13g2_dlhrq_1 and sg13g2_and2_1, flow/clock_gate_map.v) are kept, and OpenSTA infers a
+# gating check on the AND: the latched enable must settle before clk rises and hold until it falls. The kit's own
+# gate cells, sg13g2_lgcp_1 and sg13g2_slgcp_1, are dont_use in its Liberty and in the platform, so they are not used.
 set_clock_gating_check -setup 0.1 -hold 0.1
 
 # 5% derate, early and late, at each corner
@@ -23,13 +23,15 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
-# The link controller drives the inputs through a kit buffer from the same reference clock and changes them 0.5 to
-# 3 ns after its edge (the benches move enable 0.5 ns after it). enable and rst_n clear every register at once and
-# their release is synchronised inside, so this bound is tighter than their use needs.
-set inputs [get_ports {rst_n enable mode}]
+# enable and rst_n are asynchronous. They clear every register at once and reach the clock only through the gate,
+# whose first edge the synchroniser absorbs, so they are not timed to clk. The path that the latch launches into the
+# gating check starts at its gate pin and stays timed.
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports {clk rst_n enable mode}]
-set_input_delay -clock clk -max 3.0 $inputs
-set_input_delay -clock clk -min 0.5 $inputs
+set_false_path -from [get_ports {rst_n enable}]
+
+# mode changes only while enable is low and is loaded on the second gated edge after enable rises, so it has at
+# least one period from any change and no edge to hold against
+set_max_delay $period -from [get_ports mode]
 
 # Each output drives one sg13g2_buf_2 gate driver (2.6 fF) over up to 50 um of wire, 10 fF in all. Nothing
 # captures them on the clock, so the budget only keeps them settled within half a period.

@@ -2,15 +2,23 @@ import argparse
 import sys
 from pathlib import Path
 
-from .reports import (ReportError, include_values, klayout_markers, power_totals, read_values, route_violations,
-                      write_include)
+from .reports import (ReportError, include_values, klayout_markers, larger_total, power_totals, read_values,
+                      route_violations, write_include)
 
 DESIGN = "wake_sequencer"
 CORNERS = ("slow", "fast")
 TIMING = ("setup_slack_ns", "hold_slack_ns", "slew_violations", "capacitance_violations", "fanout_violations",
-          "antenna_violations", "unannotated_drivers", "setup_check_lines", "cells", "cell_area_um2")
+          "antenna_violations", "unannotated_drivers", "setup_check_lines", "clock_root_other_loads", "cells",
+          "cell_area_um2")
 ELECTRICAL = ("slew_violations", "capacitance_violations", "fanout_violations")
-POWER = ("sequencer_power_uw", "sequencer_current_ua", "sequencer_leakage_na")
+
+# the libraries' own supplies
+SUPPLY_VOLTS = {"typ": 1.20, "slow": 1.08, "fast": 1.32}
+POWERDOWN = ("powerdown_clock_running", "powerdown_clock_stopped")
+POWER_REPORTS = (("awake", "typ"), ("powerdown_clock_running", "typ"), ("powerdown_clock_running", "slow"),
+                 ("powerdown_clock_running", "fast"), ("powerdown_clock_stopped", "slow"),
+                 ("powerdown_clock_stopped", "fast"))
+POWER = ("sequencer_awake_ua", "sequencer_powerdown_clock_running_ua", "sequencer_powerdown_clock_stopped_ua")
 TOLERANCE = 0.10
 
 
@@ -23,8 +31,9 @@ def read(path, empty=False):
     return text
 
 
-def flow_figures(work, awake_volts, powerdown_volts):
-    """Every figure of one flow run, from the reports under its work folder."""
+def flow_figures(work):
+    """Every figure of one flow run, from the reports under its work folder, and the library of each power-down
+    current."""
     stage = Path("ihp-sg13g2") / DESIGN / "base"
     reports, logs, check = work / "reports" / stage, work / "logs" / stage, work / "check"
 
@@ -40,14 +49,22 @@ def flow_figures(work, awake_volts, powerdown_volts):
         if values["setup_check_lines"]:
             raise ReportError(f"{name}: check_setup found unclocked or unconstrained paths "
                               f"(timing_{corner}.setup.txt)")
+        if values["clock_root_other_loads"]:
+            raise ReportError(f"{name}: clk drives {values['clock_root_other_loads']:.0f} cells besides the clock "
+                              f"gate")
         timing[corner] = values
     if timing["slow"]["antenna_violations"] != timing["fast"]["antenna_violations"]:
         raise ReportError("the antenna counts of the two corners' sessions differ")
     antenna = timing["slow"]["antenna_violations"]
     electrical = sum(timing[corner][name] for corner in CORNERS for name in ELECTRICAL)
 
-    awake = power_totals(read(check / "power_awake.txt"))
-    powerdown = power_totals(read(check / "power_powerdown.txt"))
+    power = {}
+    for state, library in POWER_REPORTS:
+        name = f"power_{state}_{library}.txt"
+        try:
+            power[state, library] = power_totals(read(check / name))
+        except ReportError as error:
+            raise ReportError(f"{name}: {error}") from None
 
     figures = {
         "route_drc_violations": route,
@@ -61,10 +78,15 @@ def flow_figures(work, awake_volts, powerdown_volts):
         figures[f"hold_slack_{corner}_ns"] = timing[corner]["hold_slack_ns"]
     figures["cells"] = timing["slow"]["cells"]
     figures["cell_area_um2"] = timing["slow"]["cell_area_um2"]
-    figures["sequencer_power_uw"] = 1e6 * awake["total"]
-    figures["sequencer_current_ua"] = 1e6 * awake["total"] / awake_volts
-    figures["sequencer_leakage_na"] = 1e9 * powerdown["leakage"] / powerdown_volts
-    return figures
+    for (state, library), row in power.items():
+        figures[f"{state}_{library}_uw"] = 1e6 * row["total"]
+    figures["sequencer_awake_ua"] = 1e6 * power["awake", "typ"]["total"] / SUPPLY_VOLTS["typ"]
+    libraries = {}
+    for state in POWERDOWN:
+        library, row = larger_total({library: power[state, library] for library in CORNERS})
+        figures[f"sequencer_{state}_ua"] = 1e6 * row["total"] / SUPPLY_VOLTS[library]
+        libraries[state] = library
+    return figures, libraries
 
 
 def compare(figures, path):
@@ -76,7 +98,7 @@ def compare(figures, path):
             raise ReportError(f"{path} has no {name}")
         fresh = figures[name]
         if abs(committed[name] - fresh) > TOLERANCE * abs(fresh):
-            problems.append(f"{name} is {committed[name]:g} in {path} and {fresh:.3f} from this run "
+            problems.append(f"{name} is {committed[name]:g} in {path} and {fresh:.5g} from this run "
                             f"(run make sequencer-power)")
     return problems
 
@@ -86,26 +108,28 @@ def show(name, value):
         return f"{name} = {value:.0f}"
     if name.endswith("_ns"):
         return f"{name} = {value:.3f}"
+    if name.endswith(("_uw", "_ua")):
+        return f"{name} = {value:.4g}"
     return f"{name} = {value:.2f}"
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="flowreport", description="figures of the sequencer's flow run")
     parser.add_argument("--work", type=Path, required=True, help="the flow's work folder")
-    parser.add_argument("--awake-volts", type=float, required=True, help="supply of the awake power report")
-    parser.add_argument("--powerdown-volts", type=float, required=True, help="supply of the power-down report")
     target = parser.add_mutually_exclusive_group(required=True)
     target.add_argument("--compare", type=Path, help="committed power include to hold to the fresh figures")
     target.add_argument("--write", type=Path, help="power include to write from the fresh figures")
     options = parser.parse_args(arguments)
 
     try:
-        figures = flow_figures(options.work, options.awake_volts, options.powerdown_volts)
+        figures, libraries = flow_figures(options.work)
         for name, value in figures.items():
             print(show(name, value))
+        for state, library in libraries.items():
+            print(f"{state}: larger Total on the {library} library")
         if options.write:
-            options.write.write_text(write_include(figures["sequencer_power_uw"], figures["sequencer_current_ua"],
-                                                   figures["sequencer_leakage_na"]))
+            currents = {name: figures[name] for name in POWER}
+            options.write.write_text(write_include(currents, [libraries[state] for state in POWERDOWN]))
             return 0
         problems = compare(figures, options.compare)
     except (ReportError, OSError) as error:

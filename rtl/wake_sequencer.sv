@@ -19,15 +19,17 @@ module wake_sequencer #(
     localparam logic [15:0] THERM_622 = (16'd1 << CODE_622) - 16'd1;
     localparam logic [15:0] THERM_155 = (16'd1 << CODE_155) - 16'd1;
 
+    if (N_ACQ < 1) begin : n_acq_check
+        $error("N_ACQ must be at least 1, because acquisition lasts N_ACQ clock cycles");
+    end
+
     logic clear_n;
     logic gclk;
     logic enable_sync;
     logic [COUNT_BITS-1:0] count;
 
-    // enable low clears every register at once, so power-down needs no clock edge.
-    // always_comb runs once at time zero after every process has started, so the registers see clear_n fall
-    // even when rst_n and enable are low from the start. A continuous assignment gives them no such edge.
-    always_comb clear_n = rst_n & enable;
+    // enable low clears every register at once, so power-down needs no clock edge
+    assign clear_n = rst_n & enable;
 
     wake_clock_gate clock_gate (
         .clk    (clk),
@@ -73,21 +75,30 @@ module wake_sequencer #(
 
 endmodule
 
+// gate at the clock root, with enable taken in asynchronously
+// The flow maps this module cell for cell (flow/clock_gate_map.v), so a change here must be made there too.
 module wake_clock_gate (
     input  logic clk,
     input  logic enable,
     output logic gclk
 );
 
+    logic latch_gate;
     logic enable_latched;
+
+    // The latch opens only in a low phase of clk while enable is high, so in power-down nothing behind clk toggles.
+    // A latch on the free-running clock alone draws more than the power-down budget. enable clears the latch
+    // directly, and when enable rises while clk is high the latch still waits for the next low phase.
+    assign latch_gate = !clk & enable;
+
+    always_latch begin
+        if (!enable) enable_latched = 1'b0;
+        else if (latch_gate) enable_latched = 1'b1;
+    end
 
     // enable rising at a rising clk edge can leave the latch metastable and cut a runt gclk pulse.
     // only enable_sync can act on it, because every other register then has D equal to Q, and a
     // falling enable clears them all at once.
-    always_latch begin
-        if (!clk) enable_latched = enable;
-    end
-
     assign gclk = clk & enable_latched;
 
 endmodule

@@ -11,10 +11,11 @@ module reset_tb #(
     localparam logic [CASES-1:0] CLOCKED = 8'b1111_0000;
     localparam int unsigned MIN_CHECKS = 4 * CASES * (4 * N_ACQ + 40);
 
-    // every sequencer starts in reset, with its enable and mode held from time zero and no edge on either
+    // rst_n and enable start unknown and are driven after time zero, enable first, so that each sequencer's clear
+    // is an edge after time zero (from enable where it is low, from rst_n where it is high)
     logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic [CASES-1:0] enable = 8'b1010_1010;
+    logic rst_n;
+    logic [CASES-1:0] enable;
     logic [CASES-1:0] mode = 8'b1100_1100;
     logic [CASES-1:0] en;
     logic [CASES-1:0] acq;
@@ -58,7 +59,9 @@ module reset_tb #(
     endtask
 
     initial begin
-        #0.5 check_all("reset from time zero");
+        #0.2 enable = 8'b1010_1010;
+        #0.1 rst_n = 1'b0;
+        #0.2 check_all("reset asserted");
         check_cycles(4, "in reset");
         #2.3 rst_n = 1'b1;
         #0.1 check_all("reset released");

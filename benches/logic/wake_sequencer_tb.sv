@@ -11,9 +11,11 @@ module wake_sequencer_tb #(
     localparam int unsigned MIN_CHECKS = 2500 + 150 * N_ACQ;
     localparam realtime TIME_OUT = 100000.0;
 
+    // rst_n and enable start unknown and fall after time zero, so the first clear is an edge that every register
+    // is already waiting on
     logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic enable = 1'b0;
+    logic rst_n;
+    logic enable;
     logic mode = 1'b0;
     logic en;
     logic acq;
@@ -138,6 +140,8 @@ module wake_sequencer_tb #(
 
     // scenes
     initial begin
+        #1 set_enable(1'b0);
+        set_reset_n(1'b0);
         cycles(4);
         #1.7 set_reset_n(1'b1);
         cycles(4);
