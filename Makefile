@@ -15,7 +15,8 @@ N_ACQ := $(shell sed -n 's/.*n_acq=\([0-9]*\).*/\1/p' $(SEQUENCE))
 $(if $(and $(CODE_622),$(CODE_155),$(N_ACQ)),,$(error $(SEQUENCE) must set code_622, code_155 and n_acq))
 
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
-STIMULI := build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
+TIMELINE := build/stimuli/timeline.inc
+STIMULI := $(TIMELINE) build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
 
 .PHONY: all rtl logic stimuli layout picture test eye signoff crossings preamble-level preamble-case clean \
 	params flow sequencer-power
@@ -60,14 +61,19 @@ endef
 logic:
 	$(foreach point,$(LOGIC_POINTS),$(call logic_point,$(point)))
 
-# PRBS7 after the wake-up window, the photocurrent held at its mean before
-build/stimuli/prbs7_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+# the benches' instants that follow from the acquisition count: clock length, data start, windows
+$(TIMELINE): $(SEQUENCE) rxmeasure/timeline.py rxmeasure/__main__.py
 	@mkdir -p $(@D)
-	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 130 --start 460n --average 10u --peak-to-peak 20u --edge 100p
+	$(PYTHON) -m rxmeasure timeline --sequence $(SEQUENCE) --include $@
 
-build/stimuli/prbs7_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+# PRBS7 after the wake-up window, the photocurrent held at its mean before
+build/stimuli/prbs7_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
 	@mkdir -p $(@D)
-	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 130 --start 460n --average 10u --peak-to-peak 20u --edge 400p
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 130 --start data_start --average 10u --peak-to-peak 20u --edge 100p
+
+build/stimuli/prbs7_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 130 --start data_start --average 10u --peak-to-peak 20u --edge 400p
 
 layout: build/layout/tia.gds
 
@@ -79,21 +85,21 @@ picture: build/layout/tia.gds
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/tia.gds doc/tia_layout.png
 
 # port-rule stimuli: a 20 uA preamble until acq falls at tt, or PRBS7 from the 50% point of enable
-build/stimuli/preamble_level_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+build/stimuli/preamble_level_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
 	@mkdir -p $(@D)
-	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 4380 --start 362.2n --average 10u --peak-to-peak 20u --edge 100p --preamble 20u
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 4380 --start preamble_end --average 10u --peak-to-peak 20u --edge 100p --preamble 20u
 
-build/stimuli/preamble_level_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+build/stimuli/preamble_level_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
 	@mkdir -p $(@D)
-	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 1100 --start 362.2n --average 10u --peak-to-peak 20u --edge 400p --preamble 20u
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 1100 --start preamble_end --average 10u --peak-to-peak 20u --edge 400p --preamble 20u
 
-build/stimuli/preamble_case_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+build/stimuli/preamble_case_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
 	@mkdir -p $(@D)
-	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 1970 --start 207.35n --average 10u --peak-to-peak 20u --edge 100p
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 1970 --start wake_enable_mid --average 10u --peak-to-peak 20u --edge 100p
 
-build/stimuli/preamble_case_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py
+build/stimuli/preamble_case_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
 	@mkdir -p $(@D)
-	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 500 --start 207.35n --average 10u --peak-to-peak 20u --edge 400p
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 500 --start wake_enable_mid --average 10u --peak-to-peak 20u --edge 400p
 
 # pytest comes from PyPI, so the test command works on a fresh machine
 test: all

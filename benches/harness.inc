@@ -1,6 +1,6 @@
 * receiver harness: sources from the link controller, sequencer, both receivers and their fixtures
-* The deck sets vdd, reset_release, enable_start, enable_ramp and clock_cycles, drives the rails vddd6, vddd1,
-* vdda6 and vdda1, and places the photocurrents ipd6 (ret6 to pd6) and ipd1 (ret1 to pd1).
+* The deck includes the timeline, sets vdd, reset_release, enable_start, enable_ramp and clock_cycles, drives the
+* rails vddd6, vddd1, vdda6 and vdda1, and places the photocurrents ipd6 (ret6 to pd6) and ipd1 (ret1 to pd1).
 .include ../spice/thrurx.sp
 .include fixtures.inc
 .include sequencer.inc
@@ -10,12 +10,12 @@ vsamp vsamp 0 {vdd}
 vbrail brail 0 {vdd}
 
 * clock, reset and enable through 50 ohm with 100 ps edges
-* The clock stops after clock_cycles, once acquisition is over, which the port rules allow. Its edges otherwise
-* cost two thirds of the run time and reach nothing but the co-simulated sequencer.
-vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 6.33n 12.86n {clock_cycles})
+* The clock stops after clock_cycles, twelve cycles after acquisition ends, which the port rules allow. Its edges
+* otherwise cost two thirds of the run time and reach nothing but the co-simulated sequencer.
+vclk clk_src 0 pulse(0 {vdd} {clock_delay} {clock_edge} {clock_edge} {clock_period / 2 - clock_edge} {clock_period} {clock_cycles})
 rclk clk_src clk 50
 cclk clk 0 10f
-vrst rst_src 0 pwl(0 0 {reset_release} 0 {reset_release + 0.1n} {vdd})
+vrst rst_src 0 pwl(0 0 {reset_release} 0 {reset_release + reset_ramp} {vdd})
 rrst rst_src rst_n 50
 crst rst_n 0 10f
 ven en_src 0 pwl(0 0 {enable_start} 0 {enable_start + enable_ramp} {vdd})

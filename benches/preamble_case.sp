@@ -1,7 +1,9 @@
 * preamble_case: recovery after release with PRBS7 present from enable on, both modes
 * PRBS7 at a 10 uA mean starts at the 50% point of enable (207.35 ns), and the offset loop acquires on live data.
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
-.param reset_release=100n enable_start=207.3n enable_ramp=0.1n clock_cycles=40
+.include ../build/stimuli/timeline.inc
+.param reset_release={wake_reset_release} enable_start={wake_enable_start} enable_ramp={wake_enable_ramp}
+.param clock_cycles={wake_clock_cycles}
 
 * rails
 vddd6 vddd6 0 {vdd}

@@ -1,8 +1,10 @@
 * preamble_level: recovery after release from a preamble held at the one level, both modes
-* The photocurrent holds 20 uA from before enable until acq falls (361.4 ns at tt), and PRBS7 at a 10 uA mean
-* starts at 362.2 ns.
+* The photocurrent holds 20 uA from before enable until acq falls, and PRBS7 at a 10 uA mean starts at
+* preamble_end, about 0.8 ns later at tt.
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
-.param reset_release=100n enable_start=207.3n enable_ramp=0.1n clock_cycles=40
+.include ../build/stimuli/timeline.inc
+.param reset_release={wake_reset_release} enable_start={wake_enable_start} enable_ramp={wake_enable_ramp}
+.param clock_cycles={wake_clock_cycles}
 
 * rails
 vddd6 vddd6 0 {vdd}

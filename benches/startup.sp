@@ -1,8 +1,9 @@
 * startup: settling after a supply ramp with enable high, from the release of reset, both modes
 * reset is held until both rails are within 5%, and enable follows the digital rail
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
-.param reset_release=950n enable_start=0 enable_ramp=1u clock_cycles=100
-.csparam reset_mid={reset_release + 0.05n}
+.include ../build/stimuli/timeline.inc
+.param reset_release={startup_reset_release} enable_start=0 enable_ramp=1u clock_cycles={startup_clock_cycles}
+.csparam reset_mid={reset_release + reset_ramp / 2}
 
 * rails ramp from zero over 1 us
 vddd6 vddd6 0 pwl(0 0 1u {vdd})

@@ -1,8 +1,9 @@
 * wake: wake-up from enable with 10 uA of photocurrent, both modes
 * enable rises 0.5 ns after a clock edge, so the synchroniser's first stage misses it
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
-.param reset_release=100n enable_start=207.3n enable_ramp=0.1n clock_cycles=40
-.csparam enable_mid={enable_start + enable_ramp / 2}
+.include ../build/stimuli/timeline.inc
+.param reset_release={wake_reset_release} enable_start={wake_enable_start} enable_ramp={wake_enable_ramp}
+.param clock_cycles={wake_clock_cycles}
 
 * rails
 vddd6 vddd6 0 {vdd}
@@ -26,8 +27,8 @@ set wr_vecnames
 tran 0.1n 5.25u 0 1n
 meas tran t_en622 when v(en6)=0.6 rise=1
 meas tran t_en155 when v(en1)=0.6 rise=1
-let en_622_ns = 1e9 * (t_en622 - enable_mid)
-let en_155_ns = 1e9 * (t_en155 - enable_mid)
+let en_622_ns = 1e9 * (t_en622 - wake_enable_mid)
+let en_155_ns = 1e9 * (t_en155 - wake_enable_mid)
 print en_622_ns en_155_ns
 let d622 = v(x6.xcore.tia_out) - v(x6.xcore.ref_out)
 let d155 = v(x1.xcore.tia_out) - v(x1.xcore.ref_out)

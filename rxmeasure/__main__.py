@@ -17,6 +17,7 @@ from .release import acquisition_time, release_kick
 from .response import lower_corner, upper_corner
 from .settling import falling_midpoint, rising_midpoint, settling_time
 from .swing import common_mode_range, swing_and_overshoot
+from .timeline import acquisition_count, include_text, timeline
 from .wrdata import read_wrdata
 
 UNITS = {
@@ -33,6 +34,7 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
 NAME = re.compile(r"[a-z][a-z0-9_]*")
+SEQUENCE = "benches/sequence.inc"
 
 
 def number(text):
@@ -44,6 +46,21 @@ def number(text):
     if match.group(2):
         value *= SUFFIXES[match.group(2).lower()]
     return value
+
+
+def instant(text):
+    """A time in seconds, or the name of an instant of the benches' timeline (data_start, window_622)."""
+    if not NAME.fullmatch(text.strip()):
+        return number(text)
+    try:
+        values = timeline(acquisition_count(Path(SEQUENCE).read_text()))
+    except OSError as error:
+        raise argparse.ArgumentTypeError(f"'{text}' needs {SEQUENCE}: {error.strerror}") from None
+    except MeasurementError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    if text.strip() not in values or isinstance(values[text.strip()], int):
+        raise argparse.ArgumentTypeError(f"'{text}' is neither a number nor an instant of the timeline")
+    return values[text.strip()]
 
 
 def positive(text):
@@ -244,6 +261,24 @@ def run_prbs(options, argv):
         raise MeasurementError(f"{options.output}: {error.strerror}") from None
 
 
+def run_timeline(options):
+    try:
+        text = Path(options.sequence).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{options.sequence}: {error.strerror}") from None
+    values = timeline(acquisition_count(text))
+    if options.include is not None:
+        try:
+            Path(options.include).write_text(include_text(values, options.sequence))
+        except OSError as error:
+            raise MeasurementError(f"{options.include}: {error.strerror}") from None
+        return
+    if options.name not in values:
+        raise MeasurementError(f"the timeline has no {options.name}; it has {', '.join(values)}")
+    value = values[options.name]
+    print(value if isinstance(value, int) else f"{value:.6g}")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="python3 -m rxmeasure")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -268,9 +303,9 @@ def parser():
     settle.add_argument("--vector", required=True)
     settle.add_argument("--minus", help="subtract this vector")
     start = settle.add_mutually_exclusive_group(required=True)
-    start.add_argument("--start-time", type=number)
+    start.add_argument("--start-time", type=instant)
     start.add_argument("--start-vector", help="start at the first rising 50%% crossing of this vector")
-    settle.add_argument("--final-time", type=number, required=True,
+    settle.add_argument("--final-time", type=instant, required=True,
                         help="instant whose value the signal settles to")
     settle.add_argument("--tolerance", type=positive, required=True)
     settle.add_argument("--name", type=figure_name, default="settle_ns")
@@ -280,7 +315,8 @@ def parser():
     window.add_argument("--vector", required=True)
     window.add_argument("--minus", help="subtract this vector")
     window.add_argument("--rate", type=positive, required=True, help="bit rate, b/s")
-    window.add_argument("--window-start", type=number, required=True)
+    window.add_argument("--window-start", type=instant, required=True,
+                        help="time, or an instant of the timeline such as window_622")
     window.add_argument("--bits", type=count, required=True)
     window.add_argument("--threshold", type=number, default=0.0)
     window.add_argument("--min-crossings", type=count, default=20)
@@ -289,8 +325,8 @@ def parser():
     eye.add_argument("--name", type=figure_name, default="eye_ui")
 
     stimulus = argparse.ArgumentParser(add_help=False)
-    stimulus.add_argument("--stimulus-start", type=number, required=True,
-                          help="start time given to the prbs command")
+    stimulus.add_argument("--stimulus-start", type=instant, required=True,
+                          help="start time given to the prbs command, or its instant of the timeline")
     stimulus.add_argument("--stimulus-bits", type=count, help="bits given to the prbs command")
     stimulus.add_argument("--max-latency", type=int, default=PERIOD - 1)
     stimulus.add_argument("--invert", action="store_true",
@@ -308,7 +344,7 @@ def parser():
     common.add_argument("file")
     common.add_argument("--positive", required=True)
     common.add_argument("--negative", required=True)
-    common.add_argument("--from", dest="start", type=number, required=True,
+    common.add_argument("--from", dest="start", type=instant, required=True,
                         help="start of the span, which runs to the end of the record")
     common.add_argument("--least", type=figure_name, default="cm_min_mv")
     common.add_argument("--greatest", type=figure_name, default="cm_max_mv")
@@ -356,19 +392,25 @@ def parser():
                       help="current flows from PLUS through the source into MINUS")
     prbs.add_argument("--rate", type=positive, required=True)
     prbs.add_argument("--bits", type=count, required=True)
-    prbs.add_argument("--start", type=positive, required=True, help="end of the preamble")
+    prbs.add_argument("--start", type=instant, required=True,
+                      help="end of the preamble, or its instant of the timeline")
     prbs.add_argument("--average", type=positive, required=True)
     prbs.add_argument("--peak-to-peak", type=positive, required=True)
     prbs.add_argument("--edge", type=positive, required=True, help="10-90%% edge time")
     prbs.add_argument("--preamble", type=number,
                       help="level held before start (default the average)")
+    times = commands.add_parser("timeline", help="the benches' instants that follow from n_acq")
+    times.add_argument("--sequence", default=SEQUENCE, help="file that sets n_acq")
+    target = times.add_mutually_exclusive_group(required=True)
+    target.add_argument("name", nargs="?", help="print this instant, in seconds, or this count")
+    target.add_argument("--include", help="write every instant as ngspice parameters to this file")
     return top
 
 
 RUNNERS = {
     "bandwidth": run_bandwidth, "loop": run_loop, "settle": run_settle, "eye": run_eye,
     "errors": run_errors, "noise": run_noise, "swing": run_swing, "common-mode": run_common_mode,
-    "release": run_release, "recovery": run_recovery,
+    "release": run_release, "recovery": run_recovery, "timeline": run_timeline,
 }
 
 
