@@ -1,4 +1,4 @@
-* tia_ac: transimpedance at 1 MHz and array switch overdrive, both modes
+* tia_ac: transimpedance at 1 MHz, array switch overdrive and input capacitance, both modes
 .include ../spice/thrurx.sp
 * limiting amplifier and bias as load, which the drawn tia's configuration does not list
 .include ../spice/limiting_amp.sp
@@ -46,6 +46,18 @@ cpad1 pd1 0 100f
 iref1 brail ib1 10u
 rref1 brail ib1 10meg
 
+* input capacitance of the tia alone: copies without photodiode, pad or limiter, pd_in driven by an ac source on the
+* bench's own pd_in level and tia_fb held at the bench's tia_out level, so the loop is open, and capacitance =
+* Im(Y)/(2 pi f) with Y the admittance into pd_in
+xcin6 pdc6 refc6 toutc6 fbc6 routc6 routc6 t1_6 t2_6 t3_6 t4_6 t5_6 t6_6 t7_6 t8_6 t9_6 t10_6 t11_6 t12_6 t13_6 t14_6 t15_6 pdn6 vdda6 0 tia
+ecin6 pdo6 0 pd6 0 1
+vcin6 pdc6 pdo6 dc 0 ac 0
+efb6 fbc6 0 tout6 0 1
+xcin1 pdc1 refc1 toutc1 fbc1 routc1 routc1 t1_1 t2_1 t3_1 t4_1 t5_1 t6_1 t7_1 t8_1 t9_1 t10_1 t11_1 t12_1 t13_1 t14_1 t15_1 pdn1 vdda1 0 tia
+ecin1 pdo1 0 pd1 0 1
+vcin1 pdc1 pdo1 dc 0 ac 0
+efb1 fbc1 0 tout1 0 1
+
 .control
 op
 let sw_vgs_622_mv = 1000 * (v(t1_6) - v(xtia6.xs1.sw))
@@ -59,5 +71,17 @@ let zt_622_dbohm = zt622
 let zt_155_dbohm = zt155
 let zt_delta_db = abs(zt_622_dbohm - zt_155_dbohm)
 print zt_622_dbohm zt_155_dbohm zt_delta_db
+alter ipd6 ac = 0
+alter ipd1 ac = 0
+alter vcin6 ac = 1
+alter vcin1 ac = 1
+ac dec 1 100meg 1g
+let cin622 = 1e15 * imag(-i(vcin6)) / (2 * pi * real(frequency))
+let cin155 = 1e15 * imag(-i(vcin1)) / (2 * pi * real(frequency))
+let cin_100m_622_ff = cin622[0]
+let cin_1g_622_ff = cin622[1]
+let cin_100m_155_ff = cin155[0]
+let cin_1g_155_ff = cin155[1]
+print cin_100m_622_ff cin_1g_622_ff cin_100m_155_ff cin_1g_155_ff
 .endc
 .end

@@ -47,6 +47,48 @@ def label(metal, x, y, text):
     top.shapes(pin).insert(pya.DText(text, x, y))
 
 
+def supply_pin(metal, x1, y1, x2, y2, text):
+    """A supply strap whose whole area is its pin."""
+    rect(metal, x1, y1, x2, y2)
+    pin = layout.layer(LAYER[metal][0], 2)
+    top.shapes(pin).insert(pya.DBox(x1, y1, x2, y2))
+    top.shapes(pin).insert(pya.DText(text, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def cuts(cut, x1, y1, x2, y2):
+    """Fills a box with 0.19 um cuts, 0.05 um inside its edges. Arrays of more than three rows and three columns
+    keep 0.29 um between columns (V1.b1, V2.b1)."""
+    size, inside = 0.19, 0.05
+
+    def count(span, pitch):
+        return max(1, int((span - 2 * inside - size) / pitch + 1e-6) + 1)
+
+    across, up = count(x2 - x1, 0.41), count(y2 - y1, 0.41)
+    pitch = 0.41
+    if across > 3 and up > 3:
+        pitch = 0.48
+        across = count(x2 - x1, pitch)
+    left = snap((x1 + x2) / 2 - (across - 1) * pitch / 2)
+    bottom = snap((y1 + y2) / 2 - (up - 1) * 0.41 / 2)
+    for i in range(across):
+        for j in range(up):
+            cx, cy = left + i * pitch, bottom + j * 0.41
+            rect(cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
+def via_stack(x1, y1, x2, y2, low, high):
+    """Metal on every level from low to high over a box, with cut arrays between."""
+    first, last = METALS.index(low), METALS.index(high)
+    for index in range(first, last + 1):
+        rect(METALS[index], x1, y1, x2, y2)
+        if index < last:
+            cuts(CUTS[index], x1, y1, x2, y2)
+
+
 def device(kind, x, y, **params):
     cell = layout.create_cell(kind, "SG13_dev", params)
     trans = pya.DCplxTrans(x, y)
@@ -72,9 +114,11 @@ def pads(placed):
     return bottom.center(), upper.center()
 
 
-def mos(kind, x, y, w, l, ng, gate_to=None, drain_to=None):
+def mos(kind, x, y, w, l, ng, gate_to=None, drain_to=None, necks=False, drain_bar=True):
     """A MOS with its sources joined below, its gates on a contacted poly bar above and its drains on a metal2 bar
-    across the middle. gate_to and drain_to stretch the gate and drain bars sideways to an access point."""
+    across the middle. gate_to and drain_to stretch the gate and drain bars sideways to an access point. With necks
+    the sources leave through metal1 as wide as the drain strips allow, for the devices that carry supply current.
+    Without drain_bar the drains are left to the caller."""
     placed = device(kind, x, y, w=w, l=l, ng=ng)
     strips = shapes(placed, "m1")
     fingers = shapes(placed, "poly")
@@ -83,9 +127,19 @@ def mos(kind, x, y, w, l, ng, gate_to=None, drain_to=None):
     sources, drains = strips[0::2], strips[1::2]
 
     # sources
-    for strip in sources:
-        rect("m1", strip.left, bottom - 0.6, strip.right, bottom)
-    source = pya.DBox(sources[0].left, bottom - 0.9, sources[-1].right, bottom - 0.6)
+    if necks:
+        # each neck keeps 0.19 um from the drain strips beside it and 0.2 um below their ends
+        edges = [sources[0].left - 0.1] + [edge for strip in drains for edge in (strip.left, strip.right)]
+        edges.append(sources[-1].right + 0.1)
+        for index in range(len(sources)):
+            left, right = edges[2 * index], edges[2 * index + 1]
+            left, right = (left if index == 0 else left + 0.19), (right if index == len(sources) - 1 else right - 0.19)
+            rect("m1", left, bottom - 0.2, right, bottom + 0.1)
+        source = pya.DBox(sources[0].left - 0.1, bottom - 0.5, sources[-1].right + 0.1, bottom - 0.2)
+    else:
+        for strip in sources:
+            rect("m1", strip.left, bottom - 0.6, strip.right, bottom)
+        source = pya.DBox(sources[0].left, bottom - 0.9, sources[-1].right, bottom - 0.6)
     rect("m1", source.left, source.bottom, source.right, source.top)
 
     # gates
@@ -105,6 +159,10 @@ def mos(kind, x, y, w, l, ng, gate_to=None, drain_to=None):
         via(gate.x, gate.y, "m1", "m2")
 
     # drains
+    found = {"gate": gate, "source": source, "sources": [s.center().x for s in sources],
+             "drains": [s.center().x for s in drains]}
+    if not drain_bar:
+        return found
     for strip in drains:
         cx = strip.center().x
         rect("m1", cx - 0.105, middle - 0.395, cx + 0.105, middle + 0.395)
@@ -114,8 +172,8 @@ def mos(kind, x, y, w, l, ng, gate_to=None, drain_to=None):
     if drain_to is not None:
         reach = [min(reach[0], drain_to - 0.2), max(reach[1], drain_to + 0.2)]
     rect("m2", reach[0], middle - 0.4, reach[1], middle + 0.4)
-    drain = pya.DPoint(drain_to if drain_to is not None else drains[0].center().x, middle)
-    return {"gate": gate, "source": source, "drain": drain, "sources": [s.center().x for s in sources]}
+    found["drain"] = pya.DPoint(drain_to if drain_to is not None else drains[0].center().x, middle)
+    return found
 
 
 def mim(x, y, side):
@@ -220,7 +278,6 @@ for dummy, rail in ((0, -0.6), (UNITS - 1, PITCH * UNITS + 1.0)):
     for end in (low[dummy], high[dummy]):
         hwire("m1", rail, end.x, end.y, 0.26)
     vwire("m1", rail, TAP_LOW + 0.5, TAP_TOP + 0.5)
-label("m1", PITCH * CENTRE + 0.5, TAP_LOW + 0.5, "vss")
 
 # replica units: ref_in below, ref_fb above
 for unit in replica:
@@ -232,33 +289,49 @@ for unit in replica:
 # XM1 and XM1R sit side by side, so the replica's input device tracks the main one.
 XC = PITCH * CENTRE + 0.5
 ROW = -9.0
-TRACKS = {"d1": -12.0, "d2": -12.8, "tia_out": -13.6, "r1": -12.0, "r2": -12.8, "ref_out": -13.6}
+
+# channel tracks below the stages, main and replica alternating so that no two main nodes run side by side
+# A main track carries two load units' current (0.74 mA at fast_hot), a replica track one unit's.
+TRACKS = {"d1": -12.6, "r1": -13.4, "d2": -14.2, "r2": -15.0, "tia_out": -15.8, "ref_out": -16.6}
+TRACK_WIDTH = {"d1": 0.6, "d2": 0.6, "tia_out": 0.6, "r1": 0.4, "r2": 0.4, "ref_out": 0.4}
 reached = {net: [] for net in TRACKS}
 
 
-def drop(net, x, y):
-    """A metal2 riser from y to the net's track in the channel below the stages."""
-    vwire("m2", x, min(y, TRACKS[net]), max(y, TRACKS[net]))
-    via(x, TRACKS[net], "m2", "m3")
+def drop(net, x, gate_y, drain_y):
+    """A metal2 riser from the next stage's gate past the drain bar to the net's track. Below the drain bar it
+    carries the stage current, so it is as wide as the track and lands on three cuts."""
+    track, width = TRACKS[net], TRACK_WIDTH[net]
+    if gate_y > drain_y:
+        vwire("m2", x, drain_y, gate_y)
+    vwire("m2", x, track, drain_y, width)
+    via_stack(x - 0.6, track - width / 2, x + 0.6, track + width / 2, "m2", "m3")
     reached[net].append(x)
 
 
-XM1 = mos("nmos", XC - 3.5, ROW, "20u", "0.13u", 4, drain_to=XC - 4.7)
-XM2 = mos("nmos", XC - 8.24, ROW, "20u", "0.13u", 4, gate_to=XC - 4.7, drain_to=XC - 9.44)
-XM3 = mos("nmos", XC - 12.98, ROW, "20u", "0.13u", 4, gate_to=XC - 9.44, drain_to=XC - 14.2)
-XM1R = mos("nmos", XC + 1.2, ROW, "10u", "0.13u", 2, gate_to=XC, drain_to=XC + 3.72)
-XM2R = mos("nmos", XC + 4.92, ROW, "10u", "0.13u", 2, gate_to=XC + 3.72, drain_to=XC + 7.44)
-XM3R = mos("nmos", XC + 8.64, ROW, "10u", "0.13u", 2, gate_to=XC + 7.44, drain_to=XC + 11.2)
-for stage in (XM1, XM2, XM3, XM1R, XM2R, XM3R):
-    rect("m1", stage["source"].left, TAP_LOW + 0.5, stage["source"].right, stage["source"].top)
+XM1 = mos("nmos", XC - 3.5, ROW, "20u", "0.13u", 4, drain_to=XC - 4.7, necks=True)
+XM2 = mos("nmos", XC - 8.24, ROW, "20u", "0.13u", 4, gate_to=XC - 4.7, drain_to=XC - 9.44, necks=True)
+XM3 = mos("nmos", XC - 12.98, ROW, "20u", "0.13u", 4, gate_to=XC - 9.44, drain_to=XC - 14.2, necks=True)
+XM1R = mos("nmos", XC + 1.2, ROW, "10u", "0.13u", 2, gate_to=XC, drain_to=XC + 3.72, necks=True)
+XM2R = mos("nmos", XC + 4.92, ROW, "10u", "0.13u", 2, gate_to=XC + 3.72, drain_to=XC + 7.44, necks=True)
+XM3R = mos("nmos", XC + 8.64, ROW, "10u", "0.13u", 2, gate_to=XC + 7.44, drain_to=XC + 11.2, necks=True)
+stages = (XM1, XM2, XM3, XM1R, XM2R, XM3R)
+
+# stage sources straight up to the vss strap, whose whole area is the pin
+# The tap strip below the stages then carries no supply current.
+VSS_LOW, VSS_HIGH = -11.6, ROW - 0.2
+for stage in stages:
+    source = stage["source"]
+    via_stack(source.left - 0.3, VSS_LOW + 0.05, source.right + 0.3, source.top, "m1", "m3")
+supply_pin("m3", min(stage["source"].left for stage in stages) - 0.5, VSS_LOW,
+           max(stage["source"].right for stage in stages) + 0.5, VSS_HIGH, "vss")
 
 # each stage output also drives the next stage's gate, which reaches into the gap
-drop("d1", XM1["drain"].x, XM2["gate"].y)
-drop("d2", XM2["drain"].x, XM3["gate"].y)
-drop("tia_out", XM3["drain"].x, XM3["drain"].y)
-drop("r1", XM1R["drain"].x, XM2R["gate"].y)
-drop("r2", XM2R["drain"].x, XM3R["gate"].y)
-drop("ref_out", XM3R["drain"].x, XM3R["drain"].y)
+drop("d1", XM1["drain"].x, XM2["gate"].y, XM1["drain"].y)
+drop("d2", XM2["drain"].x, XM3["gate"].y, XM2["drain"].y)
+drop("tia_out", XM3["drain"].x, XM3["drain"].y, XM3["drain"].y)
+drop("r1", XM1R["drain"].x, XM2R["gate"].y, XM1R["drain"].y)
+drop("r2", XM2R["drain"].x, XM3R["gate"].y, XM2R["drain"].y)
+drop("ref_out", XM3R["drain"].x, XM3R["drain"].y, XM3R["drain"].y)
 
 # input gates
 via(XM1["gate"].x, XM1["gate"].y, "m1", "m3")
@@ -281,42 +354,76 @@ for unit in replica:
 for x in (low[replica[0]].x, XM1R["gate"].x, low[replica[1]].x, XMCR["drain"].x):
     via(x, REF_IN_Y, "m2", "m3")
 
-# loads and local feedback, tops level
-# The long feedback resistors bring their lower end back up beside their body to the channel.
-RES_TOP = -14.5
-VTOP_Y = -22.5
-resistors = [  # left edge, width, length, upper net, lower net (vtop for a load)
-    (XC - 4.5, 2, 7.72, "d1", "vtop"), (XC - 8.1, 2, 7.72, "d2", "vtop"), (XC - 11.7, 2, 7.72, "tia_out", "vtop"),
-    (XC - 16.9, 2, 16.97, "d2", "d1"), (XC - 21.5, 2, 23.15, "tia_out", "d2"),
-    (XC + 4.3, 1, 7.74, "r1", "vtop"), (XC + 7.9, 1, 7.74, "r2", "vtop"), (XC + 11.5, 1, 7.74, "ref_out", "vtop"),
-    (XC + 14.3, 1, 17.02, "r2", "r1"), (XC + 17.9, 1, 23.22, "ref_out", "r2")]
-loads = []
-for left, width, length, upper, lower in resistors:
-    end, start = pads(device("rppd", left, RES_TOP - length, w=f"{width}u", l=f"{length}u", b=0))
-    via(start.x, start.y, "m1", "m2")
-    drop(upper, start.x, start.y)
-    if lower == "vtop":
-        via(end.x, end.y, "m1", "m3")
-        loads.append(end.x)
-        continue
-    side = left - 0.6 if left < XC else left + width + 0.6
-    via(end.x, end.y, "m1", "m2")
-    hwire("m2", side, end.x, end.y, 0.4)
-    drop(lower, side, end.y)
+# loads and local feedback
+# Every resistor is built from 1 um rppd units, the replica's width, so the main to replica ratio holds against the
+# width bias. The loads sit above the header in groups of main, replica, main, which also cancels a linear
+# gradient. Each feedback resistor is folded into two half units joined at the bottom, so both of its ends meet
+# the channel without a riser along its length. The folds stand beside the header, main on the left and replica
+# on the right, because interleaved groups there would run the replica's tracks along the main ones. Risers run up
+# to the channel on metal4, clear of the stage drops on metal2.
+RES_TOP = -17.6
+LOADS_LEFT = XC - 5.94
+HALF_RL2, HALF_RL3 = 8.375, 11.475
+carrying = {net: list(points) for net, points in reached.items()}
+folds = [  # left edge, half length, top nets from left to right
+    (XC - 18.24, HALF_RL3, ("tia_out", "d2", "d2", "tia_out")), (XC - 12.26, HALF_RL2, ("d2", "d1", "d1", "d2")),
+    (XC + 8.42, HALF_RL2, ("r2", "r1")), (XC + 11.68, HALF_RL3, ("r2", "ref_out"))]
+for left, half, nets in folds:
+    heads = []
+    for slot in range(len(nets)):
+        heads.append(pads(device("rppd", left + PITCH * slot, RES_TOP - half, w="1u", l=f"{half}u", b=0)))
+    for slot in range(0, len(nets), 2):
+        hwire("m1", heads[slot][0].x, heads[slot + 1][0].x, heads[slot][0].y)
+    slot = 0
+    while slot < len(nets):
+        # neighbouring ends on one net share a riser
+        last = slot + 1 if slot + 1 < len(nets) and nets[slot + 1] == nets[slot] else slot
+        x, y = (heads[slot][1].x + heads[last][1].x) / 2, heads[slot][1].y
+        if last > slot:
+            hwire("m1", heads[slot][1].x, heads[last][1].x, y)
+        via(x, y, "m1", "m4")
+        vwire("m4", x, y, TRACKS[nets[slot]], 0.2)
+        via(x, TRACKS[nets[slot]], "m3", "m4")
+        reached[nets[slot]].append(x)
+        slot = last + 1
+
+# loads, each unit up to 0.37 mA on two cuts a level and a 0.4 um riser
+for group, (main, replica_net) in enumerate((("tia_out", "ref_out"), ("d2", "r2"), ("d1", "r1"))):
+    for slot, net in enumerate((main, replica_net, main)):
+        unit = device("rppd", LOADS_LEFT + PITCH * (3 * group + slot), RES_TOP - 7.74, w="1u", l="7.74u", b=0)
+        start = pads(unit)[1]
+        via_stack(start.x - 0.35, start.y - 0.15, start.x + 0.35, start.y + 0.15, "m1", "m4")
+        vwire("m4", start.x, start.y, TRACKS[net], 0.4)
+        via_stack(start.x - 0.35, TRACKS[net] - 0.2, start.x + 0.35, TRACKS[net] + 0.2, "m3", "m4")
+        reached[net].append(start.x)
+        carrying[net].append(start.x)
+load_bottom = RES_TOP - 7.74
+
+# tracks full width between the drop and the loads, narrow out to the feedback resistors
 for net, points in reached.items():
-    hwire("m3", min(points), max(points), TRACKS[net])
-hwire("m3", min(loads), max(loads), VTOP_Y)
-label("m3", XM3["drain"].x - 2.0, TRACKS["tia_out"], "tia_out")
-label("m3", XM3R["drain"].x + 2.0, TRACKS["ref_out"], "ref_out")
+    hwire("m3", min(points), max(points), TRACKS[net], 0.2)
+    hwire("m3", min(carrying[net]), max(carrying[net]), TRACKS[net], TRACK_WIDTH[net])
+label("m3", XM3["drain"].x, TRACKS["tia_out"], "tia_out")
+label("m3", XM3R["drain"].x, TRACKS["ref_out"], "ref_out")
+
+# vtop: a metal1 bar under the load ends and a metal2 plate from it down over the header's drains
+LOADS_RIGHT = LOADS_LEFT + 8 * PITCH + 1.0
+via_stack(LOADS_LEFT + 0.02, load_bottom - 1.25, LOADS_RIGHT - 0.02, load_bottom - 0.13, "m1", "m2")
 
 # header, shared by main and replica, with its n-well ties below
-header = mos("pmos", XC - 6.27, -35.0, "240u", "0.13u", 24, gate_to=XC + 7.5)
-vwire("m2", XC, header["drain"].y, VTOP_Y)
-via(XC, VTOP_Y, "m2", "m3")
-device("ntap1", XC - 6.27, -37.2, w="12.54u", l="1u")
-rect("m1", header["source"].left, -36.5, header["source"].right, header["source"].top)
-rect("nwell", XC - 6.58, -37.44, XC + 6.58, -24.69)
-label("m1", XC, -36.7, "vdda")
+HEADER_Y = -37.8
+header = mos("pmos", XC - 6.27, HEADER_Y, "240u", "0.13u", 24, gate_to=XC + 7.5, necks=True, drain_bar=False)
+rect("m2", XC - 6.28, HEADER_Y + 0.45, XC + 6.32, load_bottom - 0.13)
+
+# each drain strip meets the plate along its whole length
+for x in header["drains"]:
+    rect("m1", x - 0.105, HEADER_Y + 0.4, x + 0.105, HEADER_Y + 9.6)
+    cuts("via1", x - 0.105, HEADER_Y + 0.4, x + 0.105, HEADER_Y + 9.6)
+device("ntap1", XC - 6.27, HEADER_Y - 2.2, w="12.54u", l="1u")
+source = header["source"]
+via_stack(source.left, HEADER_Y - 2.17, source.right, source.top, "m1", "m2")
+rect("nwell", XC - 6.58, HEADER_Y - 2.44, XC + 6.58, HEADER_Y + 10.31)
+supply_pin("m2", XC - 6.58, HEADER_Y - 3.2, XC + 6.58, source.top, "vdda")
 
 # power-down gate line to the header and both clamps
 PDN_Y = header["gate"].y

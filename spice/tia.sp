@@ -4,19 +4,31 @@
 XMH vtop pdn vdda vdda sg13_lv_pmos w=240u l=0.13u ng=24 as=48.6p ad=45.6p ps=270u pd=249u  $ 20 mV at 2.5 mA, 2.2 uA off at fast_hot
 
 * main amplifier
+* Each load is two of the replica's load units in parallel, drawn either side of it, so the ratio of main to
+* replica load holds against the width bias of rppd.
 XM1 d1 pd_in vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  $ 30 fF beside 350 fF of diode and pad
-XR1 vtop d1 vss rppd w=2u l=7.72u b=0  $ 1 kohm sets V* near 0.6 V
+XR1A vtop d1 vss rppd w=1u l=7.74u b=0  $ 1 kohm with XR1B sets V* near 0.6 V
+XR1B vtop d1 vss rppd w=1u l=7.74u b=0
 XM2 d2 d1 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-XR2 vtop d2 vss rppd w=2u l=7.72u b=0
+XR2A vtop d2 vss rppd w=1u l=7.74u b=0
+XR2B vtop d2 vss rppd w=1u l=7.74u b=0
 XM3 tia_out d2 vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-XR3 vtop tia_out vss rppd w=2u l=7.72u b=0
+XR3A vtop tia_out vss rppd w=1u l=7.74u b=0
+XR3B vtop tia_out vss rppd w=1u l=7.74u b=0
 
 * local feedback
 * Stages 2 and 3 are shunted drain to gate, so the loop gain falls from 38 dB to 20 dB and the loop keeps 60 deg of
 * margin. Both are needed: RL2 alone lets d2 collapse onto d1 at slow_cold 155, which gave a second stable operating
-* point with the input near 0.8 V.
-XRL2 d2 d1 vss rppd w=2u l=16.97u b=0  $ 2.2 kohm
-XRL3 tia_out d2 vss rppd w=2u l=23.15u b=0  $ 3 kohm
+* point with the input near 0.8 V. Each is drawn as two folds of two half units in series, the replica's own fold
+* twice over in parallel.
+XRL2A1 d2 rl2a vss rppd w=1u l=8.375u b=0  $ 2.2 kohm in all, each half short of 8.51 um to offset its own end resistance
+XRL2A2 rl2a d1 vss rppd w=1u l=8.375u b=0
+XRL2B1 d2 rl2b vss rppd w=1u l=8.375u b=0
+XRL2B2 rl2b d1 vss rppd w=1u l=8.375u b=0
+XRL3A1 tia_out rl3a vss rppd w=1u l=11.475u b=0  $ 3 kohm in all
+XRL3A2 rl3a d2 vss rppd w=1u l=11.475u b=0
+XRL3B1 tia_out rl3b vss rppd w=1u l=11.475u b=0
+XRL3B2 rl3b d2 vss rppd w=1u l=11.475u b=0
 
 * feedback array
 * One rhigh unit (1 um by 3 um, 4.6 kohm) builds every segment, eight in series for a switched one. The fixed
@@ -52,8 +64,10 @@ XM2R r2 r1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=1
 XR2R vtop r2 vss rppd w=1u l=7.74u b=0
 XM3R ref_out r2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
 XR3R vtop ref_out vss rppd w=1u l=7.74u b=0
-XRL2R r2 r1 vss rppd w=1u l=17.02u b=0
-XRL3R ref_out r2 vss rppd w=1u l=23.22u b=0
+XRL2R1 r2 rl2r vss rppd w=1u l=8.375u b=0
+XRL2R2 rl2r r1 vss rppd w=1u l=8.375u b=0
+XRL3R1 r2 rl3r vss rppd w=1u l=11.475u b=0
+XRL3R2 rl3r ref_out vss rppd w=1u l=11.475u b=0
 XRFR1 ref_in ref_fb vss rhigh w=1u l=3u b=0  $ two units, the 622 Mb/s feedback, so the replica is quiet
 XRFR2 ref_in ref_fb vss rhigh w=1u l=3u b=0
 XCFR ref_in ref_fb cap_cmim w=4u l=4u  $ twin of XCF
