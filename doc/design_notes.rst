@@ -80,6 +80,16 @@ Where the 155 Mb/s noise comes from, five corners
    passes common mode at two thirds of the differential gain. The correction pair with its tail gives 6.7%, the
    integrator's common-mode feedback 4.5%, and the two halves of limiter stage 1 3.3% each.
 
+Load ratio left to the width bias
+   Cause: the main loads were 2 um rppd and the replica's 1 um, so the main to replica ratio hung on the kit's width
+   bias, which moves it by about 1.5%. No corner shows it, because the kit's rppd corners change only the sheet
+   resistance. The local feedback resistors were split the same way.
+   Fix: each load is two of the replica's 1 um by 7.74 um units in parallel, drawn on either side of the replica's
+   unit. RL2 and RL3 are two folds in parallel and RL2R and RL3R one fold each, a fold being two 1 um half units in
+   series (8.375 um for RL2, 11.475 um for RL3). The halves are shorter than half the old replica units because a
+   fold carries the end resistance twice, so a fold keeps the replica's old 4.44 and 6.04 kohm in the kit's model at
+   tt. The main loads and feedback resistors are 0.3% lower than before (1029, 2222 and 3018 ohm).
+
 Limiting amplifier and buffer
 -----------------------------
 
@@ -221,20 +231,32 @@ One co-simulation a run
    Fix: the benches that hold both modes run ``sequencer_pair``, a bench wrapper of two sequencers in one
    co-simulation.
 
-Registers unknown with reset held from time zero
+Registers cleared by a race at time zero
    Cause: the registers are cleared when clear_n (rst_n and enable) falls. With both low from time zero, a
-   continuous assignment gives clear_n no falling edge in Icarus, so en, acq, mode_q and therm stayed unknown.
-   After the first enable only en became known, because the counter and the mode latch start from unknown values.
-   Fix: clear_n is written as always_comb, which runs once at time zero after the registers wait on it, so they
-   see it fall. It is the same AND gate in silicon. The reset test (``make logic``) counts no unknown output, and
-   the wake bench at tt gave the same figures before and after the change (wake_622_ns 42.6 ns, wake_155_ns
-   50.8 ns).
+   continuous assignment gives clear_n no falling edge in Icarus, so en, acq, mode_q and therm stayed unknown. An
+   always_comb gate hid this, because it runs once at time zero after the registers wait on it, so the reset test
+   passed on an ordering of the simulator and not on the design.
+   Fix: clear_n is a plain assignment. Both logic benches start rst_n and enable unknown and drive them after time
+   zero (the reset test sets enable at 0.2 ns and lowers rst_n at 0.3 ns), so every clear is an edge that the
+   registers are already waiting on. ``make logic`` counts no unknown output at any of its three points.
 
 Transient benches too slow
    Cause: a 5 us wake-up run took 4 minutes. Two thirds of the time went to the clock's edges after acquisition,
    where they reach nothing but the co-simulated sequencer.
    Fix: the bench clock stops once acquisition is over, which the port rules allow because the sequencer is idle
    after release. The transient benches use KLU. A wake-up run now takes about a minute.
+
+Instants typed in that follow from the acquisition count
+   Cause: the PRBS7 start (460 ns), the eye windows (465 and 470 ns), the clock length of 40 cycles and the
+   port-rule preamble's end (362.2 ns) were typed into the decks, the Makefile and the measurement commands. With
+   N_ACQ of 18 or more the data and the eye windows would have fallen inside acquisition, and no row would have
+   failed.
+   Fix: rxmeasure/timeline.py derives every such instant from n_acq in benches/sequence.inc, make writes them to
+   build/stimuli/timeline.inc for the decks, and the measurements take them by name. rx_prbs measures the fall of
+   acq, and rows data_after_release_622 and data_after_release_155 require the data to start at least 50 ns later.
+   With N_ACQ = 10 every instant is as before. ``signoff sim`` of rx_prbs at tt on the schematic, in a copy of
+   the project with N_ACQ = 18, released at 464.3 ns, started the data at 560 ns and gave 0 errors with eyes of
+   0.995 and 0.979 UI.
 
 Acquisition read as settled on a slow tail
    Cause: the acquisition time is taken against the value of the TIA output at release. A loop still decaying
@@ -256,6 +278,56 @@ Power grid wider than the sequencer's core
    (PDN-0185), because the kit's grid puts its TopMetal1 straps 13.6 um in from the core's edge and needs room for
    their total width.
    Fix: the core is sized at 20% use, about 58 um, which the grid fits. The die with its ring is 95.5 um square.
+
+Clock buffers running in power-down
+   Cause: the sequencer gates its own clock while enable is low, but CTS took clk as the tree's root, buffered it
+   ahead of the gate and added three delay buffers there to balance the gate's latch against the registers. All of
+   them ran with the clock in power-down, and the flow's power report gave a Total of 15 to 19 uW in that state
+   (slow and typical libraries), of which the powerdown bench took only the leakage column (46 nA).
+   Fix: CTS builds the tree behind the gate only (``-clk_nets gclk`` in flow/config.mk), so nothing balances the
+   latch against the registers, and clock-net repair and hold repair never buffer clk. The flow fails if clk
+   drives anything but the gate's two cells in the routed design.
+
+Gate latch on the free-running clock
+   Cause: in the same report the latch on clk drew 3.4 uW by itself on the typical library, because report_power
+   adds the Liberty's conditional and default internal-power groups of its gate pin. Without the buffers that is
+   still above the budget of 1 uA at 1.2 V.
+   Fix: the latch is opened by a gate (!clk & enable) and cleared by enable, so in power-down clk reaches only two
+   gate inputs whose outputs stay low. Synthesis folds a latch's clear into its gate, which gives back a plain latch
+   on clk & enable with a race between its gate and its data when enable rises with clk high. The flow therefore
+   keeps the clock gate a black box and maps it cell for cell (flow/clock_gate_map.v). A first mapping by synthesis
+   put clk on the inverting input of a nand2b, whose internal inverter drew another 1 uW, so the map takes a nor2b
+   with clk on its plain input.
+
+Power-down read as running in the power report
+   Cause: report_power takes a latch's output activity from its D input, tied high here, and not from its clear, so
+   in power-down it had the gated tree running at 77.76 MHz (39 uW). An activity set on the clk port is overridden
+   by the clock's own, so a stopped clock read the same as a running one.
+   Fix: flow/power.tcl sets the latch output low in both power-down states and deletes the clock for the stopped
+   one. ``make flow`` then gives a power-down Total of 0.011 uW on the typical library with the clock running.
+
+Asynchronous enable timed as synchronous
+   Cause: the SDC gave enable and rst_n an input delay of 0.5 to 3 ns after a clock edge, although they clear the
+   registers at once and reach the clock only through the gate's latch. mode had the same budget, and hold repair
+   put a delay cell on it.
+   Fix: enable and rst_n are false paths. mode, which changes only while enable is low and is loaded on the second
+   gated edge after enable rises, is held to one period by a path delay. The gating check on the AND, launched by
+   the latch, stays timed.
+
+Bench blind to a lost 155 Mb/s word
+   Cause: the bench ran at one parameter point. At the codes 2 and 0 it was written for, the 155 Mb/s word equals
+   the cleared word, and mode_q is 0 in that mode whether it was loaded or not, so a sequencer that loads its word
+   only in the 622 Mb/s mode, or forces the 155 Mb/s word to zero, passed with 0 failures. At codes 4 and 1 the
+   same bench catches both (397 failures each), but only through bit 0 of therm.
+   Fix: ``make logic`` runs the testbench and the reset test at codes 4 and 1 with N_ACQ = 10 (benches/sequence.inc),
+   at codes 15 and 7 with N_ACQ = 16, and at codes 9 and 3 with N_ACQ = 1, each point printing its own figures.
+   Both sequencers are planted faults (tests/faults/word_622_only.patch, tests/faults/zero_155_word.patch).
+
+Elaboration check refused by Icarus
+   Cause: an elaboration-time $error with a formatted N_ACQ stopped Icarus 13 with "Elaboration tasks currently
+   only support a single string argument" in place of its own message.
+   Fix: the check of N_ACQ >= 1 prints a plain string, which Icarus and Yosys with read_slang both report
+   (tests/test_sequencer_build.py).
 
 Layout
 ------
@@ -314,6 +386,218 @@ Slow operating points with the extracted TIA
    Fix: ``rshunt=1e12`` in the SPICE options of both configurations puts 1 pS on every node. tia_loop at fast_hot
    gave the same four margins to 0.1 deg as a run without the shunt (each run once, outside CI), and the whole CI
    run on a clean clone took 11 minutes on 8 cores with every bench on the extracted TIA.
+
+Supply wiring over the current limits
+   Cause: the header's drain reached vtop through one 0.3 um metal2 riser and one Via2, which carried 2.5 mA at tt
+   in the 622 Mb/s mode against the 0.6 mA and 0.4 mA that the SG13G2 process specification allows (section 2.15).
+   vtop ran on 0.3 um metal3 to one cut stack at each load, the six stages returned through the 0.94 um tap strip to
+   a 0.2 um vss label, and vdda was a label on the header's source bar. With the kit's typical sheet and cut
+   resistances the riser and its cut alone were 11 ohm, about 28 mV at tt, and each load's single cuts added
+   18 ohm, so the farthest load sat about 40 mV below the header's drain. Extraction here is capacitance only, so
+   no bench saw it.
+   Fix: the wiring described under Power wiring below, sized from the largest current over the five corners.
+   ``signoff sim`` of tia_ac, tia_loop, rx_ac and rx_noise on the extracted TIA then gave, against the drawing
+   before it, bw_155 92.19 MHz at slow_cold (92.23) and 157.26 MHz at fast_hot (157.19), zt_155 61.30 dBohm at
+   slow_hot_bcs (61.31), noise_155 81.61 nA at tt (81.61), and least margins of 58.0 deg for the TIA at
+   fast_cold_wcs (57.9) and 59.6 deg for the replica at fast_hot (58.7). The cell grew to 176.8 by 57.0 um.
+
+Interleaved feedback resistors on the stage nodes
+   Cause: the first drawing of the unit loads also interleaved the long feedback units with the replica's and
+   brought their lower ends back up on metal4 over their bodies. The replica's tracks then ran beside the main
+   ones across the channel, and the risers of d1 and d2 stood 0.35 um apart. The extracted wiring on d1 rose from
+   9.4 to 19.4 fF and on d2 from 11.1 to 21.2 fF. A later drawing with main pairs but the same long risers still
+   gave 13.9 and 15.3 fF, and tia_loop at fast_cold_wcs lost 1.3 deg of 622 Mb/s margin.
+   Fix: the feedback resistors are folds whose ends both sit at the channel, main folds left of the header and
+   replica folds right of it, and the tracks are narrow beyond the span that carries load current. The extracted
+   wiring is now 11.1 fF on d1, 12.0 fF on d2 and 8.1 fF on tia_out.
+
+Feedback groups of different lengths side by side
+   Cause: at the units' 1.36 um pitch the salicide block of the shorter group stood 0.16 um from the longer group's
+   poly where it ended (Sal.d, 0.2 um), and the implant and block layers left gaps under 0.31 um (pSD.b, EXTB.b).
+   Fix: 0.9 um of poly spacing between groups of different length.
+
+Wide metal2 beside the vdda strap
+   Cause: the vtop plate, wider than 5 um, ran 0.5 um from the vdda strap over its whole width (M2.f, 0.6 um).
+   Fix: the plate starts 0.65 um above the strap.
+
+Notch on the ref_out track
+   Cause: the replica RL3 fold landed its ref_out end 0.18 um from the landing of the ref_out drop (M3.b).
+   Fix: the fold is turned so that its r2 end lies nearest the drop.
+
+Input capacitance read with the loop closed
+   Cause: with tia_fb tied to tia_out, the admittance into pd_in holds the feedback conductance times the loop
+   gain, and the amplifier's phase lag turned it into a negative imaginary part, -757 fF at 100 MHz in the 622 Mb/s
+   mode at tt in a scratch run of the drawing before the power wiring.
+   Fix: the copies in tia_ac hold tia_fb at the bench's tia_out level, which opens the loop, so the figure is the
+   capacitance that the photodiode sees beside the feedback network (see Input capacitance below).
+
+Power wiring
+~~~~~~~~~~~~
+
+vdda enters on a metal2 strap of 13.2 by 3.0 um under the header, whose whole area is the pin, and reaches the
+metal1 source plate and the n-well tie through 130 Via1. The header's source strips leave through metal1 necks as
+wide as the drain strips allow. Its drain strips meet a 12.6 um wide metal2 plate along their whole length (22
+Via1 each), and the plate runs up to a metal1 bar under the bottom ends of the nine load units. Each load's top end
+goes up to its track on two cuts a level and a 0.4 um metal4 riser. A main track carries its two units' current
+at 0.6 um to the stage drop, and the drop (metal2, 0.6 um) lands on three Via2. The stage sources leave through
+necks to a metal1 plate on the tap strip and go straight up through cut arrays to a metal3 strap of 24.0 by 2.4 um
+over the stages, whose whole area is the vss pin, so the tap strips carry no supply current.
+
+Currents come from an operating-point run of the schematic TIA alone at the five corners, in both modes, with
+10 uA of photocurrent, made once outside CI. Extraction is capacitance only, so the extracted TIA draws the same.
+The largest is at fast_hot in the 622 Mb/s mode for every path. The limits are those of the SG13G2 process
+specification, section 2.15 (11 years at 105 C): metal1 0.36 mA up to 0.36 um and 1 mA/um above, metal2 to metal5
+0.6 mA up to 0.3 um and 2 mA/um above, 0.4 mA a Via1 to Via3, and 1.2 mA/um of rppd width. The kit's contacts, and
+the strips and cuts inside its device cells, are the kit's and are not listed. The estimated drops use the kit's
+typical interconnect table (libs.tech/parasitics/itf/sg13g2_typ.itf): 0.110 ohm/sq for metal1, 0.088 ohm/sq for
+metal2 to metal5 and 9 ohm a Via1 to Via3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Largest current
+     - Drawn as
+     - Limit
+     - Estimated drop
+   * - vdda pin to header source
+     - 3.28 mA
+     - metal2 strap 3.0 um wide, 130 Via1
+     - 6.0 mA along the strap, 52 mA in the cuts
+     - 0.3 mV
+   * - header source strip to plate
+     - 0.27 mA a strip
+     - metal1 neck 0.48 um
+     - 0.48 mA
+     - under 0.1 mV
+   * - header drain to vtop plate
+     - 3.28 mA, 0.27 mA a strip
+     - 264 Via1, 22 a strip
+     - 8.8 mA a strip
+     - 0.1 mV
+   * - vtop plate to the loads' bar
+     - 3.28 mA
+     - metal2 12.6 um wide
+     - 25 mA
+     - 0.2 mV
+   * - vtop bar to each load
+     - 0.37 mA a unit, 3.28 mA in all
+     - 87 Via1, metal1 0.96 um into each end
+     - 35 mA in the cuts, 0.96 mA an end
+     - 0.3 mV
+   * - load unit
+     - 0.37 mA
+     - rppd 1 um wide
+     - 1.2 mA
+     - (the load)
+   * - load top to its track
+     - 0.37 mA
+     - two Via1, Via2 and Via3, metal4 0.4 um, two Via3 on the track
+     - 0.8 mA
+     - 19 ohm in series with the unit
+   * - main track (d1, d2, tia_out)
+     - 0.74 mA
+     - metal3 0.6 um
+     - 1.2 mA
+     - 2 ohm at most
+   * - replica track (r1, r2, ref_out)
+     - 0.36 mA
+     - metal3 0.4 um
+     - 0.8 mA
+     - 3.5 ohm at most
+   * - main drop to the drain bar
+     - 0.76 mA
+     - metal2 0.6 um, three Via2 on the track
+     - 1.2 mA
+     - 4.5 ohm
+   * - replica drop to the drain bar
+     - 0.36 mA
+     - metal2 0.4 um, three Via2 on the track
+     - 0.8 mA
+     - 5 ohm
+   * - stage drain bar
+     - 0.76 mA, 0.38 mA a strip
+     - metal2 0.8 um, two Via1 a drain strip
+     - 1.6 mA, 0.8 mA a strip
+     - 2.5 ohm main, 5 ohm replica
+   * - main stage source strip to plate
+     - 0.38 mA (middle strip), 0.19 mA (outer)
+     - metal1 neck 0.48 um (middle), 0.42 um (outer)
+     - 0.48 mA, 0.42 mA
+     - under 0.1 mV
+   * - replica stage source strip to plate
+     - 0.18 mA
+     - metal1 neck 0.42 um
+     - 0.42 mA
+     - under 0.1 mV
+   * - stage source to the vss strap
+     - 0.76 mA main, 0.36 mA replica
+     - 36 Via1 and 36 Via2 main, 24 and 24 replica
+     - 14 mA, 9.6 mA
+     - 0.4 mV main, 0.3 mV replica
+   * - tap strips
+     - substrate current only
+     - metal1 0.94 um
+     - 0.94 mA
+     - none
+   * - vss strap to its pin
+     - 3.29 mA
+     - metal3 strap 2.4 um wide
+     - 4.8 mA along the strap
+     - 0.3 mV joined at its middle, 1.4 mV at one end
+
+The drop from the header's drain to the bottom ends of the loads is 0.19 ohm in all, 0.6 mV at fast_hot and
+0.5 mV at tt in the 622 Mb/s mode, against the header's own 20 mV. Every load unit sees the same drop, because
+the bar takes its current over its whole length. The closest margin is the middle source neck of the main stages,
+0.38 mA in 0.48 um of metal1 at fast_hot (0.30 mA at tt), where the drain strips on either side leave no more
+width. The vss strap holds 1.5 times its current if the level above joins it at one end, and 2.2 times if it
+joins at the middle. The series resistance on the top side (19 ohm a unit, about 18 ohm for a main stage and 30
+ohm for a replica stage with tracks, drops and drain bars) reads as a load 1.7% and 1.5% larger than drawn, nearly
+the same for main and replica, so the ratio moves by 0.2%.
+
+Input capacitance
+~~~~~~~~~~~~~~~~~
+
+tia_ac prints the capacitance into pd_in of the TIA alone, with the loop open (tia_fb held at the bench's
+tia_out level), at 100 MHz and 1 GHz in both modes. The figures below come from ``signoff sim`` of tia_ac on the
+extracted TIA. A scratch run of the same deck on the schematic TIA at tt gave 248.2 and 285.5 fF at 100 MHz and
+110.9 and 109.7 fF at 1 GHz (622 and 155 Mb/s modes). The drawn wiring therefore adds 71 and 80 fF at 100 MHz,
+where pd_in still sees the switched segments' nodes through the rhigh units, and 29 fF at 1 GHz. The power wiring
+left pd_in as it was: the drawing before it gave the same figures to 0.03 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 622 Mb/s, 100 MHz
+     - 622 Mb/s, 1 GHz
+     - 155 Mb/s, 100 MHz
+     - 155 Mb/s, 1 GHz
+   * - tt
+     - 319.3 fF
+     - 140.4 fF
+     - 365.8 fF
+     - 138.0 fF
+   * - slow_cold
+     - 302.6 fF
+     - 136.3 fF
+     - 343.8 fF
+     - 132.3 fF
+   * - fast_hot
+     - 333.9 fF
+     - 152.6 fF
+     - 385.8 fF
+     - 154.3 fF
+   * - slow_hot_bcs
+     - 330.9 fF
+     - 147.7 fF
+     - 382.8 fF
+     - 149.1 fF
+   * - fast_cold_wcs
+     - 307.0 fF
+     - 141.5 fF
+     - 348.1 fF
+     - 137.6 fF
 
 Model
 -----
