@@ -117,7 +117,7 @@ preamble-level: all build/stimuli/preamble_level_622.inc build/stimuli/preamble_
 preamble-case: all build/stimuli/preamble_case_622.inc build/stimuli/preamble_case_155.inc
 	$(SIGNOFF) sim runs/port_rules.toml preamble_case --corner tt --samples 0 -j 1 --out build/runs/preamble_case
 
-# the sequencer through the stock OpenROAD flow on two cores, about three minutes; the power include is held to it
+# the sequencer through the stock OpenROAD flow on two cores, about two minutes; the power include is held to it
 flow:
 	$(PARAMS) flow/run.sh
 

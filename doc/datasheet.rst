@@ -57,9 +57,11 @@ t1 to t15 sit on vddd beside it. The sequencer's ports are:
    * - clk
      - 77.76 MHz reference clock
    * - rst_n
-     - asynchronous reset, released synchronously
-   * - enable, mode
-     - requests from the link controller
+     - asynchronous reset, active low, released through the synchroniser
+   * - enable
+     - asynchronous request from the link controller, 1 wakes the receiver and 0 powers it down at once
+   * - mode
+     - mode request from the link controller, quasi-static (see the port rules)
    * - en, acq, mode_q, therm[14:0]
      - registered outputs to thrurx (mode_q drives mode, therm drives t1 to t15)
 
@@ -86,7 +88,7 @@ Modes
      - 1 (one segment closed)
      - closed
      - half
-     - 3.01 mW
+     - 3.00 mW
 
 The codes are set once at the typical corner with the acquisition count in ``benches/sequence.inc``, from which make
 builds the sequencer for the co-simulation, the logic bench and the flow. The power figures include the gate drivers
@@ -101,7 +103,7 @@ enable in two flip-flops, latches mode, drives the mode's code as a thermometer 
 N_ACQ = 10 clock periods (128.6 ns). While acq is high the offset loop runs through its fast resistors and nulls the
 average of the limiter's stage-2 outputs. At release the fast resistors are switched out, and the high-pass corner
 falls below 30 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 73 ns at
-the five corners and 75 ns over the 20 mismatch samples.
+the five corners and 74 ns over the 20 mismatch samples.
 
 Acquisition and release are measured by ``wake`` from the receiver's own en and acq pins, after the gate drivers.
 The acquisition time runs from the 50% rise of en to the last instant before release at which the TIA output
@@ -122,30 +124,30 @@ largest deviation of the TIA output after the falling 50% point of acq, against 
    * - acquisition from en, 622 Mb/s
      - 29.3 ns
      - 34.6 ns
-     - 24.0 ns
+     - 23.8 ns
      - 32.9 ns
-     - 27.8 ns
+     - 27.7 ns
    * - acquisition from en, 155 Mb/s
      - 52.0 ns
      - 61.4 ns
-     - 31.9 ns
-     - 54.8 ns
+     - 31.8 ns
+     - 55.0 ns
      - 48.5 ns
    * - kick at release, 622 Mb/s
-     - 0.07 mV
+     - 0.06 mV
      - 0.09 mV
-     - 0.22 mV
+     - 0.25 mV
      - 0.11 mV
-     - 0.10 mV
+     - 0.11 mV
    * - kick at release, 155 Mb/s
      - 0.09 mV
      - 0.09 mV
-     - 0.25 mV
+     - 0.27 mV
      - 0.13 mV
-     - 0.12 mV
+     - 0.13 mV
 
-Over the 20 mismatch samples at tt, acquisition takes 26.3 to 39.1 ns (622 Mb/s) and 48.4 to 54.0 ns (155 Mb/s),
-and the kick is at most 0.16 mV. The slowest acquisition is 61.4 ns after en, in the 155 Mb/s mode at slow_cold and
+Over the 20 mismatch samples at tt, acquisition takes 26.4 to 40.3 ns (622 Mb/s) and 50.3 to 54.0 ns (155 Mb/s),
+and the kick is at most 0.14 mV. The slowest acquisition is 61.4 ns after en, in the 155 Mb/s mode at slow_cold and
 at the rail_skew_vdda_low crossing (doc/crossings.rst). N_ACQ = 10 releases the loop 128.6 ns after en, 2.1 times
 that. The
 acq and acqb lines of the offset loop's switches pass through 75 kohm, which stretches the release edge to a few
@@ -158,7 +160,9 @@ The following rules apply at the ports:
 * mode may change only while enable is low, and no later than enable rises. It is sampled without a synchroniser
   on the clock edge at which en rises, which comes at least one clock period after enable rose.
 * The clock must run from the rise of enable until acq falls (N_ACQ + 2 periods). It may stop after that and in
-  power-down. The sequencer gates its own clock while enable is low.
+  power-down. The sequencer gates its own clock at the root while enable is low, and then draws 9 nA with the
+  clock running (typical library) and at most 43 nA at either end of the kit's libraries, running or stopped
+  (see Sequencer).
 * enable low powers the receiver down at once, with or without the clock.
 * Until acq falls, the photocurrent must sit at the mean of the data that follows (10 uA for this link), for example
   a burst preamble at half power. A preamble held at a one or a zero level nulls the wrong threshold, and the error
@@ -216,9 +220,14 @@ full level for the whole 3.0 us record. Both runs cover tt only, so the rule abo
 Sequencer
 ---------
 
-The wake sequencer (rtl/wake_sequencer.sv) is 66 cells of the kit's standard-cell library, 976 um2 of cells, after
-the kit's stock OpenROAD flow (``make flow``). Its clock gate is the RTL's latch and AND gate, timed as a clock gate
-with 0.1 ns of setup and hold. The kit's own gate cells are marked dont_use in its Liberty and platform.
+The wake sequencer (rtl/wake_sequencer.sv) is 59 cells of the kit's standard-cell library, 913 um2 of cells, after
+the kit's stock OpenROAD flow (``make flow``). Its clock is gated at the root. The gate's latch is opened by
+!clk & enable and cleared by enable, and an AND passes clk while the latch is set, so in power-down clk reaches only
+two gate inputs whose outputs stay low. The flow maps the gate cell for cell (flow/clock_gate_map.v), builds the
+clock tree behind it only, times the AND as a clock gate with 0.1 ns of setup and hold, and fails if clk drives any
+other cell. The kit's own gate cells are marked dont_use in its Liberty and platform. enable and rst_n are
+asynchronous: both clear every register at once, and the release is synchronised by the two-stage synchroniser,
+which also absorbs a short first edge of the gated clock.
 
 .. list-table::
    :header-rows: 1
@@ -226,42 +235,48 @@ with 0.1 ns of setup and hold. The kit's own gate cells are marked dont_use in i
    * - Check
      - Result
      - Run
-   * - self-checking testbench against a reference model of the sequence (4720 output checks)
-     - 0 failures
+   * - self-checking testbench against a reference model of the sequence, at codes 4 and 1 with N_ACQ = 10, codes
+       15 and 7 with N_ACQ = 16, and codes 9 and 3 with N_ACQ = 1 (4728, 5928 and 2928 output checks)
+     - 0 failures at each point
      - ``make logic`` (bench logic)
-   * - reset test in Icarus, 8 sequencers over enable, mode and a running or stopped clock from time zero
-     - 0 unknown outputs in 3680 checks
+   * - reset test in Icarus, 8 sequencers over enable, mode and a running or stopped clock, with rst_n and enable
+       driven from unknown after time zero, at the same three points (3680, 4832 and 1952 checks)
+     - 0 unknown outputs at each point
      - ``make logic`` (bench logic)
    * - violations of the routed block (detailed routing, antenna, the kit's KLayout rules, electrical rules)
      - 0
      - ``make flow`` (bench flow)
    * - setup and hold slack at 77.76 MHz, slow corner (1.08 V, 125 C), 5% derate
-     - 3.57 ns and 0.27 ns
+     - 5.21 ns and 0.38 ns
      - ``make flow`` (bench flow)
    * - setup and hold slack at 77.76 MHz, fast corner (1.32 V, -40 C), 5% derate
-     - 3.43 ns and 0.11 ns
+     - 5.81 ns and 0.13 ns
      - ``make flow`` (bench flow)
-   * - power awake at 77.76 MHz (typical library, routed, with extracted wiring)
-     - 66.7 uW (55.6 uA at 1.2 V)
+   * - supply current awake at 77.76 MHz (typical library)
+     - 47.7 uA (57.2 uW at 1.2 V)
      - ``make sequencer-power``
-   * - leakage in power-down (slow library, 125 C)
-     - 46 nA
+   * - supply current in power-down, clock running at 77.76 MHz
+     - 9 nA on the typical library, 43 nA on the slow library (125 C), 19 nA on the fast library (-40 C)
      - ``make sequencer-power``
+   * - supply current in power-down, clock stopped
+     - 43 nA on the slow library, 19 nA on the fast library
+     - ``make sequencer-power``
+
+Every power figure is the Total of OpenROAD's report_power on the routed block with its extracted wiring, over the
+library's supply. The powerdown rows are at fast_hot (ff, 85 C), for which the kit has no library, so the bench
+takes the larger of the slow and fast libraries' figures with the clock running (43 nA). The gate drivers in that
+bench leak about twelve times the slow library's figure at fast_hot, so the sequencer's own share there may be
+about 0.5 uA, still well inside the 10 uA limit. The report leaves out the charge of the clk input net (about 12 fF
+of wire and two gate inputs, some 1.3 uW at 77.76 MHz), which the clock's driver supplies. In power-down the
+latch is held clear, which report_power's activity propagation does not follow, so its output is set low in the
+power script. The awake figure assumes a running clock, although the benches stop it after acquisition.
 
 The testbench runs both modes with enable raised at five phases of the clock, mode toggled while enabled and raised
 with enable, enable dropped during acquisition and after release, reset in mid-burst, and the clock stopped in
 power-down. Each corner of the flow is timed in its own OpenSTA run with only its library loaded. The kit's
 KLayout deck runs without its global density rules, which a bare block breaks and the chip's metal fill meets, so
-density is not checked here.
-
-The power and leakage figures are written to ``benches/sequencer_power.inc`` by ``make sequencer-power``, and the
-flow bench fails when a fresh report differs from that file by more than 10%. The figures above were written with the
-feedback codes 2 and 0. With the codes 4 and 1 the flow of the sign-off run gave 71.9 uW awake and 49 nA of leakage,
-within that 10%, and the file was not rewritten. The awake figure assumes a running
-clock, although the benches stop it after acquisition. The kit has no library at ff and 85 C, so the leakage is taken
-at the slow library's 125 C, its leakiest. The gate drivers in the power-down bench leak about 12 times that
-library's figure at fast_hot, so the sequencer's share there may be about 0.5 uA rather than 46 nA, still well
-inside the 10 uA limit.
+density is not checked here. ``make sequencer-power`` writes the power figures to ``benches/sequencer_power.inc``,
+and the flow bench fails when a fresh report differs from that file by more than 10%.
 
 Model
 -----
@@ -282,23 +297,23 @@ The equations, parameters and fits are given in doc/model.rst.
      - slow_hot_bcs
      - fast_cold_wcs
    * - bw_622, model against the extracted receiver (MHz)
-     - 582.0 against 597.1
-     - 489.3 against 512.3
-     - 683.4 against 692.9
-     - 556.1 against 563.1
-     - 585.8 against 609.4
+     - 584.0 against 599.3
+     - 490.8 against 513.6
+     - 686.4 against 696.1
+     - 558.4 against 565.0
+     - 587.5 against 611.3
    * - bw_622_err_pct (at most 10)
-     - 2.53
-     - 4.49
-     - 1.38
-     - 1.23
-     - 3.86
+     - 2.56
+     - 4.44
+     - 1.39
+     - 1.15
+     - 3.90
    * - bw_155, model against the extracted receiver (MHz, not judged)
-     - 125.5 against 121.2
+     - 125.6 against 121.2
      - 97.7 against 92.2
-     - 159.0 against 157.2
+     - 159.0 against 157.3
      - 134.4 against 132.3
-     - 116.1 against 111.4
+     - 116.2 against 111.4
 
 At tt the bench runs 10,000 bits of PRBS7 at 622.08 Mb/s through the model with acquisition, release and the
 receiver's input-referred noise added as a fixed-seed source shaped to the density of a .noise run of the extracted
@@ -311,8 +326,9 @@ Output
 ``rx_prbs`` measures the output at the sampler after wake-up. The swing is the level of out_p - out_n at the eye
 centre of bits that end a run of three or more equal bits, averaged over the record, and given as the smaller of the
 high and low magnitudes. The overshoot is the largest excursion of each polarity beyond its own settled level, as a
-share of that level. The common mode (out_p + out_n) / 2 is taken from the start of the eye window (465 ns at
-622 Mb/s, 470 ns at 155 Mb/s) to the end of the record.
+share of that level. The common mode (out_p + out_n) / 2 is taken from the start of the eye window to the end of
+the record. The eye window and the PRBS7 start follow from N_ACQ (rxmeasure/timeline.py): with N_ACQ = 10 the data
+starts at 460 ns, 98.5 ns after acq falls, and the windows at 465 ns (622 Mb/s) and 470 ns (155 Mb/s).
 
 .. list-table::
    :header-rows: 1
@@ -326,14 +342,14 @@ share of that level. The common mode (out_p + out_n) / 2 is taken from the start
    * - swing, 622 Mb/s
      - 312 mV
      - 324 mV
-     - 290 mV
+     - 289 mV
      - 251 mV
      - 358 mV
    * - overshoot, 622 Mb/s
-     - 18.8%
-     - 24.8%
-     - 6.6%
-     - 1.7%
+     - 18.7%
+     - 24.9%
+     - 6.7%
+     - 1.6%
      - 29.1%
    * - common mode, 622 Mb/s
      - 1010 to 1099 mV
@@ -344,8 +360,8 @@ share of that level. The common mode (out_p + out_n) / 2 is taken from the start
    * - swing, 155 Mb/s
      - 143 mV
      - 148 mV
-     - 101 mV
-     - 54 mV
+     - 100 mV
+     - 53 mV
      - 167 mV
    * - overshoot, 155 Mb/s
      - 0.2%
@@ -376,7 +392,7 @@ The sampler's input pair must therefore accept the following range, taken from t
      - 155 Mb/s
    * - settled differential level, least
      - +-251 mV
-     - +-54 mV
+     - +-53 mV
    * - largest differential peak (level with overshoot)
      - +-462 mV
      - +-172 mV
@@ -401,7 +417,7 @@ Curves
 .. figure:: response.png
 
    Transimpedance from pd_in to out_p - out_n with the offset loop released, in both modes at the five corners
-   (rx_ac). The band is 512 to 693 MHz at 622 Mb/s and 92 to 157 MHz at 155 Mb/s, and the high-pass corner is
+   (rx_ac). The band is 514 to 696 MHz at 622 Mb/s and 92 to 157 MHz at 155 Mb/s, and the high-pass corner is
    5 to 24 kHz. The released offset loop leaves up to 0.7 dB of peaking between 100 and 250 kHz, above the
    high-pass corner.
 
@@ -428,12 +444,20 @@ centre of the row alternate fixed and replica units (a unit of the fixed segment
 fixed segment's single unit, a replica unit, the other unit of the series pair), so both sit on the row's centre, and
 a shorted dummy closes each end. The
 amplifier sits below the row, with the main stages on the left, the replica's on the right and XM1 beside XM1R.
-The rppd loads and local feedback resistors are placed below the stages, and the header at the bottom, away from
-pd_in.
+The rppd loads are placed below the stages, each main load as two of the replica's 1 um units drawn on either side
+of the replica's own unit. The local feedback resistors are folds of the same unit, the main ones left of the header
+and the replica's right of it, and the header sits at the bottom, away from pd_in.
+
+Every power path is sized from its largest current over the five corners (3.28 mA through the header at fast_hot in
+the 622 Mb/s mode) with the current-density limits of the SG13G2 process specification, section 2.15. vdda enters
+on a 13.2 by 3.0 um metal2 pin strap under the header, and vss leaves on a 24.0 by 2.4 um metal3 pin strap over
+the stages. The estimated drop from the header's drain to the loads is 0.6 mV at fast_hot, against the header's own
+20 mV. Extraction here is capacitance only, so these figures are estimates from the kit's sheet and cut
+resistances, and the design notes give the table of paths, currents and limits.
 
 .. figure:: tia_layout.png
 
-   The drawn TIA, 177 um by 54 um, with the array and its switches across the top and the amplifier below. The
+   The drawn TIA, 177 um by 57 um, with the array and its switches across the top and the amplifier below. The
    picture is drawn from build/layout/tia.gds by ``make picture``.
 
 ``signoff run signoff/tia.toml`` judges the drawn TIA alone, with the limiting amplifier and bias of the schematic
@@ -447,15 +471,54 @@ as its load in tia_ac:
    * - drc
      - no errors in the kit's KLayout decks
    * - lvs
-     - 162 devices and 24 ports match
+     - 173 devices and 24 ports match
    * - pex
-     - 244 devices and 353 fF of wiring capacitance, of which 24 fF is on pd_in
+     - 255 devices and 369 fF of wiring capacitance, of which 24 fF is on pd_in
    * - zt_622 (at least 60 dBohm)
      - 66.29 dBohm at tt, 68.68 at slow_cold, 62.64 at fast_hot, 62.04 at slow_hot_bcs, 69.02 at fast_cold_wcs
    * - planted fault (one fixed unit 10% short)
      - caught by lvs
 
 The dummies are shorted and tied to vss, so LVS drops them, and the schematic does not list them.
+
+The capacitance that the photodiode sees at pd_in, beside the feedback network, is printed by ``tia_ac`` on the
+extracted TIA with the loop opened (tia_fb held at the level of tia_out), as the imaginary part of the input
+admittance over 2 pi f. Below a few hundred megahertz pd_in also sees the nodes inside the switched segments through
+the rhigh units, so the figure at 100 MHz is the larger. The 350 fF of photodiode and pad come on top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input capacitance (tia_ac)
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot_bcs
+     - fast_cold_wcs
+   * - 622 Mb/s, 100 MHz
+     - 319 fF
+     - 303 fF
+     - 334 fF
+     - 331 fF
+     - 307 fF
+   * - 622 Mb/s, 1 GHz
+     - 140 fF
+     - 136 fF
+     - 153 fF
+     - 148 fF
+     - 141 fF
+   * - 155 Mb/s, 100 MHz
+     - 366 fF
+     - 344 fF
+     - 386 fF
+     - 383 fF
+     - 348 fF
+   * - 155 Mb/s, 1 GHz
+     - 138 fF
+     - 132 fF
+     - 154 fF
+     - 149 fF
+     - 138 fF
 
 Changes from the 65 nm original
 -------------------------------
@@ -490,8 +553,8 @@ a switched feedback array that holds the transimpedance (Section 2 of that lette
 * The output driver sets the common mode of an on-chip sampler pair instead of driving a 50 ohm load.
 
 The original reports under 5 pJ/bit at every rate once supply and feedback are scaled, against 63.4 pJ/bit at
-1 Gb/s without scaling (Section 3). thrurx takes 11.6 pJ/bit at 622 Mb/s (7.19 mW) and 19.4 pJ/bit at 155 Mb/s
-(3.01 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
+1 Gb/s without scaling (Section 3). thrurx takes 11.6 pJ/bit at 622 Mb/s (7.19 mW) and 19.3 pJ/bit at 155 Mb/s
+(3.00 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
 mode's power, or 46.2 pJ/bit (an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of
 2.4. The energy per bit stays above the original's because both rates lie below the original's range with blocks of
 the same kind, and because the 155 Mb/s mode's power falls to 42% of the 622 Mb/s mode's while its rate falls to

@@ -7,7 +7,8 @@ the plan added cases R13 to R17, and the cases from R18 on were found in design 
 Each finding below gives its failing case, its severity, the fix taken in the design, and the test or run that
 covers it. "Sign-off" means a row of ``signoff/thrurx.toml`` run by ``signoff run`` in CI. A run that belongs to a
 later part says so and is listed in ``signoff/pending``. R24 to R30 were found when the sign-off grew from three to
-five corners, by a review of the signed-off design and in the repairs that followed.
+five corners, by a review of the signed-off design and in the repairs that followed. R31 to R38 come from a review
+of the sequencer's power-down draw and bench, the benches' timing and the TIA's power wiring.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +79,8 @@ five corners, by a review of the signed-off design and in the repairs that follo
      - The header widths did not fit the power-down leakage budget at fast_hot.
      - medium
      - Headers of 240 um (TIA and replica) and 96 um (limiter stage 1). Tailed stages are cut by series switches.
-     - Rows powerdown_622, powerdown_155 (1.77 and 1.41 uA at fast_hot, the sequencer's leakage included).
+     - Rows powerdown_622, powerdown_155 (1.77 and 1.41 uA at fast_hot, the sequencer's power-down draw with the
+       clock running included).
    * - R10
      - One MIM pole integrates too much noise at 155 Mb/s.
      - medium
@@ -113,9 +115,7 @@ five corners, by a review of the signed-off design and in the repairs that follo
      - enable low clears every register asynchronously, so en falls with no clock edge. A latch-based gate stops
        the sequencer's clock while enable is low.
      - Row logic_bench: the testbench stops the clock in power-down and drops enable with the clock stopped, and
-       checks the power-down values at once. The flow's power report gives the sequencer 46 nA of leakage in
-       power-down (slow library, 125 C), which benches/sequencer_power.inc adds to rows powerdown_622 and
-       powerdown_155. The flow bench fails if that file and a fresh report differ by more than 10%.
+       checks the power-down values at once. The clock left running in power-down is R31.
    * - R15
      - Mode and enable raised on one clock edge latched the old mode for a whole burst.
      - medium
@@ -186,11 +186,11 @@ five corners, by a review of the signed-off design and in the repairs that follo
        mode_q and therm stay unknown for the whole first burst, because the counter and the mode latch start
        unknown.
      - medium
-     - clear_n is written as always_comb, which runs once at time zero after the registers wait on it, so they see
-       it fall. It is the same AND gate in silicon (design notes, Registers unknown with reset held from time
-       zero).
-     - Row logic_reset: the reset test holds reset, enable and mode from time zero in all combinations, clocked and
-       unclocked, and counts every unknown output. The wake bench gave the same figures before and after.
+     - First fixed by writing clear_n as always_comb, which hid the race (R35). clear_n is now a plain AND, and the
+       benches drive rst_n and enable from unknown after time zero (design notes, Registers cleared by a race at
+       time zero).
+     - Row logic_reset: the reset test drives reset, enable and mode in all combinations, clocked and unclocked,
+       and counts every unknown output, at three parameter points.
    * - R24
      - At slow_hot_bcs (ss, bcs, 85 C, rails -5%) the rhigh array is at its lowest and the TIA's loop gain in the
        155 mode about 1.3, so zt_155 was 59.22 dBohm and zt_match 1.72 dB. The 155 code was already the fixed
@@ -250,6 +250,76 @@ five corners, by a review of the signed-off design and in the repairs that follo
      - low
      - A driver with no net is left out of that count.
      - Rows flow_*.
+   * - R31
+     - The datasheet lets the clock run in power-down, but clock-tree synthesis buffered clk ahead of the gate and
+       added delay buffers there, so the flow's power report gave 15 to 19 uW in that state (slow and typical
+       libraries). The powerdown bench took only the report's leakage column (46 nA).
+     - high
+     - The gate sits at the clock root: its latch is opened by !clk & enable and cleared by enable, the flow maps it
+       cell for cell and builds the tree behind it only, and the flow fails if clk drives any other cell. The
+       include holds the report's Total for each state, power-down as the larger of the slow and fast libraries
+       (design notes, Clock buffers running in power-down, Gate latch on the free-running clock).
+     - Rows powerdown_622 and powerdown_155 draw the sequencer's power-down current with the clock running from
+       benches/sequencer_power.inc, which the flow bench holds to a fresh report within 10%. Rows flow_*.
+       tests/test_flowreport.py reads reports whose Total differs from their leakage.
+   * - R32
+     - ``make logic`` ran at one parameter point. At the codes 2 and 0 it was written for, a sequencer that loads
+       its word only in the 622 Mb/s mode, or forces the 155 Mb/s word to zero, passed with 0 failures. At today's
+       codes 4 and 1 only bit 0 of therm caught them.
+     - medium
+     - The testbench and the reset test run at the codes of benches/sequence.inc, at codes 15 and 7 with
+       N_ACQ = 16, and at codes 9 and 3 with N_ACQ = 1. N_ACQ below 1 stops elaboration.
+     - Rows logic_bench and logic_reset, each point printing its own figures. Planted faults word_622_only and
+       zero_155_word. tests/test_sequencer_build.py builds at N_ACQ = 0 (refused) and 1.
+   * - R33
+     - The PRBS7 start (460 ns), the eye windows (465 and 470 ns), the clock length (40 cycles) and the port-rule
+       preamble (362.2 ns) were typed in, although they follow from N_ACQ. With N_ACQ of 18 or more the data and
+       the eye window fall inside acquisition, and nothing fails.
+     - medium
+     - rxmeasure/timeline.py derives them from benches/sequence.inc, and the decks, the Makefile and the
+       measurements take them from it (design notes, Instants typed in that follow from the acquisition count).
+     - Rows data_after_release_622 and data_after_release_155 (rx_prbs measures the fall of acq), and
+       tests/test_timeline.py. One run of rx_prbs at tt with N_ACQ = 18, outside CI: 0 errors, data 95.7 ns after
+       release.
+   * - R34
+     - The SDC timed enable as synchronous, 0.5 to 3 ns after a clock edge, while the RTL takes it in
+       asynchronously.
+     - low
+     - enable and rst_n are false paths, and the gating check on the clock gate's AND, launched by its latch, stays
+       timed. mode, which changes only while enable is low, is bounded by one period. The datasheet states that
+       enable and rst_n are asynchronous.
+     - Rows flow_setup_* and flow_hold_*, and the flow's check_setup, which must report no unconstrained path.
+   * - R35
+     - The reset test passed because clear_n was written as always_comb to give Icarus an event at time zero, so
+       it checked the simulator and not the design.
+     - medium
+     - clear_n is a plain assignment, and both logic benches drive rst_n and enable from unknown after time zero.
+     - Row logic_reset at three parameter points.
+   * - R36
+     - The TIA's header drain reached vtop through one 0.3 um metal2 riser and one Via2 carrying about 2.4 mA, four
+       and six times the kit's limits (process specification, section 2.15). vtop ran on 0.3 um metal3 with one
+       cut a load, the stages returned through the tap strip to a 0.2 um vss pin, vdda was a point pin, and the
+       farthest load sat about 40 mV below the header's drain. Extraction is capacitance only, so no check saw it.
+     - high
+     - Every power path and cut array is sized from its largest current over the five corners, vdda and vss have
+       pin straps, and the estimated drop from the header to the loads is 0.6 mV at fast_hot (design notes, Power
+       wiring).
+     - The current-density table in the design notes, from an operating-point run outside CI. drc and lvs of
+       ``signoff/tia.toml``, and every row on the extracted TIA.
+   * - R37
+     - The main loads were 2 um rppd and the replica's 1 um, so their ratio hung on the width bias (about 1.5%),
+       which no corner shows.
+     - low
+     - Each main load is two of the replica's units, drawn on either side of it. The local feedback resistors are
+       folds of the same unit, side by side but not interleaved, because interleaving them doubled the wiring on d1
+       and d2 (design notes, Interleaved feedback resistors on the stage nodes).
+     - lvs of ``signoff/tia.toml``. Rows zt_*, tia_pm_* and replica_pm_*.
+   * - R38
+     - The datasheet gave 23 fF of wiring on pd_in, but the 120 nodes inside the switched segments carry another
+       78 fF, which pd_in sees through the rhigh units below about 300 MHz.
+     - low
+     - The input capacitance is stated at 100 MHz and 1 GHz in both modes.
+     - ``tia_ac`` prints cin_*_ff at every corner on the extracted TIA. Figures in the datasheet.
 
 Planted faults
 --------------
@@ -270,7 +340,7 @@ project by ``signoff run``. The figures are those of the CI run on a clean clone
      - the offset loop's slowed switch lines take acqb and acq the wrong way round, so the fast resistors are in
        after release
      - row hp_622
-     - high-pass corner 5.34 to 7.02 MHz against 100 kHz
+     - high-pass corner 5.32 to 7.02 MHz against 100 kHz
    * - stage1_bank_inverted.patch
      - the limiter's stage-1 MIM bank switched by the inverted mode, so it is closed at 622 Mb/s
      - row bw_622
@@ -283,4 +353,12 @@ project by ``signoff run``. The figures are those of the CI run on a clean clone
    * - early_release.patch
      - the acquisition counter releases acq one clock cycle early
      - row logic_bench
-     - 49 failures in the sequencer's testbench
+     - 49, 49 and 261 failures in the sequencer's testbench at its three points
+   * - word_622_only.patch
+     - the sequencer loads its mode and word only in the 622 Mb/s mode
+     - row logic_bench
+     - 397, 553 and 163 failures at the three points
+   * - zero_155_word.patch
+     - the sequencer loads an all-zero word in the 155 Mb/s mode
+     - row logic_bench
+     - 397, 553 and 163 failures at the three points

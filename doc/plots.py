@@ -16,6 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from rxmeasure.timeline import acquisition_count, timeline
 from rxmeasure.wrdata import read_wrdata
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot_bcs", "fast_cold_wcs")
@@ -48,14 +49,17 @@ def eye(run, out):
     if not path.exists():
         raise SystemExit(f"plots: no {path}; run signoff first")
     data = read_wrdata(path, "time")
+    instants = timeline(acquisition_count(Path("benches/sequence.inc").read_text()))
+    data_start = instants["data_start"]
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.8), dpi=100)
-    for axis, (name, rate, start) in zip(axes, (("out622", 622.08e6, 465e-9), ("out155", 155.52e6, 470e-9))):
+    for axis, (name, rate, start) in zip(axes, (("out622", 622.08e6, instants["window_622"]),
+                                               ("out155", 155.52e6, instants["window_155"]))):
         period = 1 / rate
         time, value = data.scale, data.real(name)
         kept = (time >= start) & (time <= start + 125 * period)
-        phase = ((time[kept] - 460e-9) / period + 0.5) % 2
+        phase = ((time[kept] - data_start) / period + 0.5) % 2
         # one trace per two-bit window, so the eye is drawn with lines rather than dots
-        window = np.floor(((time[kept] - 460e-9) / period + 0.5) / 2)
+        window = np.floor(((time[kept] - data_start) / period + 0.5) / 2)
         for index in np.unique(window):
             part = window == index
             axis.plot(phase[part], value[kept][part], color="tab:blue", linewidth=0.5)

@@ -24,10 +24,11 @@ so the noise falls with it. A small SystemVerilog sequencer wakes the receiver f
 | output buffer: drives the sampler pair and sets its common mode | spice/output_buffer.sp |
 | bias: tail line from the 10 uA reference, vdda-domain control gates | spice/bias.sp |
 | top level with estimated wire loads | spice/thrurx.sp |
-| wake sequencer | rtl/wake_sequencer.sv |
+| wake sequencer, clock gated at its root | rtl/wake_sequencer.sv |
 | feedback codes and acquisition count, for the benches and every build of the sequencer | benches/sequence.inc |
-| sequencer testbench and reset test (`make logic`) | benches/logic/ |
-| sequencer through the kit's stock OpenROAD flow (`make flow`), and the reader of its reports | flow/, flowreport/ |
+| the benches' instants that follow from the acquisition count (data start, windows, clock length) | rxmeasure/timeline.py |
+| sequencer testbench and reset test at three parameter points (`make logic`) | benches/logic/ |
+| sequencer through the kit's stock OpenROAD flow (`make flow`), its clock gate mapped cell for cell, and the reader of its reports | flow/, flowreport/ |
 | Verilog-A model of the receiver and its fitting bench | model/ |
 | measurements run by the benches (bandwidth, loop gain, settling, release kick and acquisition, eye, errors, output swing and common mode, recovery after release, noise, PRBS stimulus, the model's fits and noise source) | rxmeasure/ |
 
@@ -38,8 +39,8 @@ temperature, process and passive ranges and at the two rail skews, from a run ou
 ## Results
 
 The table below is copied from `build/signoff/thrurx/spec/table.md` of a whole `signoff run
-signoff/thrurx.toml` on a clean clone under `.ci/run` (22 minutes on 8 cores with an empty HOME), which ended with
-SIGNOFF PASS. It covers the five corners tt, slow_cold (ss, wcs passives, 0 C, supplies -5%), fast_hot (ff, bcs,
+signoff/thrurx.toml` on a clean clone under `.ci/run` (17 minutes for the whole of CI on 8 cores with an empty
+HOME), which ended with SIGNOFF PASS. It covers the five corners tt, slow_cold (ss, wcs passives, 0 C, supplies -5%), fast_hot (ff, bcs,
 85 C, supplies +5%), slow_hot_bcs (ss, bcs, 85 C, supplies -5%) and fast_cold_wcs (ff, wcs, 0 C, supplies +5%), with
 the mismatch rows over 20 fixed-seed samples at tt. The last column is added here. Every row on transistors
 simulates the TIA as drawn by `layout/tia.py` and extracted (capacitance only), with the offset loop, limiting
@@ -49,51 +50,54 @@ fitted at each corner to that receiver, the sequencer's bench rows from its RTL 
 the routed sequencer (timed at the flow's own slow and fast corners, printed under tt). `signoff run
 signoff/tia.toml` signs off the drawn TIA alone (DRC, LVS, extraction and zt_622 at the five corners), and
 doc/tia_layout.png shows it. The bench of each row is the part of its figure before the dot, defined in
-benches/receiver.toml or signoff/thrurx.toml. The datasheet gives the same rows at each corner. Rows that stand open
+benches/receiver.toml or signoff/thrurx.toml. The last two rows are the project's own and hold the PRBS7 bench's
+data clear of acquisition. The datasheet gives the same rows at each corner. Rows that stand open
 are listed in signoff/pending with their reasons, and it lists none after this run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| TIA transimpedance at 1 MHz, 622 Mb/s mode | at least 60 | 62.045 | dBohm | slow_hot_bcs | 62.045 | 69.025 | met on the schematic | extracted TIA |
-| TIA transimpedance at 1 MHz, 155 Mb/s mode | at least 60 | 61.308 | dBohm | slow_hot_bcs | 61.308 | 70.161 | met on the schematic | extracted TIA |
-| transimpedance difference between the modes | at most 2 | 1.136 | dB | fast_cold_wcs | 0.105 | 1.136 | met on the schematic | extracted TIA |
-| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 512.32 | MHz | slow_cold | 512.32 | 692.9 | met on the schematic | extracted TIA |
-| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 92.225 | MHz | slow_cold | 92.225 | 157.19 | met on the schematic | extracted TIA |
-| high-pass corner after release, 622 Mb/s mode | at most 100 | 23.566 | kHz | fast_cold_wcs | 14.347 | 23.566 | met on the schematic | extracted TIA |
-| high-pass corner after release, 155 Mb/s mode | at most 100 | 12.586 | kHz | fast_cold_wcs | 5.0729 | 12.586 | met on the schematic | extracted TIA |
+| TIA transimpedance at 1 MHz, 622 Mb/s mode | at least 60 | 62.042 | dBohm | slow_hot_bcs | 62.042 | 69.023 | met on the schematic | extracted TIA |
+| TIA transimpedance at 1 MHz, 155 Mb/s mode | at least 60 | 61.299 | dBohm | slow_hot_bcs | 61.299 | 70.157 | met on the schematic | extracted TIA |
+| transimpedance difference between the modes | at most 2 | 1.1337 | dB | fast_cold_wcs | 0.098229 | 1.1337 | met on the schematic | extracted TIA |
+| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 513.6 | MHz | slow_cold | 513.6 | 696.12 | met on the schematic | extracted TIA |
+| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 92.193 | MHz | slow_cold | 92.193 | 157.26 | met on the schematic | extracted TIA |
+| high-pass corner after release, 622 Mb/s mode | at most 100 | 23.582 | kHz | fast_cold_wcs | 14.371 | 23.582 | met on the schematic | extracted TIA |
+| high-pass corner after release, 155 Mb/s mode | at most 100 | 12.588 | kHz | fast_cold_wcs | 5.0759 | 12.588 | met on the schematic | extracted TIA |
 | input-referred noise, 155 Mb/s mode | at most 100 | 81.608 | nA | tt | 81.608 | 81.608 | met on the schematic | extracted TIA |
-| input-referred noise, 622 Mb/s mode | at most 250 | 176.41 | nA | tt | 176.41 | 176.41 | met on the schematic (stretch) | extracted TIA |
-| wake-up from enable, 622 Mb/s mode | at most 200 | 57.976 | ns | slow_cold | 47.932 | 57.976 | met on the schematic | extracted TIA |
-| wake-up from enable, 155 Mb/s mode | at most 200 | 73.329 | ns | slow_hot_bcs | 54.952 | 73.329 | met on the schematic | extracted TIA |
-| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 57.052 | ns | tt sample 3 | 50.377 | 57.052 | met on the schematic | extracted TIA |
-| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 74.715 | ns | tt sample 6 | 57.153 | 74.715 | met on the schematic | extracted TIA |
-| power from both rails, 622 Mb/s mode | at most 14 | 7.1924 | mW | tt | 7.1924 | 7.1924 | met on the schematic | extracted TIA |
-| power from both rails, 155 Mb/s mode | at most 5.5 | 3.0096 | mW | tt | 3.0096 | 3.0096 | met on the schematic | extracted TIA |
-| power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7717 | uA | fast_hot | 1.7717 | 1.7717 | met on the schematic | extracted TIA |
-| power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.4132 | uA | fast_hot | 1.4132 | 1.4132 | met on the schematic | extracted TIA |
-| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99062 | UI | tt | 0.99062 | 0.99062 | met on the schematic | extracted TIA |
-| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.98076 | UI | tt | 0.98076 | 0.98076 | met on the schematic | extracted TIA |
+| input-referred noise, 622 Mb/s mode | at most 250 | 176.38 | nA | tt | 176.38 | 176.38 | met on the schematic (stretch) | extracted TIA |
+| wake-up from enable, 622 Mb/s mode | at most 200 | 57.937 | ns | slow_cold | 47.76 | 57.937 | met on the schematic | extracted TIA |
+| wake-up from enable, 155 Mb/s mode | at most 200 | 73.429 | ns | slow_hot_bcs | 54.88 | 73.429 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 55.705 | ns | tt sample 6 | 50.895 | 55.705 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 73.841 | ns | tt sample 1 | 59.717 | 73.841 | met on the schematic | extracted TIA |
+| power from both rails, 622 Mb/s mode | at most 14 | 7.1897 | mW | tt | 7.1897 | 7.1897 | met on the schematic | extracted TIA |
+| power from both rails, 155 Mb/s mode | at most 5.5 | 3.0027 | mW | tt | 3.0027 | 3.0027 | met on the schematic | extracted TIA |
+| power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7683 | uA | fast_hot | 1.7683 | 1.7683 | met on the schematic | extracted TIA |
+| power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.4099 | uA | fast_hot | 1.4099 | 1.4099 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99094 | UI | tt | 0.99094 | 0.99094 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.98057 | UI | tt | 0.98057 | 0.98057 | met on the schematic | extracted TIA |
 | bit errors over a PRBS7 record, 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
 | bit errors over a PRBS7 record, 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
-| TIA loop phase margin, 622 Mb/s mode | at least 45 | 57.941 | deg | fast_cold_wcs | 57.941 | 73.223 | met on the schematic | extracted TIA |
-| TIA loop phase margin, 155 Mb/s mode | at least 45 | 84.449 | deg | fast_cold_wcs | 84.449 | 112.92 | met on the schematic | extracted TIA |
-| replica TIA loop phase margin, 622 Mb/s mode | at least 45 | 58.686 | deg | fast_hot | 58.686 | 76.076 | met on the schematic | extracted TIA |
-| replica TIA loop phase margin, 155 Mb/s mode | at least 45 | 80.937 | deg | fast_hot | 80.937 | 106.38 | met on the schematic | extracted TIA |
-| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 64.435 | deg | fast_cold_wcs | 64.435 | 81.276 | met on the schematic | extracted TIA |
-| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 63.789 | deg | fast_cold_wcs | 63.789 | 98.332 | met on the schematic | extracted TIA |
-| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 85.349 | deg | fast_cold_wcs | 85.349 | 100.84 | met on the schematic | extracted TIA |
-| offset loop phase margin after release, 155 Mb/s mode | at least 45 | 89.041 | deg | fast_cold_wcs | 89.041 | 105.2 | met on the schematic | extracted TIA |
-| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 47.82 | ns | slow_cold | 37.362 | 47.82 | met on the schematic | extracted TIA |
-| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 65.097 | ns | slow_hot_bcs | 45.388 | 65.097 | met on the schematic | extracted TIA |
-| model against the extracted 622 Mb/s bandwidth | at most 10 | 4.4883 | % | slow_cold | 1.2293 | 4.4883 | met on the schematic | model fitted to the extracted TIA |
-| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 | 0.97115 | UI | tt | 0.97115 | 0.97115 | met on the schematic (stretch) | model fitted to the extracted TIA |
+| TIA loop phase margin, 622 Mb/s mode | at least 45 | 58 | deg | fast_cold_wcs | 58 | 73.233 | met on the schematic | extracted TIA |
+| TIA loop phase margin, 155 Mb/s mode | at least 45 | 84.518 | deg | fast_cold_wcs | 84.518 | 112.98 | met on the schematic | extracted TIA |
+| replica TIA loop phase margin, 622 Mb/s mode | at least 45 | 59.608 | deg | fast_hot | 59.608 | 76.756 | met on the schematic | extracted TIA |
+| replica TIA loop phase margin, 155 Mb/s mode | at least 45 | 81.439 | deg | fast_hot | 81.439 | 106.6 | met on the schematic | extracted TIA |
+| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 64.41 | deg | fast_cold_wcs | 64.41 | 81.239 | met on the schematic | extracted TIA |
+| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 63.774 | deg | fast_cold_wcs | 63.774 | 98.32 | met on the schematic | extracted TIA |
+| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 85.346 | deg | fast_cold_wcs | 85.346 | 100.84 | met on the schematic | extracted TIA |
+| offset loop phase margin after release, 155 Mb/s mode | at least 45 | 89.04 | deg | fast_cold_wcs | 89.04 | 105.2 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 47.832 | ns | slow_cold | 37.186 | 47.832 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 65.193 | ns | slow_hot_bcs | 45.321 | 65.193 | met on the schematic | extracted TIA |
+| model against the extracted 622 Mb/s bandwidth | at most 10 | 4.4428 | % | slow_cold | 1.1541 | 4.4428 | met on the schematic | model fitted to the extracted TIA |
+| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 | 0.97133 | UI | tt | 0.97133 | 0.97133 | met on the schematic (stretch) | model fitted to the extracted TIA |
 | self-checking sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
-| setup slack at the slow corner, 5% derate | at least 0 | 3.571 | ns | tt | 3.571 | 3.571 | met | routed sequencer |
-| hold slack at the slow corner, 5% derate | at least 0 | 0.266 | ns | tt | 0.266 | 0.266 | met | routed sequencer |
-| setup slack at the fast corner, 5% derate | at least 0 | 3.426 | ns | tt | 3.426 | 3.426 | met | routed sequencer |
-| hold slack at the fast corner, 5% derate | at least 0 | 0.108 | ns | tt | 0.108 | 0.108 | met | routed sequencer |
+| setup slack at the slow corner, 5% derate | at least 0 | 5.213 | ns | tt | 5.213 | 5.213 | met | routed sequencer |
+| hold slack at the slow corner, 5% derate | at least 0 | 0.376 | ns | tt | 0.376 | 0.376 | met | routed sequencer |
+| setup slack at the fast corner, 5% derate | at least 0 | 5.806 | ns | tt | 5.806 | 5.806 | met | routed sequencer |
+| hold slack at the fast corner, 5% derate | at least 0 | 0.129 | ns | tt | 0.129 | 0.129 | met | routed sequencer |
+| start of the PRBS7 record after the fall of acq, 622 Mb/s bench | at least 50 | 98.52 | ns | slow_cold | 98.52 | 98.549 | met on the schematic | extracted TIA |
+| start of the PRBS7 record after the fall of acq, 155 Mb/s bench | at least 50 | 98.52 | ns | slow_cold | 98.52 | 98.55 | met on the schematic | extracted TIA |
 
 ## Use
 
@@ -104,8 +108,8 @@ make eye               # the main job: PRBS7 eye and bit errors at tt in both mo
 make test              # builds everything and runs the tests; .ci/run calls it, then signs off
 make layout            # the TIA's GDS, build/layout/tia.gds
 make crossings JOBS=8  # the shortest benches at the other twelve extreme crossings and both rail skews, outside CI
-make logic             # the sequencer's testbench and reset test in Icarus
-make flow              # the sequencer through the stock OpenROAD flow, about three minutes on two cores
+make logic             # the sequencer's testbench and reset test in Icarus, at three parameter points
+make flow              # the sequencer through the stock OpenROAD flow, about two minutes on two cores
 make sequencer-power   # rewrites benches/sequencer_power.inc from a fresh flow run
 ```
 
