@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from rxmeasure.timeline import acquisition_count, timeline
+from rxmeasure.timeline import read_timeline
 from rxmeasure.wrdata import read_wrdata
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "slow_hot_bcs", "fast_cold_wcs")
@@ -49,7 +49,7 @@ def eye(run, out):
     if not path.exists():
         raise SystemExit(f"plots: no {path}; run signoff first")
     data = read_wrdata(path, "time")
-    instants = timeline(acquisition_count(Path("benches/sequence.inc").read_text()))
+    instants = read_timeline("benches/sequence.inc")
     data_start = instants["data_start"]
     figure, axes = plt.subplots(1, 2, figsize=(6.4, 2.8), dpi=100)
     for axis, (name, rate, start) in zip(axes, (("out622", 622.08e6, instants["window_622"]),

@@ -14,6 +14,7 @@ from rxmeasure import (MeasurementError, bit_errors, decide, eye_opening,
                        integrated_noise, read_wrdata, stimulus_deck, stimulus_points, upper_corner)
 from rxmeasure.fit import limiting_swing, loop_crossing, one_pole, two_pole
 from rxmeasure.noisegen import noise_table, shaped_noise
+from rxmeasure.timeline import acquisition_count
 
 BENCHES = ROOT / "benches"
 SOURCE = ROOT / "model" / "thrurx.va"
@@ -60,13 +61,6 @@ def printed(text, name):
     if not math.isfinite(value):
         raise BenchError(f"{name} is not a finite number")
     return value
-
-
-def acquisition_count(text):
-    found = re.findall(r"\bn_acq\s*=\s*(\d+)", text)
-    if len(found) != 1:
-        raise BenchError("the sequence parameters must set n_acq once")
-    return int(found[0])
 
 
 def emit(name, value):

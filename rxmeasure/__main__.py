@@ -17,7 +17,7 @@ from .release import acquisition_time, release_kick
 from .response import lower_corner, upper_corner
 from .settling import falling_midpoint, rising_midpoint, settling_time
 from .swing import common_mode_range, swing_and_overshoot
-from .timeline import acquisition_count, include_text, timeline
+from .timeline import include_text, read_timeline
 from .wrdata import read_wrdata
 
 UNITS = {
@@ -53,11 +53,9 @@ def instant(text):
     if not NAME.fullmatch(text.strip()):
         return number(text)
     try:
-        values = timeline(acquisition_count(Path(SEQUENCE).read_text()))
-    except OSError as error:
-        raise argparse.ArgumentTypeError(f"'{text}' needs {SEQUENCE}: {error.strerror}") from None
+        values = read_timeline(SEQUENCE)
     except MeasurementError as error:
-        raise argparse.ArgumentTypeError(str(error)) from None
+        raise argparse.ArgumentTypeError(f"'{text}' needs the timeline: {error}") from None
     if text.strip() not in values or isinstance(values[text.strip()], int):
         raise argparse.ArgumentTypeError(f"'{text}' is neither a number nor an instant of the timeline")
     return values[text.strip()]
@@ -262,11 +260,7 @@ def run_prbs(options, argv):
 
 
 def run_timeline(options):
-    try:
-        text = Path(options.sequence).read_text()
-    except OSError as error:
-        raise MeasurementError(f"{options.sequence}: {error.strerror}") from None
-    values = timeline(acquisition_count(text))
+    values = read_timeline(options.sequence)
     if options.include is not None:
         try:
             Path(options.include).write_text(include_text(values, options.sequence))

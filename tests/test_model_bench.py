@@ -50,7 +50,7 @@ def test_printed_value_missing_or_garbled_fails(text):
 
 def test_acquisition_count():
     assert bench.acquisition_count(".param code_622=2 code_155=0 n_acq=10\n") == 10
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(bench.MeasurementError, match="n_acq 0 times"):
         bench.acquisition_count(".param code_622=2 code_155=0\n")
 
 
