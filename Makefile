@@ -16,7 +16,8 @@ $(if $(and $(CODE_622),$(CODE_155),$(N_ACQ)),,$(error $(SEQUENCE) must set code_
 
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 TIMELINE := build/stimuli/timeline.inc
-STIMULI := $(TIMELINE) build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc
+STIMULI := $(TIMELINE) build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc \
+	build/stimuli/quarter_622.inc build/stimuli/quarter_155.inc build/stimuli/ten_622.inc build/stimuli/ten_155.inc
 
 .PHONY: all rtl logic stimuli layout picture test eye signoff crossings preamble-level preamble-case clean \
 	params flow sequencer-power
@@ -74,6 +75,24 @@ build/stimuli/prbs7_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
 build/stimuli/prbs7_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
 	@mkdir -p $(@D)
 	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 130 --start data_start --average 10u --peak-to-peak 20u --edge 400p
+
+# input range: a quarter and ten times the nominal PRBS7 level, 136 bits so that the judged 132 bits end
+# inside the stimulus
+build/stimuli/quarter_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 136 --start data_start --average 2.5u --peak-to-peak 5u --edge 100p
+
+build/stimuli/quarter_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 136 --start data_start --average 2.5u --peak-to-peak 5u --edge 400p
+
+build/stimuli/ten_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 622.08meg --bits 136 --start data_start --average 100u --peak-to-peak 200u --edge 100p
+
+build/stimuli/ten_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 136 --start data_start --average 100u --peak-to-peak 200u --edge 400p
 
 layout: build/layout/tia.gds
 
