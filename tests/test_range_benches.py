@@ -1,0 +1,76 @@
+import math
+import re
+import shlex
+import tomllib
+
+import pytest
+
+from rxmeasure.__main__ import number
+from rxmeasure.timeline import timeline
+from support import CASES
+
+ROOT = CASES.parent.parent
+LEVELS = {"quarter": 0.25, "ten": 10.0}
+MODES = ("622", "155")
+
+# the run of seven ones and the run of six zeros that close the first PRBS7 period
+LONGEST_RUNS = (120, 133)
+
+
+def recipe(target):
+    """Options of the rxmeasure prbs line that makes a stimulus in the Makefile."""
+    text = (ROOT / "Makefile").read_text()
+    match = re.search(rf"^{re.escape(target)}:.*\n(?:\t.*\n)*?\t(.* -m rxmeasure prbs .*)$", text, re.MULTILINE)
+    assert match, f"the Makefile has no prbs recipe for {target}"
+    words = shlex.split(match.group(1))
+    return {word[2:]: value for word, value in zip(words, words[1:]) if word.startswith("--")}
+
+
+def measures(bench):
+    """Options of each rxmeasure command in the post of a bench, by figure name."""
+    benches = tomllib.loads((ROOT / "benches/receiver.toml").read_text())["bench"]
+    post = next(entry["post"] for entry in benches if entry["name"] == bench)
+    found = {}
+    for part in re.split(r";|\|\||&&", post):
+        words = shlex.split(part)
+        if words[:3] != ["python3", "-m", "rxmeasure"]:
+            continue
+        options = {word[2:]: value for word, value in zip(words, words[1:]) if word.startswith("--")}
+        found[options["name"]] = dict(options, command=words[3])
+    return found
+
+
+@pytest.mark.parametrize("level", LEVELS)
+def test_levels_scale_the_nominal_stimulus(level):
+    for mode in MODES:
+        nominal = recipe(f"build/stimuli/prbs7_{mode}.inc")
+        scaled = recipe(f"build/stimuli/{level}_{mode}.inc")
+        for key in ("average", "peak-to-peak"):
+            assert number(scaled[key]) == pytest.approx(LEVELS[level] * number(nominal[key]))
+        for key in ("rate", "edge", "source", "nodes", "start"):
+            assert scaled[key] == nominal[key]
+
+
+@pytest.mark.parametrize("count", [1, 10, 40, 200])
+@pytest.mark.parametrize("level", LEVELS)
+def test_judged_bits_hold_a_period_and_the_longest_runs(level, count):
+    values = timeline(count)
+    found = measures(f"rx_{level}")
+    for mode in MODES:
+        stimulus = recipe(f"build/stimuli/{level}_{mode}.inc")
+        eye = found[f"eye_{level}_{mode}_ui"]
+        errors = found[f"errors_{level}_{mode}"]
+        assert (eye["command"], errors["command"]) == ("eye", "errors")
+        for key in ("vector", "rate", "window-start", "bits"):
+            assert eye[key] == errors[key]
+        assert errors["stimulus-start"] == stimulus["start"]
+        assert int(errors["stimulus-bits"]) == int(stimulus["bits"])
+
+        period = 1 / number(eye["rate"])
+        start = values[eye["window-start"]] - values[stimulus["start"]]
+        end = start + int(eye["bits"]) * period
+        assert int(eye["bits"]) >= 127
+        assert start <= LONGEST_RUNS[0] * period
+        assert end >= LONGEST_RUNS[1] * period
+        assert values[stimulus["start"]] + end <= values["record_end"]
+        assert int(stimulus["bits"]) >= math.ceil(end / period)
