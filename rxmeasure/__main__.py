@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .branch import second_branch
 from .error import MeasurementError
 from .eye import bit_errors, decide, eye_opening
 from .loopgain import phase_margin, tian_loop_gain
@@ -28,6 +29,7 @@ UNITS = {
     "noise": {"uarms": 1e-6, "narms": 1e-9, "parms": 1e-12},
     "voltage": {"v": 1.0, "mv": 1e-3, "uv": 1e-6},
     "percent": {"pct": 1.0},
+    "current": {"ma": 1e-3, "ua": 1e-6, "na": 1e-9},
 }
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
@@ -248,6 +250,16 @@ def run_noise(options):
     emit(options.name, output_rms / transimpedance / scale)
 
 
+def run_branch(options):
+    scale = unit_scale(options.name, "current")
+    record = read_wrdata(options.file, options.scale)
+    least, voltage, folded = second_branch(record.scale, record.real(options.vector), options.tolerance)
+    emit(options.name, least / scale, allow_zero=True)
+    if not folded:
+        print(f"rxmeasure branch: note: {options.vector} rises over the whole sweep, so {options.name} is its "
+              f"value at the end ({voltage:.4g} V)", file=sys.stderr)
+
+
 def run_prbs(options, argv):
     points = stimulus_points(options.rate, options.bits, options.start, options.average,
                              options.peak_to_peak, options.edge, options.preamble)
@@ -379,6 +391,14 @@ def parser():
     noise.add_argument("--zt-frequency", type=positive)
     noise.add_argument("--name", type=figure_name, default="in_narms")
 
+    branch = commands.add_parser("branch", help="least input current with a second operating point")
+    branch.add_argument("file", help="wrdata of a DC sweep of the forced input")
+    branch.add_argument("--vector", required=True, help="current into the input, A")
+    branch.add_argument("--scale", default="v-sweep", help="name of the sweep's scale (default v-sweep)")
+    branch.add_argument("--tolerance", type=number, default=1e-9,
+                        help="least fall below the largest current so far that counts as a fold, A")
+    branch.add_argument("--name", type=figure_name, default="branch_ua")
+
     prbs = commands.add_parser("prbs", help="write a PRBS7 current source for ngspice")
     prbs.add_argument("--output", required=True)
     prbs.add_argument("--source", required=True, help="instance name, e.g. Iphoto")
@@ -404,7 +424,7 @@ def parser():
 RUNNERS = {
     "bandwidth": run_bandwidth, "loop": run_loop, "settle": run_settle, "eye": run_eye,
     "errors": run_errors, "noise": run_noise, "swing": run_swing, "common-mode": run_common_mode,
-    "release": run_release, "recovery": run_recovery, "timeline": run_timeline,
+    "release": run_release, "recovery": run_recovery, "timeline": run_timeline, "branch": run_branch,
 }
 
 
