@@ -90,6 +90,35 @@ Load ratio left to the width bias
    fold carries the end resistance twice, so a fold keeps the replica's old 4.44 and 6.04 kohm in the kit's model at
    tt. The main loads and feedback resistors are 0.3% lower than before (1029, 2222 and 3018 ohm).
 
+Second operating point under a large photocurrent
+   Cause: with pd_in forced open-loop, the current that the array and the amplifier take from it, I(v), rises from
+   zero near V* until the output reaches its floor. Beyond that, stage 1 goes into triode, d1 collapses and pulls
+   d2 down through RL2, the output rises again and I(v) falls to a local minimum. Any photocurrent above that minimum
+   can hold the loop on the upper branch, with pd_in near 0.8 V and no loop gain. ``signoff sim`` of tia_branch put
+   the minimum at 131 uA (622 Mb/s) and 44.7 uA (155 Mb/s) at slow_cold, and at 88 to 292 uA in the 155 mode at the
+   other corners, against the 200 uA of ten times the nominal input. At slow_cold 155 the output floor is 0.47 V and
+   the feedback 3.74 kohm, so the feedback alone cannot take 200 uA with pd_in below vdda, and a second path is
+   needed.
+   Fix: an overload clamp XMK (4 um) from pd_in to vss, whose gate is held near vss by a detector on d1 (XMD, a fifth
+   of the input device, against a 35 kohm rhigh pull-up from vtop). The clamp takes 1 uA once d1 has fallen 55 to
+   123 mV below its level at zero input, at a photocurrent of 41 uA (slow_cold 155) to 229 uA (fast_hot 622), which
+   lies above the linear range at every corner. tia_branch then gives a local minimum of 1253 uA
+   (622 Mb/s) and 404 uA (155 Mb/s) at slow_cold, where the clamp's gate reaches vtop, and a rising I(v) up to vdda
+   at the other four corners, 525 uA or more at its end. The replica has its own detector, pull-up and clamp on r1
+   and ref_in, of the same sizes, so ref_in carries the same added capacitance. Each detector draws 18 to 53 uA from
+   vtop.
+   Tried first: a diode-connected clamp from pd_in to d1, which conducts only once pd_in stands about 0.25 V above
+   d1 at slow_cold, after the output has reached its floor. At 2 by 0.13 um ``signoff sim`` of tia_branch on the
+   schematic gave 138 and 46.6 uA at slow_cold. At 20 by 0.5 um I(v) rose everywhere, but at slow_cold 155 only by
+   0.01 uA/mV at 52 uA (tia_branch on the extracted TIA), and the clamp's gate, on pd_in and swung by d1, added
+   53 fF of input capacitance at 1 GHz. Other splits of RL2 and RL3 with that clamp (2.6 and 3 kohm, 2.2 and 2.5
+   kohm, 2.6 and 2.5 kohm) moved that least slope by at most 0.1 uA/mV in scratch runs.
+   Cost: ``signoff sim`` of tia_ac, tia_loop, rx_ac and rx_noise on the extracted TIA, against the drawing before
+   the clamp, gave noise_155 81.79 nA at tt (81.61), bw_155 92.15 MHz at slow_cold (92.19) and 157.44 MHz at fast_hot
+   (157.26), zt_155 61.27 dBohm at slow_hot_bcs (61.30), and least margins of 57.1 deg for the TIA at fast_cold_wcs
+   (58.0) and 57.0 deg for the replica at fast_hot (59.6). tia_branch is a DC sweep, and extraction here is
+   capacitance only, so its figures are the same on the schematic and on the extracted TIA.
+
 Limiting amplifier and buffer
 -----------------------------
 
@@ -441,7 +470,9 @@ Via1 each), and the plate runs up to a metal1 bar under the bottom ends of the n
 goes up to its track on two cuts a level and a 0.4 um metal4 riser. A main track carries its two units' current
 at 0.6 um to the stage drop, and the drop (metal2, 0.6 um) lands on three Via2. The stage sources leave through
 necks to a metal1 plate on the tap strip and go straight up through cut arrays to a metal3 strap of 24.0 by 2.4 um
-over the stages, whose whole area is the vss pin, so the tap strips carry no supply current.
+over the stages, whose whole area is the vss pin, so the tap strips carry only the current of the overload clamps
+and their detectors. Each detector's pull-up takes vtop from the side of the plate on metal2, and each clamp reaches
+its input line on a metal2 riser and one Via2.
 
 Currents come from an operating-point run of the schematic TIA alone at the five corners, in both modes, with
 10 uA of photocurrent, made once outside CI. Extraction is capacitance only, so the extracted TIA draws the same.
@@ -461,17 +492,17 @@ metal2 to metal5 and 9 ohm a Via1 to Via3.
      - Limit
      - Estimated drop
    * - vdda pin to header source
-     - 3.28 mA
+     - 3.39 mA
      - metal2 strap 3.0 um wide, 130 Via1
      - 6.0 mA along the strap, 52 mA in the cuts
      - 0.3 mV
    * - header source strip to plate
-     - 0.27 mA a strip
+     - 0.28 mA a strip
      - metal1 neck 0.48 um
      - 0.48 mA
      - under 0.1 mV
    * - header drain to vtop plate
-     - 3.28 mA, 0.27 mA a strip
+     - 3.39 mA, 0.28 mA a strip
      - 264 Via1, 22 a strip
      - 8.8 mA a strip
      - 0.1 mV
@@ -535,13 +566,28 @@ metal2 to metal5 and 9 ohm a Via1 to Via3.
      - 36 Via1 and 36 Via2 main, 24 and 24 replica
      - 14 mA, 9.6 mA
      - 0.4 mV main, 0.3 mV replica
+   * - vtop plate to a detector's pull-up
+     - 53 uA
+     - metal2 0.3 um, one Via1
+     - 0.6 mA, 0.4 mA
+     - (the pull-up)
+   * - overload clamp to its input line
+     - 0.15 mA at 200 uA of photocurrent
+     - metal2 0.3 um, one Via2
+     - 0.6 mA, 0.4 mA
+     - 1.6 mV
+   * - clamp and detector sources to the tap strip
+     - 0.15 mA and 53 uA
+     - metal1 0.3 um each
+     - 0.36 mA
+     - under 0.1 mV
    * - tap strips
-     - substrate current only
+     - 0.2 mA a side at most
      - metal1 0.94 um
      - 0.94 mA
-     - none
+     - 0.5 mV
    * - vss strap to its pin
-     - 3.29 mA
+     - 3.40 mA
      - metal3 strap 2.4 um wide
      - 4.8 mA along the strap
      - 0.3 mV joined at its middle, 1.4 mV at one end
@@ -550,8 +596,10 @@ The drop from the header's drain to the bottom ends of the loads is 0.19 ohm in 
 0.5 mV at tt in the 622 Mb/s mode, against the header's own 20 mV. Every load unit sees the same drop, because
 the bar takes its current over its whole length. The closest margin is the middle source neck of the main stages,
 0.38 mA in 0.48 um of metal1 at fast_hot (0.30 mA at tt), where the drain strips on either side leave no more
-width. The vss strap holds 1.5 times its current if the level above joins it at one end, and 2.2 times if it
-joins at the middle. The series resistance on the top side (19 ohm a unit, about 18 ohm for a main stage and 30
+width. The vss strap holds 1.4 times its current if the level above joins it at one end, and 2.1 times if it
+joins at the middle. The clamp rows hold at 200 uA of photocurrent, the most that the receiver is specified for,
+where the clamp takes up to 0.15 mA (slow_cold 155). The detector currents come from the pull-up's resistance at
+the corners (23.4 to 47.3 kohm) and vtop. The supply rows include both detectors. The series resistance on the top side (19 ohm a unit, about 18 ohm for a main stage and 30
 ohm for a replica stage with tracks, drops and drain bars) reads as a load 1.7% and 1.5% larger than drawn, nearly
 the same for main and replica, so the ratio moves by 0.2%.
 
@@ -562,8 +610,8 @@ tia_ac prints the capacitance into pd_in of the TIA alone, with the loop open (t
 tia_out level), at 100 MHz and 1 GHz in both modes. The figures below come from ``signoff sim`` of tia_ac on the
 extracted TIA. A scratch run of the same deck on the schematic TIA at tt gave 248.2 and 285.5 fF at 100 MHz and
 110.9 and 109.7 fF at 1 GHz (622 and 155 Mb/s modes). The drawn wiring therefore adds 71 and 80 fF at 100 MHz,
-where pd_in still sees the switched segments' nodes through the rhigh units, and 29 fF at 1 GHz. The power wiring
-left pd_in as it was: the drawing before it gave the same figures to 0.03 fF.
+where pd_in still sees the switched segments' nodes through the rhigh units, and 29 fF at 1 GHz. The overload
+clamp's drain and riser added 2.0 to 2.3 fF at 1 GHz in the 622 Mb/s mode, and on the schematic at tt 1.5 fF.
 
 .. list-table::
    :header-rows: 1
@@ -574,30 +622,30 @@ left pd_in as it was: the drawing before it gave the same figures to 0.03 fF.
      - 155 Mb/s, 100 MHz
      - 155 Mb/s, 1 GHz
    * - tt
-     - 319.3 fF
-     - 140.4 fF
-     - 365.8 fF
-     - 138.0 fF
+     - 321.6 fF
+     - 142.7 fF
+     - 365.9 fF
+     - 138.8 fF
    * - slow_cold
-     - 302.6 fF
-     - 136.3 fF
-     - 343.8 fF
-     - 132.3 fF
+     - 304.9 fF
+     - 138.6 fF
+     - 338.8 fF
+     - 132.2 fF
    * - fast_hot
-     - 333.9 fF
-     - 152.6 fF
-     - 385.8 fF
-     - 154.3 fF
+     - 335.8 fF
+     - 154.6 fF
+     - 386.6 fF
+     - 155.4 fF
    * - slow_hot_bcs
-     - 330.9 fF
-     - 147.7 fF
-     - 382.8 fF
-     - 149.1 fF
+     - 331.1 fF
+     - 148.2 fF
+     - 374.9 fF
+     - 147.5 fF
    * - fast_cold_wcs
-     - 307.0 fF
-     - 141.5 fF
-     - 348.1 fF
-     - 137.6 fF
+     - 310.0 fF
+     - 144.3 fF
+     - 350.3 fF
+     - 139.9 fF
 
 Model
 -----

@@ -89,9 +89,9 @@ def via_stack(x1, y1, x2, y2, low, high):
             cuts(CUTS[index], x1, y1, x2, y2)
 
 
-def device(kind, x, y, **params):
+def device(kind, x, y, turn=0, **params):
     cell = layout.create_cell(kind, "SG13_dev", params)
-    trans = pya.DCplxTrans(x, y)
+    trans = pya.DCplxTrans(1, turn, False, x, y)
     top.insert(pya.DCellInstArray(cell.cell_index(), trans))
     return cell, trans
 
@@ -353,6 +353,42 @@ for unit in replica:
     vwire("m2", low[unit].x, REF_IN_Y, low[unit].y)
 for x in (low[replica[0]].x, XM1R["gate"].x, low[replica[1]].x, XMCR["drain"].x):
     via(x, REF_IN_Y, "m2", "m3")
+
+# overload clamps
+# Main and replica are placed mirror-wise about the centre. Outward from the stages stand the detector (gate on the
+# stage-1 track), the clamp (drain up to the input line) and, below the folds, the pull-up laid on its side with
+# its vtop end at the header's plate. Both sources go into the tap strip.
+PULL_UP_Y = -34.5
+for side, net, line in ((-1, "d1", PD_IN_Y), (1, "r1", REF_IN_Y)):
+    stage_tie, gate_tie, input_tie = XC + 16.8 * side, XC + 19.28 * side, XC + 21.18 * side
+    detector_x = stage_tie - 1.4 if side < 0 else stage_tie + 0.59
+    clamp_x = gate_tie - 1.4 if side < 0 else gate_tie + 0.59
+    detector = mos("nmos", detector_x, ROW, "4u", "0.13u", 1, gate_to=stage_tie, drain_to=gate_tie)
+    clamp = mos("nmos", clamp_x, ROW, "4u", "0.13u", 1, gate_to=gate_tie, drain_to=input_tie)
+    for placed in (detector, clamp):
+        source = placed["source"]
+        rect("m1", source.left - 0.07, TAP_LOW + 0.5, source.right + 0.07, source.top)
+
+    # detector gate down to the stage track
+    vwire("m2", stage_tie, TRACKS[net], detector["gate"].y)
+    via(stage_tie, TRACKS[net], "m2", "m3")
+    reached[net].append(stage_tie)
+
+    # clamp drain up to pd_in or ref_in
+    vwire("m2", input_tie, clamp["drain"].y, line)
+    via(input_tie, line, "m2", "m3")
+
+    # clamp gate, detector drain and pull-up
+    vwire("m2", gate_tie, detector["drain"].y, clamp["gate"].y)
+    pull_up = device("rhigh", XC + 8.4 * side + (24.0 if side > 0 else 0), PULL_UP_Y, turn=90, w="1u", l="24u", b=0)
+    ends = sorted((box.center() for box in shapes(pull_up, "m1")), key=lambda point: point.x)
+    far, near = (ends[0], ends[1]) if side < 0 else (ends[1], ends[0])
+    via(gate_tie, detector["drain"].y, "m2", "m3")
+    hwire("m3", gate_tie, far.x, detector["drain"].y)
+    vwire("m3", far.x, far.y, detector["drain"].y)
+    via(far.x, far.y, "m1", "m3")
+    via(near.x, near.y, "m1", "m2")
+    hwire("m2", near.x, XC + 6.0 * side, near.y)
 
 # loads and local feedback
 # Every resistor is built from 1 um rppd units, the replica's width, so the main to replica ratio holds against the

@@ -54,6 +54,15 @@ XS13 pd_in tia_fb t13 vss tia_segment
 XS14 pd_in tia_fb t14 vss tia_segment
 XS15 pd_in tia_fb t15 vss tia_segment
 
+* overload clamp
+* XMD, a fifth of the input device, sinks more at V* than RD supplies and holds kg near vss. A photocurrent beyond
+* the linear range pulls d1 60 to 120 mV below its level at zero input, XMD lets go and XMK takes the excess from
+* pd_in. Without it stage 1 went into triode, the output came back up, and the loop found a second operating point
+* with pd_in near 0.8 V.
+XMD kg d1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRD vtop kg vss rhigh w=1u l=24u b=0  $ 35 kohm at tt, 18 to 53 uA over the corners
+XMK pd_in kg vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * input clamp, on in power-down
 XMC pd_in pdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -72,6 +81,9 @@ XRFR1 ref_in ref_fb vss rhigh w=1u l=3u b=0  $ two units, the 622 Mb/s feedback,
 XRFR2 ref_in ref_fb vss rhigh w=1u l=3u b=0
 XCFR ref_in ref_fb cap_cmim w=4u l=4u  $ twin of XCF
 XCR ref_in vss cap_cmim w=15.2u l=15.2u  $ 350 fF dummy, the diode and pad
+XMDR kgr r1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ twin of XMD
+XRDR vtop kgr vss rhigh w=1u l=24u b=0
+XMKR ref_in kgr vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ twin of XMK
 XMCR ref_in pdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends tia
 
