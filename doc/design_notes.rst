@@ -101,8 +101,8 @@ Second operating point under a large photocurrent
    needed.
    Fix: an overload clamp XMK (4 um) from pd_in to vss, whose gate is held near vss by a detector on d1 (XMD, a fifth
    of the input device, against a 35 kohm rhigh pull-up from vtop). The clamp takes 1 uA once d1 has fallen 55 to
-   123 mV below its level at zero input, at a photocurrent of 41 uA (slow_cold 155) to 229 uA (fast_hot 622), which
-   lies above the linear range at every corner. tia_branch then gives a local minimum of 1253 uA
+   123 mV below its level at zero input, at a photocurrent of 41 uA (slow_cold 155) to 229 uA (fast_hot 622) in
+   scratch runs of the same sweep, which lies above the linear range at every corner. tia_branch then gives a local minimum of 1253 uA
    (622 Mb/s) and 404 uA (155 Mb/s) at slow_cold, where the clamp's gate reaches vtop, and a rising I(v) up to vdda
    at the other four corners, 525 uA or more at its end. The replica has its own detector, pull-up and clamp on r1
    and ref_in, of the same sizes, so ref_in carries the same added capacitance. Each detector draws 18 to 53 uA from
@@ -110,8 +110,8 @@ Second operating point under a large photocurrent
    Tried first: a diode-connected clamp from pd_in to d1, which conducts only once pd_in stands about 0.25 V above
    d1 at slow_cold, after the output has reached its floor. At 2 by 0.13 um ``signoff sim`` of tia_branch on the
    schematic gave 138 and 46.6 uA at slow_cold. At 20 by 0.5 um I(v) rose everywhere, but at slow_cold 155 only by
-   0.01 uA/mV at 52 uA (tia_branch on the extracted TIA), and the clamp's gate, on pd_in and swung by d1, added
-   53 fF of input capacitance at 1 GHz. Other splits of RL2 and RL3 with that clamp (2.6 and 3 kohm, 2.2 and 2.5
+   0.01 uA/mV at 52 uA (tia_branch on the extracted TIA), and its gate-source capacitance from pd_in to d1, multiplied
+   by the stage-1 gain, added 53 fF of input capacitance at 1 GHz. Other splits of RL2 and RL3 with that clamp (2.6 and 3 kohm, 2.2 and 2.5
    kohm, 2.6 and 2.5 kohm) moved that least slope by at most 0.1 uA/mV in scratch runs.
    Cost: ``signoff sim`` of tia_ac, tia_loop, rx_ac and rx_noise on the extracted TIA, against the drawing before
    the clamp, gave noise_155 81.79 nA at tt (81.61), bw_155 92.15 MHz at slow_cold (92.19) and 157.44 MHz at fast_hot
