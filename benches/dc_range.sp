@@ -25,7 +25,7 @@ xpd1 pd1 0 photodiode
 iref1 brail ib1 10u
 rref1 brail ib1 10meg
 
-isweep 0 nsweep dc 0
+isweep 0 nsweep dc 10u ac 1
 vsweep nsweep 0 0
 
 * threshold probes for the main correction devices, as in dc_loop
@@ -38,12 +38,18 @@ xvt1 vtg1 vtg1 vts1 0 sg13_lv_nmos w=24u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd
 
 .nodeset v(x6.int_p)=0.55 v(x6.int_n)=0.55 v(x1.int_p)=0.55 v(x1.int_n)=0.55
 
-* The residual offset is the difference of the TIA outputs over the nominal feedback resistance (2.30 kohm at
-* 622 Mb/s, 2.83 kohm at 155 Mb/s), the current that the loop leaves at the input.
+* The loop nulls the stage-2 outputs of the limiter. The residual offset is what it leaves there, referred to the
+* input through the transimpedance from pd_in to those outputs at 1 MHz, taken at the nominal 10 uA.
 .control
+ac lin 1 1meg 1meg
+let zt622 = mag(v(x6.xcore.o2p) - v(x6.xcore.o2n))
+let zt155 = mag(v(x1.xcore.o2p) - v(x1.xcore.o2n))
+let zt_o2_622_kohm = zt622 / 1000
+let zt_o2_155_kohm = zt155 / 1000
+print zt_o2_622_kohm zt_o2_155_kohm
 dc isweep 0 200u 2.5u
-let res622 = 1e9 * (v(x6.xcore.tia_out) - v(x6.xcore.ref_out)) / 2300
-let res155 = 1e9 * (v(x1.xcore.tia_out) - v(x1.xcore.ref_out)) / 2830
+let res622 = 1e6 * (v(x6.xcore.o2p) - v(x6.xcore.o2n)) / ac1.zt_o2_622_kohm
+let res155 = 1e6 * (v(x1.xcore.o2p) - v(x1.xcore.o2n)) / ac1.zt_o2_155_kohm
 let sat622 = 1000 * (v(pd6) - v(x6.xcore.xol.gate_pf) + v(vtg6) - v(vts6))
 let sat155 = 1000 * (v(pd1) - v(x1.xcore.xol.gate_pf) + v(vtg1) - v(vts1))
 meas dc residual_quarter_622_na find res622 at=2.5u

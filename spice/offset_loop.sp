@@ -31,13 +31,15 @@ XG3 mid_p mid_n acqb_slow acq_slow vdda vss offset_loop_gate
 XRAQ acq acq_slow vss rhigh w=0.5u l=25u b=0  $ 75 kohm into about 120 fF of gates
 XRAB acqb acqb_slow vss rhigh w=0.5u l=25u b=0  $ twin of XRAQ
 
-* integrator capacitors, shorted in power-down
+* integrator capacitors, cleared in power-down
+* The gates short the two summing nodes and the two outputs, so the capacitors start with no difference, and an
+* open gate never has the standing output across it.
 XCP sum_p zero_n cap_cmim w=36.3u l=36.3u  $ 2 pF
 XRZP zero_n out_n vss rppd w=2u l=5.8u b=0  $ 750 ohm, a zero that takes back the phase of the amplifier's second pole
 XCN sum_n zero_p cap_cmim w=36.3u l=36.3u
 XRZN zero_p out_p vss rppd w=2u l=5.8u b=0
-XGCP sum_p out_n pdn ena vdda vss offset_loop_gate
-XGCN sum_n out_p pdn ena vdda vss offset_loop_gate
+XGCS sum_p sum_n pdn ena vdda vss offset_loop_gate
+XGCO out_p out_n pdn ena vdda vss offset_loop_gate
 
 * integrator amplifier, two stages
 * The summing nodes sit at the stage-2 common mode, 0.67 to 0.91 V over the corners, while the correction gates need
