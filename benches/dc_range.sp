@@ -30,13 +30,13 @@ vsweep nsweep 0 0
 
 * threshold probes for the main correction devices, as in dc_loop
 evt6 vts6 0 x6.xcore.xol.src_a 0 1
-ivt6 brail vtg6 4.8u
-xvt6 vtg6 vtg6 vts6 0 sg13_lv_nmos w=24u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+ivt6 brail vtg6 0.8u
+xvt6 vtg6 vtg6 vts6 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 evt1 vts1 0 x1.xcore.xol.src_a 0 1
-ivt1 brail vtg1 4.8u
-xvt1 vtg1 vtg1 vts1 0 sg13_lv_nmos w=24u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+ivt1 brail vtg1 0.8u
+xvt1 vtg1 vtg1 vts1 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
-.nodeset v(x6.int_p)=0.55 v(x6.int_n)=0.55 v(x1.int_p)=0.55 v(x1.int_n)=0.55
+.nodeset v(x6.int_p)=0.7 v(x6.int_n)=0.7 v(x1.int_p)=0.7 v(x1.int_n)=0.7
 
 * The loop nulls the stage-2 outputs of the limiter. The residual offset is what it leaves there, referred to the
 * input through the transimpedance from pd_in to those outputs at 1 MHz, taken at the nominal 10 uA.
@@ -50,8 +50,8 @@ print zt_o2_622_kohm zt_o2_155_kohm
 dc isweep 0 200u 2.5u
 let res622 = 1e6 * (v(x6.xcore.o2p) - v(x6.xcore.o2n)) / ac1.zt_o2_622_kohm
 let res155 = 1e6 * (v(x1.xcore.o2p) - v(x1.xcore.o2n)) / ac1.zt_o2_155_kohm
-let sat622 = 1000 * (v(pd6) - v(x6.xcore.xol.gate_pf) + v(vtg6) - v(vts6))
-let sat155 = 1000 * (v(pd1) - v(x1.xcore.xol.gate_pf) + v(vtg1) - v(vts1))
+let sat622 = 1000 * (v(pd6) - v(x6.int_p) + v(vtg6) - v(vts6))
+let sat155 = 1000 * (v(pd1) - v(x1.int_p) + v(vtg1) - v(vts1))
 meas dc residual_quarter_622_na find res622 at=2.5u
 meas dc residual_quarter_155_na find res155 at=2.5u
 meas dc residual_nominal_622_na find res622 at=10u

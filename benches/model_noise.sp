@@ -21,7 +21,7 @@ cpad6 pd6 0 100f
 iref6 brail ib6 10u
 rref6 brail ib6 10meg
 
-.nodeset v(x6.int_p)=0.55 v(x6.int_n)=0.55
+.nodeset v(x6.int_p)=0.7 v(x6.int_n)=0.7
 
 * KLU breaks .noise, so the default solver stays
 .control

@@ -65,8 +65,8 @@ rref1a brail ib1a 10meg
 .save v(x6a.xcore.ref_out) v(x6a.xcore.tia_out) v(x1a.xcore.ref_out) v(x1a.xcore.tia_out)
 
 * integrator outputs near their common mode, which the operating point otherwise struggles to find
-.nodeset v(x6.int_p)=0.55 v(x6.int_n)=0.55 v(x1.int_p)=0.55 v(x1.int_n)=0.55
-.nodeset v(x6a.int_p)=0.55 v(x6a.int_n)=0.55 v(x1a.int_p)=0.55 v(x1a.int_n)=0.55
+.nodeset v(x6.int_p)=0.7 v(x6.int_n)=0.7 v(x1.int_p)=0.7 v(x1.int_n)=0.7
+.nodeset v(x6a.int_p)=0.7 v(x6a.int_n)=0.7 v(x1a.int_p)=0.7 v(x1a.int_n)=0.7
 
 .control
 set wr_singlescale

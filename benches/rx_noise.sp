@@ -34,7 +34,7 @@ iref1 brail ib1 10u
 rref1 brail ib1 10meg
 
 * integrator outputs near their common mode, which the operating point otherwise struggles to find
-.nodeset v(x6.int_p)=0.55 v(x6.int_n)=0.55 v(x1.int_p)=0.55 v(x1.int_n)=0.55
+.nodeset v(x6.int_p)=0.7 v(x6.int_n)=0.7 v(x1.int_p)=0.7 v(x1.int_n)=0.7
 
 * KLU breaks .noise, so the default solver stays
 .control
