@@ -82,13 +82,13 @@ Modes
      - 4 (four segments closed)
      - open
      - full
-     - 7.19 mW
+     - 7.26 mW
    * - 155 Mb/s
      - 0.9 V +-5%
      - 1 (one segment closed)
      - closed
      - half
-     - 3.00 mW
+     - 3.04 mW
 
 The codes are set once at the typical corner with the acquisition count in ``benches/sequence.inc``, from which make
 builds the sequencer for the co-simulation, the logic bench and the flow. The power figures include the gate drivers
@@ -103,7 +103,7 @@ enable in two flip-flops, latches mode, drives the mode's code as a thermometer 
 N_ACQ = 10 clock periods (128.6 ns). While acq is high the offset loop runs through its fast resistors and nulls the
 average of the limiter's stage-2 outputs. At release the fast resistors are switched out, and the high-pass corner
 falls below 30 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 73 ns at
-the five corners and 74 ns over the 20 mismatch samples.
+the five corners and 64 ns over the 20 mismatch samples.
 
 Acquisition and release are measured by ``wake`` from the receiver's own en and acq pins, after the gate drivers.
 The acquisition time runs from the 50% rise of en to the last instant before release at which the TIA output
@@ -146,8 +146,8 @@ largest deviation of the TIA output after the falling 50% point of acq, against 
      - 0.13 mV
      - 0.13 mV
 
-Over the 20 mismatch samples at tt, acquisition takes 26.4 to 40.3 ns (622 Mb/s) and 50.3 to 54.0 ns (155 Mb/s),
-and the kick is at most 0.14 mV. The slowest acquisition is 61.4 ns after en, in the 155 Mb/s mode at slow_cold and
+Over the 20 mismatch samples at tt, acquisition takes 26.9 to 40.6 ns (622 Mb/s) and 51.0 to 54.7 ns (155 Mb/s),
+and the kick is at most 0.20 mV. The slowest acquisition is 61.4 ns after en, in the 155 Mb/s mode at slow_cold and
 at the rail_skew_vdda_low crossing (doc/crossings.rst). N_ACQ = 10 releases the loop 128.6 ns after en, 2.1 times
 that. The
 acq and acqb lines of the offset loop's switches pass through 75 kohm, which stretches the release edge to a few
@@ -216,6 +216,75 @@ is still decaying with the high-pass time constant. Why the one-level run kept i
 threshold right after release was not examined. Before the repairs, the one level held gave errors for 570 ns at
 622 Mb/s and a threshold 3 mV from the one level at 155 Mb/s, and PRBS7 from enable left the 155 Mb/s mode wrong by a
 full level for the whole 3.0 us record. Both runs cover tt only, so the rule above stands.
+
+Input range
+-----------
+
+The offset loop removes the average photocurrent at the TIA input, so that the decision threshold sits at the
+middle of the data. Its 2:1 correction pair has a 30 uA tail, which holds averages from 0 to between 13 and 28 uA
+depending on the corner, short of the 100 uA average of ten times the nominal input. A quarter of the nominal input
+(5 uA pp on 2.5 uA) and ten times the nominal input (200 uA pp on 100 uA) are the ends of the range that a link's
+received power spans. At ten times the input the TIA's overload clamp keeps the uncorrected 70 uA from driving it
+into its second operating point.
+
+All figures below come from the same ``signoff run signoff/thrurx.toml`` as the rest of this document. The
+correction range is the average above which ``dc_range`` finds more than 250 nA left at the input. The residual
+offset is what the loop leaves at the limiter's stage-2 outputs, which it nulls, referred to the input through
+the transimpedance to those outputs at 1 MHz. The eyes come from ``rx_quarter`` and ``rx_ten`` (132 bits of PRBS7
+after wake-up, the mean held before the data), and the second operating point from ``tia_branch``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - slow_hot_bcs
+     - fast_cold_wcs
+   * - top of the correction range, 622 / 155 Mb/s (uA)
+     - 21.1 / 17.1
+     - 25.7 / 16.7
+     - 13.2 / 14.5
+     - 15.3 / 13.7
+     - 27.9 / 21.5
+   * - residual offset at a quarter of the input, 622 / 155 Mb/s (nA)
+     - -244 / -703
+     - -165 / -598
+     - -1705 / -2053
+     - -632 / -2137
+     - -139 / -349
+   * - residual offset at the nominal input, 622 / 155 Mb/s (nA)
+     - -51 / -215
+     - -37 / -146
+     - -309 / -608
+     - -119 / -534
+     - -30 / -116
+   * - eye at a quarter of the input, 622 / 155 Mb/s (UI)
+     - 0.952 / 0.883
+     - 0.944 / 0.865
+     - none / 0.531
+     - 0.904 / 0.586
+     - 0.935 / 0.916
+   * - eye at ten times the input, 622 / 155 Mb/s (UI)
+     - 0.703 / 0.881
+     - 0.653 / 0.956
+     - 0.767 / 0.843
+     - 0.722 / 0.821
+     - 0.649 / 0.926
+   * - least current for a second TIA operating point, 622 / 155 Mb/s (uA)
+     - 2053 / 779
+     - 1253 / 404
+     - 2836 / 1288
+     - 1483 / 525
+     - 2776 / 1171
+
+Every case at ten times the input decides without error at the five corners, with eyes of 0.649 UI or more. At a
+quarter of the input the 622 Mb/s output at fast_hot never crosses zero, so the bench refuses to measure it, and
+the 155 Mb/s eyes at fast_hot (0.531 UI, from the bench's log, with 0 errors) and at slow_hot_bcs (0.586 UI) are
+below the 0.7 UI of the project's row. Those rows and the correction range stand in signoff/pending. The main
+correction device keeps 91.6 mV or more of saturation margin at the nominal input at the five corners
+(``dc_loop``).
 
 Sequencer
 ---------
@@ -553,9 +622,9 @@ a switched feedback array that holds the transimpedance (Section 2 of that lette
 * The output driver sets the common mode of an on-chip sampler pair instead of driving a 50 ohm load.
 
 The original reports under 5 pJ/bit at every rate once supply and feedback are scaled, against 63.4 pJ/bit at
-1 Gb/s without scaling (Section 3). thrurx takes 11.6 pJ/bit at 622 Mb/s (7.19 mW) and 19.3 pJ/bit at 155 Mb/s
-(3.00 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
-mode's power, or 46.2 pJ/bit (an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of
+1 Gb/s without scaling (Section 3). thrurx takes 11.7 pJ/bit at 622 Mb/s (7.26 mW) and 19.6 pJ/bit at 155 Mb/s
+(3.04 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
+mode's power, or 46.7 pJ/bit (an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of
 2.4. The energy per bit stays above the original's because both rates lie below the original's range with blocks of
 the same kind, and because the 155 Mb/s mode's power falls to 42% of the 622 Mb/s mode's while its rate falls to
 25%.

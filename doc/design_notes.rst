@@ -252,6 +252,32 @@ Operating point not found
    in gmin and source stepping at tt, and ngspice fell back to a transient that ran for minutes.
    Fix: the AC benches set the integrator outputs near their common mode with ``.nodeset``.
 
+Correction range of 30 uA (open)
+   Cause: the 2:1 correction pair with its 30 uA tail holds only averages near 10 uA without a standing integrator
+   output, and its reference half returns into the replica, so any other average also moves the limiter's input
+   common mode. ``dc_range`` at tt puts the top of the range (where the loop leaves more than 250 nA at the input)
+   at 21.1 uA in the 622 Mb/s mode and 17.1 uA in the 155 Mb/s mode, and leaves 244 and 703 nA at a quarter of the
+   input. Before the TIA's overload clamp, ``rx_quarter`` at fast_hot left the 622 Mb/s output between -240 and
+   -10 mV, never crossing zero, and ``rx_ten`` at slow_cold complemented the 155 Mb/s data one bit late, because
+   70 uA of the average stayed at the input.
+   Fix: not found yet, after two recorded attempts (doc/attempts). Both return the pair's second half to vdda with
+   a switchless 170 uA tail and drive it from a two-stage integrator, because a single stage with its outputs at
+   the correction gates sits at the edge of triode at fast_hot 622. Attempt 1 held the range in operating points
+   but its common-mode loop cycled at wake-up. Attempt 2 loaded the second stage with copies of the correction
+   device instead, met every range case at tt and at the fast corners, and failed at slow_cold, where the outputs'
+   common mode, carried to the input pair by the integrator capacitors after release, ran away. The rows stand in
+   signoff/pending.
+
+Lessons of the two attempts
+   A switch under the pair's tail left it in triode at 0.12 V in the 155 Mb/s mode, and the integrator's
+   common-mode noise then reached pd_in through the main half (noise_155 217 nA at tt). Without the switch, and
+   with the return half undegenerated, noise_155 was 76.9 nA. Above the integrator's crossing the capacitors feed
+   the summing nodes forward into a second stage's output, so a two-stage integrator flattened near -15 dB and met
+   a peak of the forward path near 180 MHz in the 622 Mb/s mode; a 2 kohm and 0.5 pF filter before the gates and a
+   larger fast resistance in the 622 Mb/s mode restored the margin. At a quarter of the input the main device runs
+   at a quarter of its nominal transconductance, so the 155 Mb/s acquisition at slow_hot_bcs did not settle within
+   128.6 ns.
+
 Sequencer and benches
 ---------------------
 

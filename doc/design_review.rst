@@ -8,7 +8,8 @@ Each finding below gives its failing case, its severity, the fix taken in the de
 covers it. "Sign-off" means a row of ``signoff/thrurx.toml`` run by ``signoff run`` in CI. A run that belongs to a
 later part says so and is listed in ``signoff/pending``. R24 to R30 were found when the sign-off grew from three to
 five corners, by a review of the signed-off design and in the repairs that followed. R31 to R38 come from a review
-of the sequencer's power-down draw and bench, the benches' timing and the TIA's power wiring.
+of the sequencer's power-down draw and bench, the benches' timing and the TIA's power wiring, and R39 to R43 from
+runs over the input range and the plan's second review.
 
 .. list-table::
    :header-rows: 1
@@ -320,6 +321,47 @@ of the sequencer's power-down draw and bench, the benches' timing and the TIA's 
      - low
      - The input capacitance is stated at 100 MHz and 1 GHz in both modes.
      - ``tia_ac`` prints cin_*_ff at every corner on the extracted TIA. Figures in the datasheet.
+   * - R39
+     - At a quarter of the input (5 uA pp on 2.5 uA) the 622 Mb/s output at fast_hot sat between -245 and -2 mV and
+       never crossed zero, and the 155 Mb/s eye was 0.56 UI, because the 2:1 correction pair needs a standing
+       integrator output away from a 10 uA average and the single-stage integrator has a gain of 3 there.
+     - high
+     - Open. Two attempts at a wider correction with a two-stage integrator are recorded in doc/attempts. The range
+       benches and their rows are in place.
+     - Rows errors_quarter_* and eye_quarter_* (``rx_quarter``, every corner), listed in signoff/pending: at
+       fast_hot the 622 Mb/s output never crosses zero and the 155 Mb/s eye is 0.531 UI, at slow_hot_bcs the
+       155 Mb/s eye is 0.586 UI, and every other case is met.
+   * - R40
+     - At ten times the input (200 uA pp on 100 uA) the 622 Mb/s output at slow_cold stuck at -325 mV after 206 ns
+       of data, the 155 Mb/s output made 57 errors at slow_cold and 26 at slow_hot_bcs, and the 155 Mb/s eye at tt
+       was 0.51 UI. The 70 uA that the correction cannot hold reached the TIA's second operating point (R43).
+     - high
+     - The TIA's overload clamp (R43). The correction range itself is still 30 uA (R42).
+     - Rows errors_ten_* and eye_ten_* (``rx_ten``, every corner): 0 errors and eyes of 0.649 UI or more at the
+       five corners.
+   * - R41
+     - The main correction device had 7 and 8 mV of saturation margin at the ff_wcs_hot_low and ff_wcs_hot_high
+       crossings, and one of 20 mismatch samples there put it 51 mV into triode.
+     - medium
+     - Open at the crossings. At the five sign-off corners the margin is 91.6 mV or more.
+     - Rows corr_saturation_622 and corr_saturation_155 (``dc_loop``, every corner), met. The same rows are in
+       runs/crossings.toml, which has not been run on this design, and the spread over mismatch has not been run.
+   * - R42
+     - Plan review, finding 16: a 100 uA average at ten times the input leaves 70 uA on a 30 uA correction, so the
+       threshold sits at 0.85 of each edge.
+     - high
+     - Open (R39, R40). The correction range is 13 to 28 uA over the corners.
+     - Rows correction_range_622 and correction_range_155 (``dc_range``, every corner), listed in signoff/pending.
+       noise_155 is 81.8 nA at tt against the project's 95 nA (row noise_155_margin).
+   * - R43
+     - Plan review, finding 17: the TIA's branch where stage 1 goes into triode lay 0.16 V from the feedback line at
+       slow_cold 155, so 52 uA gave a second operating point with the input near 0.8 V.
+     - high
+     - An overload clamp on pd_in, a 4 um device driven by a detector on stage 1, with its twin on the replica. It
+       starts above the linear range, at 41 uA (slow_cold 155) to 229 uA (fast_hot 622), and moved noise_155 by
+       0.2 nA (design notes, TIA).
+     - Rows tia_branch_622 and tia_branch_155 (``tia_branch``, an open-loop sweep of the extracted TIA): a second
+       operating point needs 404 uA or more at the five corners. Rows errors_ten_* at slow_cold.
 
 Planted faults
 --------------

@@ -2,8 +2,9 @@
 
     python3 doc/results.py build/signoff/thrurx doc/results.rst
 
-Each row of signoff/thrurx.limits.toml gets its figure at each corner of that file, the range over mismatch
-samples, the bench that printed it and the netlist that the bench simulated. A row with no figure in the run is
+Each row of signoff/thrurx.limits.toml, then each of the project's own rows in signoff/thrurx.toml, gets its
+figure at each corner of the limits file, the range over mismatch samples, the bench that printed it and the
+netlist that the bench simulated. A row with no figure in the run is
 printed as not measured.
 """
 
@@ -91,8 +92,11 @@ def main():
     run, output = Path(sys.argv[1]), Path(sys.argv[2])
     with open("signoff/thrurx.limits.toml", "rb") as handle:
         limits = tomllib.load(handle)
+    with open("signoff/thrurx.toml", "rb") as handle:
+        project = tomllib.load(handle)
     corners = [corner["name"] for corner in limits["corner"]]
-    output.write_text(table(limits["spec"], corners, read_values(run / "spec" / "values.csv")))
+    rows = limits["spec"] + project.get("spec", [])
+    output.write_text(table(rows, corners, read_values(run / "spec" / "values.csv")))
 
 
 if __name__ == "__main__":
