@@ -284,7 +284,9 @@ quarter of the input the 622 Mb/s output at fast_hot never crosses zero, so the 
 the 155 Mb/s eyes at fast_hot (0.531 UI, from the bench's log, with 0 errors) and at slow_hot_bcs (0.586 UI) are
 below the 0.7 UI of the project's row. Those rows and the correction range stand in signoff/pending. The main
 correction device keeps 91.6 mV or more of saturation margin at the nominal input at the five corners
-(``dc_loop``).
+(``dc_loop``). Over 20 fixed-seed mismatch samples at fast_hot, where the margin is least, it spreads from 42.4 to
+140.2 mV (622 Mb/s) and from 40.8 to 121.3 mV (155 Mb/s), from ``signoff sim signoff/thrurx.toml dc_loop --corner
+fast_hot --samples 20``, run once outside CI.
 
 Sequencer
 ---------

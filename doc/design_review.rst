@@ -345,7 +345,10 @@ runs over the input range and the plan's second review.
      - medium
      - Open at the crossings. At the five sign-off corners the margin is 91.6 mV or more.
      - Rows corr_saturation_622 and corr_saturation_155 (``dc_loop``, every corner), met. The same rows are in
-       runs/crossings.toml, which has not been run on this design, and the spread over mismatch has not been run.
+       runs/crossings.toml, which has not been run on this design. At fast_hot, the corner where the margin is least,
+       20 fixed-seed mismatch samples of ``dc_loop`` (``signoff sim signoff/thrurx.toml dc_loop --corner fast_hot
+       --samples 20``, outside CI) gave 42.4 to 140.2 mV (sigma 27.0 mV) in the 622 Mb/s mode and 40.8 to 121.3 mV
+       (sigma 19.3 mV) in the 155 Mb/s mode, so some samples fall below 50 mV.
    * - R42
      - Plan review, finding 16: a 100 uA average at ten times the input leaves 70 uA on a 30 uA correction, so the
        threshold sits at 0.85 of each edge.
