@@ -264,7 +264,7 @@ Correction range of 30 uA (open)
    a switchless 170 uA tail and drive it from a two-stage integrator, because a single stage with its outputs at
    the correction gates sits at the edge of triode at fast_hot 622. Attempt 1 held the range in operating points
    but its common-mode loop cycled at wake-up. Attempt 2 loaded the second stage with copies of the correction
-   device instead, met every range case at tt and at the fast corners, and failed at slow_cold, where the outputs'
+   device instead, met every range case at tt and fast_hot, and failed at slow_cold, where the outputs'
    common mode, carried to the input pair by the integrator capacitors after release, ran away. The rows stand in
    signoff/pending.
 

@@ -81,8 +81,9 @@ Figures
 - tt: rx_quarter 0.955 and 0.790 UI, rx_ten 0.910 and 0.927 UI, 0 errors in every case. rx_prbs 0.985 and 0.993
   UI. noise_155 76.9 nA. wake 115 and 135 ns. dc_loop 70 to 88 deg. Saturation margin of the main device 292 and
   314 mV, 150 and 171 mV at 100 uA.
-- fast_hot and fast_cold_wcs: every range case without error, eyes 0.85 to 0.97 UI. fast_cold_wcs kicked the
-  622 Mb/s TIA output by 1.16 mV at release.
+- fast_hot: every range case without error, eyes 0.85 to 0.97 UI. fast_cold_wcs: the quarter input without
+  error (0.94 and 0.91 UI); the run was stopped before its ten-times case. fast_cold_wcs kicked the 622 Mb/s TIA
+  output by 1.16 mV at release.
 - slow_hot_bcs: errors_quarter_155 32 (eye 0.64 UI). The quarter input's 2.5 uA runs the main device at a
   quarter of its nominal transconductance, and the 155 Mb/s acquisition, slowest at this corner (6 MHz crossing),
   does not settle in the 128.6 ns of acquisition.
@@ -104,7 +105,7 @@ lowers the second stage's current and lowers the outputs' common mode again. At 
 What the next attempt keeps
 ---------------------------
 
-The pair, the gate filter and the replica loads met the range at tt and at the fast corners. The next attempt must
+The pair, the gate filter and the replica loads met the range cases at tt and fast_hot. The next attempt must
 anchor the summing nodes' common mode after release without a differential path, or give the amplifier a common-mode
 loop that the input pair's saturation does not break, and must start the quarter input's acquisition with the main
 device carrying a base current (for example a resistor into pd_in), so that the acquisition at slow_hot_bcs
