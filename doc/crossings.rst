@@ -10,7 +10,7 @@ PRBS bench.
 
 Every figure on this page comes from one run of ``make crossings JOBS=8``, which calls ``signoff run
 runs/crossings.toml -j 8``. It ran once, outside CI, on the design of the five-corner sign-off, and ended with
-SIGNOFF PASS (21 of 21 rows at every crossing). The rows of the input range (``rx_quarter``, ``rx_ten``, ``dc_range``), of the
+SIGNOFF PASS (21 of 21 rows at every crossing). The rows of the input range (``rx_quarter_*``, ``rx_ten_*``, ``dc_range``), of the
 correction device's saturation margin and of the TIA's second operating point were added to the configuration
 later, with the TIA's overload clamp, and have not been run at the crossings. Like the sign-off run it simulates the TIA as drawn and extracted,
 with the other blocks' schematics and estimated wire loads between blocks, the acquisition count of 10, and the

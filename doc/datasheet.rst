@@ -230,7 +230,7 @@ into its second operating point.
 All figures below come from the same ``signoff run signoff/thrurx.toml`` as the rest of this document. The
 correction range is the average above which ``dc_range`` finds more than 250 nA left at the input. The residual
 offset is what the loop leaves at the limiter's stage-2 outputs, which it nulls, referred to the input through
-the transimpedance to those outputs at 1 MHz. The eyes come from ``rx_quarter`` and ``rx_ten`` (132 bits of PRBS7
+the transimpedance to those outputs at 1 MHz. The eyes come from ``rx_quarter_*`` and ``rx_ten_*`` (132 bits of PRBS7
 after wake-up, the mean held before the data), and the second operating point from ``tia_branch``.
 
 .. list-table::

@@ -257,9 +257,9 @@ Correction range of 30 uA (open)
    output, and its reference half returns into the replica, so any other average also moves the limiter's input
    common mode. ``dc_range`` at tt puts the top of the range (where the loop leaves more than 250 nA at the input)
    at 21.1 uA in the 622 Mb/s mode and 17.1 uA in the 155 Mb/s mode, and leaves 244 and 703 nA at a quarter of the
-   input. Before the TIA's overload clamp, ``rx_quarter`` at fast_hot left the 622 Mb/s output between -240 and
-   -10 mV, never crossing zero, and ``rx_ten`` at slow_cold complemented the 155 Mb/s data one bit late, because
-   70 uA of the average stayed at the input.
+   input. Before the TIA's overload clamp, the quarter-input bench at fast_hot left the 622 Mb/s output between -240
+   and -10 mV, never crossing zero, and the ten-times bench at slow_cold complemented the 155 Mb/s data one bit
+   late, because 70 uA of the average stayed at the input.
    Fix: not found yet, after two recorded attempts (doc/attempts). Both return the pair's second half to vdda with
    a switchless 170 uA tail and drive it from a two-stage integrator, because a single stage with its outputs at
    the correction gates sits at the edge of triode at fast_hot 622. Attempt 1 held the range in operating points

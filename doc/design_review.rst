@@ -328,7 +328,7 @@ runs over the input range and the plan's second review.
      - high
      - Open. Two attempts at a wider correction with a two-stage integrator are recorded in doc/attempts. The range
        benches and their rows are in place.
-     - Rows errors_quarter_* and eye_quarter_* (``rx_quarter``, every corner), listed in signoff/pending: at
+     - Rows errors_quarter_* and eye_quarter_* (``rx_quarter_622`` and ``rx_quarter_155``, every corner), listed in signoff/pending: at
        fast_hot the 622 Mb/s output never crosses zero and the 155 Mb/s eye is 0.531 UI, at slow_hot_bcs the
        155 Mb/s eye is 0.586 UI, and every other case is met.
    * - R40
@@ -337,7 +337,7 @@ runs over the input range and the plan's second review.
        was 0.51 UI. The 70 uA that the correction cannot hold reached the TIA's second operating point (R43).
      - high
      - The TIA's overload clamp (R43). The correction range itself is still 30 uA (R42).
-     - Rows errors_ten_* and eye_ten_* (``rx_ten``, every corner): 0 errors and eyes of 0.649 UI or more at the
+     - Rows errors_ten_* and eye_ten_* (``rx_ten_622`` and ``rx_ten_155``, every corner): 0 errors and eyes of 0.649 UI or more at the
        five corners.
    * - R41
      - The main correction device had 7 and 8 mV of saturation margin at the ff_wcs_hot_low and ff_wcs_hot_high

@@ -26,6 +26,8 @@ PREAMBLE_GAP = 1.07e-9
 WINDOW_DELAY = {"622": 5e-9, "155": 10e-9}
 POWER_SPAN = {"622": 200e-9, "155": 800e-9}
 RECORD_SPAN = 860e-9
+# a 622 Mb/s bench alone needs only its own 132 bits after its window
+RECORD_SPAN_622 = 220e-9
 
 
 def acquisition_count(text):
@@ -86,6 +88,7 @@ def timeline(count):
         "preamble_end": release + PREAMBLE_GAP,
         "data_start": data,
         "record_end": data + RECORD_SPAN,
+        "record_end_622": data + RECORD_SPAN_622,
     }
     for mode in ("622", "155"):
         values[f"window_{mode}"] = data + WINDOW_DELAY[mode]

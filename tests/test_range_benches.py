@@ -55,8 +55,9 @@ def test_levels_scale_the_nominal_stimulus(level):
 @pytest.mark.parametrize("level", LEVELS)
 def test_judged_bits_hold_a_period_and_the_longest_runs(level, count):
     values = timeline(count)
-    found = measures(f"rx_{level}")
+    record_end = {"622": values["record_end_622"], "155": values["record_end"]}
     for mode in MODES:
+        found = measures(f"rx_{level}_{mode}")
         stimulus = recipe(f"build/stimuli/{level}_{mode}.inc")
         eye = found[f"eye_{level}_{mode}_ui"]
         errors = found[f"errors_{level}_{mode}"]
@@ -72,5 +73,5 @@ def test_judged_bits_hold_a_period_and_the_longest_runs(level, count):
         assert int(eye["bits"]) >= 127
         assert start <= LONGEST_RUNS[0] * period
         assert end >= LONGEST_RUNS[1] * period
-        assert values[stimulus["start"]] + end <= values["record_end"]
+        assert values[stimulus["start"]] + end <= record_end[mode]
         assert int(stimulus["bits"]) >= math.ceil(end / period)

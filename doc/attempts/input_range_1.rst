@@ -108,7 +108,7 @@ Scratch runs on the schematic blocks, and ``signoff sim`` at tt on the extracted
 - ``wake`` at tt: acquisition did not settle. The TIA output difference cycled by 170 mV at 622 Mb/s during
   acquisition, the 622 Mb/s receiver froze 19 mV (about 8 uA at the input) at release, and the 155 Mb/s receiver
   kept a 40 ns oscillation of 60 mV pp after release. wake_622 and wake_155 read 5 us (the end of the record).
-- ``rx_quarter`` at tt: eye_quarter_622 0.63 UI with 0 errors, errors_quarter_155 44. ``rx_ten`` at tt:
+- The quarter-input bench (then one deck for both modes) at tt: eye_quarter_622 0.63 UI with 0 errors, errors_quarter_155 44. The ten-times bench at tt:
   errors_ten_622 30, errors_ten_155 42.
 
 Why it failed

@@ -78,7 +78,7 @@ Figures
 ``signoff sim`` at tt on the extracted TIA (before the overload clamp), then ``signoff run signoff/thrurx.toml``
 (stopped after the spec benches) with the clamp:
 
-- tt: rx_quarter 0.955 and 0.790 UI, rx_ten 0.910 and 0.927 UI, 0 errors in every case. rx_prbs 0.985 and 0.993
+- tt: quarter input 0.955 and 0.790 UI, ten times 0.910 and 0.927 UI, 0 errors in every case. rx_prbs 0.985 and 0.993
   UI. noise_155 76.9 nA. wake 115 and 135 ns. dc_loop 70 to 88 deg. Saturation margin of the main device 292 and
   314 mV, 150 and 171 mV at 100 uA.
 - fast_hot: every range case without error, eyes 0.85 to 0.97 UI. fast_cold_wcs: the quarter input without

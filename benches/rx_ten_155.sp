@@ -1,4 +1,4 @@
-* rx_ten: PRBS7 eye and bit errors at ten times the nominal input, 200 uA pp on 100 uA, both modes
+* rx_ten_155: PRBS7 eye and bit errors at ten times the nominal input, 200 uA pp on 100 uA, 155 Mb/s mode
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
 .include ../build/stimuli/timeline.inc
 .param reset_release={wake_reset_release} enable_start={wake_enable_start} enable_ramp={wake_enable_ramp}
@@ -7,16 +7,15 @@
 * rails
 vddd6 vddd6 0 {vdd}
 vddd1 vddd1 0 {vdd}
-va6 vdda6 0 {vdda_622}
 va1 vdda1 0 {vdda_155}
 
 * photocurrent, held at its mean until data_start
-.include ../build/stimuli/ten_622.inc
 .include ../build/stimuli/ten_155.inc
 
-.include harness.inc
+.include harness_sources.inc
+.include receiver_155.inc
 
-.save v(outp6) v(outn6) v(outp1) v(outn1)
+.save v(outp1) v(outn1)
 
 * The record ends at record_end, which leaves room for 132 bits at 155 Mb/s after window_155 and no more.
 * Those bits hold one whole PRBS7 period and the run of seven ones and the run of six zeros that close it
@@ -29,8 +28,7 @@ va1 vdda1 0 {vdda_155}
 set wr_singlescale
 set wr_vecnames
 tran 0.1n $&record_end 0 0.1n
-let out622 = v(outp6) - v(outn6)
 let out155 = v(outp1) - v(outn1)
-wrdata rx_ten.dat out622 out155
+wrdata rx_ten_155.dat out155
 .endc
 .end

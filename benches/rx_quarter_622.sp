@@ -1,4 +1,4 @@
-* rx_quarter: PRBS7 eye and bit errors at a quarter of the nominal input, 5 uA pp on 2.5 uA, both modes
+* rx_quarter_622: PRBS7 eye and bit errors at a quarter of the nominal input, 5 uA pp on 2.5 uA, 622 Mb/s mode
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
 .include ../build/stimuli/timeline.inc
 .param reset_release={wake_reset_release} enable_start={wake_enable_start} enable_ramp={wake_enable_ramp}
@@ -8,17 +8,16 @@
 vddd6 vddd6 0 {vdd}
 vddd1 vddd1 0 {vdd}
 va6 vdda6 0 {vdda_622}
-va1 vdda1 0 {vdda_155}
 
 * photocurrent, held at its mean until data_start
 .include ../build/stimuli/quarter_622.inc
-.include ../build/stimuli/quarter_155.inc
 
-.include harness.inc
+.include harness_sources.inc
+.include receiver_622.inc
 
-.save v(outp6) v(outn6) v(outp1) v(outn1)
+.save v(outp6) v(outn6)
 
-* The record ends at record_end, which leaves room for 132 bits at 155 Mb/s after window_155 and no more.
+* The record ends at record_end_622, which leaves room for 132 bits at 622 Mb/s after window_622 and no more.
 * Those bits hold one whole PRBS7 period and the run of seven ones and the run of six zeros that close it
 * (bits 120 to 132). The six zeros at the start follow the held mean, not data, so they do not stand in
 * for the closing run. A small input shows its threshold error after the longest runs, so the
@@ -28,9 +27,8 @@ va1 vdda1 0 {vdda_155}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n $&record_end 0 0.1n
+tran 0.1n $&record_end_622 0 0.1n
 let out622 = v(outp6) - v(outn6)
-let out155 = v(outp1) - v(outn1)
-wrdata rx_quarter.dat out622 out155
+wrdata rx_quarter_622.dat out622
 .endc
 .end

@@ -39,8 +39,10 @@ temperature, process and passive ranges and at the two rail skews, from a run ou
 ## Results
 
 The table below is copied from `spec/table.md` of a whole `signoff run signoff/thrurx.toml -j 8` in the work
-tree, on the design of this commit (35 minutes on 8 cores). It ended with SIGNOFF FAIL, because the six rows below
-that miss were not yet listed in signoff/pending. CI on a clean clone runs with them listed. It covers the five corners tt, slow_cold (ss, wcs passives, 0 C, supplies -5%), fast_hot (ff, bcs, 85 C,
+tree, on the design of this commit (35 minutes on 8 cores). It ended with SIGNOFF FAIL, because the rows below that miss
+were not yet listed in signoff/pending. CI on a clean clone runs with them listed. That run judged the input range
+with one deck for both modes, so the 155 Mb/s quarter-input figures at fast_hot were lost with the 622 Mb/s
+half. The benches now have a deck for each mode, and the figures are the same at tt. It covers the five corners tt, slow_cold (ss, wcs passives, 0 C, supplies -5%), fast_hot (ff, bcs, 85 C,
 supplies +5%), slow_hot_bcs (ss, bcs, 85 C, supplies -5%) and fast_cold_wcs (ff, wcs, 0 C, supplies +5%), with the
 mismatch rows over 20 fixed-seed samples at tt. The last column is added here. Every row on transistors simulates
 the TIA as drawn by `layout/tia.py` and extracted (capacitance only), with the offset loop, limiting amplifier,
@@ -55,9 +57,9 @@ clear of acquisition, the TIA's second operating point out of reach up to 200 uA
 ten times the nominal input, the offset loop's correction range, the correction device's saturation margin, and
 5 nA of margin on noise_155. The datasheet gives every row at each corner.
 
-Six rows stand open in signoff/pending with their best figures and reasons. The offset loop corrects an average
+Five rows stand open in signoff/pending with their best figures and reasons. The offset loop corrects an average
 of 30 uA, not the 100 uA of ten times the input (correction_range_622 and _155), and at a quarter of the input
-the threshold stays off at fast_hot and slow_hot_bcs (the four rx_quarter rows). Two attempts at a 100 uA
+the threshold stays off at fast_hot and slow_hot_bcs (errors_quarter_622, eye_quarter_622 and eye_quarter_155). Two attempts at a 100 uA
 correction are recorded in doc/attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
