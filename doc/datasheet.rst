@@ -227,7 +227,7 @@ depending on the corner, short of the 100 uA average of ten times the nominal in
 received power spans. At ten times the input the TIA's overload clamp keeps the uncorrected 70 uA from driving it
 into its second operating point.
 
-All figures below come from the same ``signoff run signoff/thrurx.toml`` as the rest of this document. The
+All figures below come from ``signoff run signoff/thrurx.toml`` on a clean clone under ``.ci/run``. The
 correction range is the average above which ``dc_range`` finds more than 250 nA left at the input. The residual
 offset is what the loop leaves at the limiter's stage-2 outputs, which it nulls, referred to the input through
 the transimpedance to those outputs at 1 MHz. The eyes come from ``rx_quarter_*`` and ``rx_ten_*`` (132 bits of PRBS7
@@ -261,17 +261,17 @@ after wake-up, the mean held before the data), and the second operating point fr
      - -119 / -534
      - -30 / -116
    * - eye at a quarter of the input, 622 / 155 Mb/s (UI)
-     - 0.952 / 0.883
+     - 0.952 / 0.884
      - 0.944 / 0.865
      - none / 0.531
      - 0.904 / 0.586
      - 0.935 / 0.916
    * - eye at ten times the input, 622 / 155 Mb/s (UI)
      - 0.703 / 0.881
-     - 0.653 / 0.956
+     - 0.653 / 0.959
      - 0.767 / 0.843
      - 0.722 / 0.821
-     - 0.649 / 0.926
+     - 0.648 / 0.926
    * - least current for a second TIA operating point, 622 / 155 Mb/s (uA)
      - 2053 / 779
      - 1253 / 404
@@ -279,9 +279,9 @@ after wake-up, the mean held before the data), and the second operating point fr
      - 1483 / 525
      - 2776 / 1171
 
-Every case at ten times the input decides without error at the five corners, with eyes of 0.649 UI or more. At a
+Every case at ten times the input decides without error at the five corners, with eyes of 0.648 UI or more. At a
 quarter of the input the 622 Mb/s output at fast_hot never crosses zero, so the bench refuses to measure it, and
-the 155 Mb/s eyes at fast_hot (0.531 UI, from the bench's log, with 0 errors) and at slow_hot_bcs (0.586 UI) are
+the 155 Mb/s eyes at fast_hot (0.531 UI) and at slow_hot_bcs (0.586 UI), both with 0 errors, are
 below the 0.7 UI of the project's row. Those rows and the correction range stand in signoff/pending. The main
 correction device keeps 91.6 mV or more of saturation margin at the nominal input at the five corners
 (``dc_loop``). Over 20 fixed-seed mismatch samples at fast_hot, where the margin is least, it spreads from 42.4 to

@@ -337,7 +337,7 @@ runs over the input range and the plan's second review.
        was 0.51 UI. The 70 uA that the correction cannot hold reached the TIA's second operating point (R43).
      - high
      - The TIA's overload clamp (R43). The correction range itself is still 30 uA (R42).
-     - Rows errors_ten_* and eye_ten_* (``rx_ten_622`` and ``rx_ten_155``, every corner): 0 errors and eyes of 0.649 UI or more at the
+     - Rows errors_ten_* and eye_ten_* (``rx_ten_622`` and ``rx_ten_155``, every corner): 0 errors and eyes of 0.648 UI or more at the
        five corners.
    * - R41
      - The main correction device had 7 and 8 mV of saturation margin at the ff_wcs_hot_low and ff_wcs_hot_high

@@ -38,29 +38,27 @@ temperature, process and passive ranges and at the two rail skews, from a run ou
 
 ## Results
 
-The table below is copied from `spec/table.md` of a whole `signoff run signoff/thrurx.toml -j 8` in the work
-tree, on the design of this commit (35 minutes on 8 cores). It ended with SIGNOFF FAIL, because the rows below that miss
-were not yet listed in signoff/pending. CI on a clean clone runs with them listed. That run judged the input range
-with one deck for both modes, so the 155 Mb/s quarter-input figures at fast_hot were lost with the 622 Mb/s
-half. The benches now have a deck for each mode, and the figures are the same at tt. It covers the five corners tt, slow_cold (ss, wcs passives, 0 C, supplies -5%), fast_hot (ff, bcs, 85 C,
-supplies +5%), slow_hot_bcs (ss, bcs, 85 C, supplies -5%) and fast_cold_wcs (ff, wcs, 0 C, supplies +5%), with the
-mismatch rows over 20 fixed-seed samples at tt. The last column is added here. Every row on transistors simulates
-the TIA as drawn by `layout/tia.py` and extracted (capacitance only), with the offset loop, limiting amplifier,
-output buffer and bias from their schematics and the estimated wire loads between blocks. signoff's status names
-the schematic because those four blocks are not drawn. The model rows come from the Verilog-A model fitted at each
-corner to that receiver, the sequencer's bench rows from its RTL in Icarus, and the flow rows from the routed
-sequencer (timed at the flow's own slow and fast corners, printed under tt). `signoff run signoff/tia.toml` signs
-off the drawn TIA alone (DRC, LVS, extraction and zt_622 at the five corners), and doc/tia_layout.png shows it.
-The bench of each row is the part of its figure before the dot, defined in benches/receiver.toml or
-signoff/thrurx.toml. The rows after the model's and the sequencer's are the project's own: the PRBS7 bench's data
-clear of acquisition, the TIA's second operating point out of reach up to 200 uA, the input range at a quarter and
-ten times the nominal input, the offset loop's correction range, the correction device's saturation margin, and
-5 nA of margin on noise_155. The datasheet gives every row at each corner.
+The table below is copied from `build/signoff/thrurx/spec/table.md` of a whole `signoff run signoff/thrurx.toml` on
+a clean clone under `.ci/run` (22 minutes for the whole of CI on 8 cores with an empty HOME), which ended with
+SIGNOFF OPEN: every row that misses stands in signoff/pending. It covers the five corners tt, slow_cold (ss, wcs
+passives, 0 C, supplies -5%), fast_hot (ff, bcs, 85 C, supplies +5%), slow_hot_bcs (ss, bcs, 85 C, supplies -5%) and
+fast_cold_wcs (ff, wcs, 0 C, supplies +5%), with the mismatch rows over 20 fixed-seed samples at tt. The last column
+is added here. Every row on transistors simulates the TIA as drawn by `layout/tia.py` and extracted (capacitance
+only), with the offset loop, limiting amplifier, output buffer and bias from their schematics and the estimated wire
+loads between blocks. signoff's status names the schematic because those four blocks are not drawn. The model rows
+come from the Verilog-A model fitted at each corner to that receiver, the sequencer's bench rows from its RTL in
+Icarus, and the flow rows from the routed sequencer (timed at the flow's own slow and fast corners, printed under
+tt). `signoff run signoff/tia.toml` signs off the drawn TIA alone (DRC, LVS, extraction and zt_622 at the five
+corners), and doc/tia_layout.png shows it. The bench of each row is the part of its figure before the dot, defined
+in benches/receiver.toml or signoff/thrurx.toml. The rows after the model's and the sequencer's are the project's
+own: the PRBS7 bench's data clear of acquisition, the TIA's second operating point out of reach up to 200 uA, the
+input range at a quarter and ten times the nominal input, the offset loop's correction range, the correction
+device's saturation margin, and 5 nA of margin on noise_155. The datasheet gives every row at each corner.
 
-Five rows stand open in signoff/pending with their best figures and reasons. The offset loop corrects an average
-of 30 uA, not the 100 uA of ten times the input (correction_range_622 and _155), and at a quarter of the input
-the threshold stays off at fast_hot and slow_hot_bcs (errors_quarter_622, eye_quarter_622 and eye_quarter_155). Two attempts at a 100 uA
-correction are recorded in doc/attempts.
+Five rows stand open in signoff/pending with their best figures and reasons. The offset loop corrects an average of
+30 uA, not the 100 uA of ten times the input (correction_range_622 and _155), and at a quarter of the input the
+threshold stays off at fast_hot and slow_hot_bcs (errors_quarter_622, eye_quarter_622 and eye_quarter_155). Two
+attempts at a 100 uA correction are recorded in doc/attempts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -108,12 +106,12 @@ correction are recorded in doc/attempts.
 | start of the PRBS7 record after the fall of acq, 155 Mb/s bench | at least 50 | 98.518 | ns | slow_hot_bcs | 98.518 | 98.561 | met on the schematic | extracted TIA |
 | bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at most 0 |  |  |  |  |  | not measured | extracted TIA |
 | horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at least 0.7 |  | UI |  |  |  | not measured | extracted TIA |
-| bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at most 0 |  |  |  |  |  | not measured | extracted TIA |
-| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at least 0.7 |  | UI |  |  |  | not measured | extracted TIA |
+| bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
+| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at least 0.7 | 0.53139 | UI | fast_hot | 0.53139 | 0.91612 | missed on the schematic | extracted TIA |
 | bit errors over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
-| horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 622 Mb/s mode | at least 0.6 | 0.64853 | UI | fast_cold_wcs | 0.64853 | 0.76711 | met on the schematic | extracted TIA |
+| horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 622 Mb/s mode | at least 0.6 | 0.64821 | UI | fast_cold_wcs | 0.64821 | 0.76703 | met on the schematic | extracted TIA |
 | bit errors over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
-| horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 155 Mb/s mode | at least 0.6 | 0.82055 | UI | slow_hot_bcs | 0.82055 | 0.95573 | met on the schematic | extracted TIA |
+| horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 155 Mb/s mode | at least 0.6 | 0.82055 | UI | slow_hot_bcs | 0.82055 | 0.959 | met on the schematic | extracted TIA |
 | least photocurrent with a second TIA operating point, 622 Mb/s mode | at least 200 | 1252.5 | uA | slow_cold | 1252.5 | 2835.6 | met on the schematic | extracted TIA |
 | least photocurrent with a second TIA operating point, 155 Mb/s mode | at least 200 | 403.93 | uA | slow_cold | 403.93 | 1288.2 | met on the schematic | extracted TIA |
 | top of the average photocurrent that the offset loop holds, 622 Mb/s mode | at least 100 | 13.17 | uA | fast_hot | 13.17 | 27.9 | missed on the schematic | extracted TIA |
