@@ -44,8 +44,8 @@ rref6r brail ib6r 10meg
 
 * threshold probe for the main correction device: a copy at 100 nA per square, its source held at the device's
 evt6r vts6r 0 x6r.xol.src_a 0 1
-ivt6r brail vtg6r 0.8u
-xvt6r vtg6r vtg6r vts6r 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+ivt6r brail vtg6r 4.8u
+xvt6r vtg6r vtg6r vts6r 0 sg13_lv_nmos w=24u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 
 * 155 Mb/s receiver, acquisition, cut at the correction gates
 va1a vdda1a 0 {vdda_155}
@@ -81,8 +81,8 @@ rref1r brail ib1r 10meg
 
 * threshold probe for the main correction device: a copy at 100 nA per square, its source held at the device's
 evt1r vts1r 0 x1r.xol.src_a 0 1
-ivt1r brail vtg1r 0.8u
-xvt1r vtg1r vtg1r vts1r 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+ivt1r brail vtg1r 4.8u
+xvt1r vtg1r vtg1r vts1r 0 sg13_lv_nmos w=24u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 
 * integrator outputs near their common mode, which the operating point otherwise struggles to find
 .nodeset v(drvp6a)=0.7 v(drvn6a)=0.7 v(drvp6r)=0.7 v(drvn6r)=0.7 v(drvp1a)=0.7 v(drvn1a)=0.7 v(drvp1r)=0.7 v(drvn1r)=0.7

@@ -30,11 +30,11 @@ vsweep nsweep 0 0
 
 * threshold probes for the main correction devices, as in dc_loop
 evt6 vts6 0 x6.xcore.xol.src_a 0 1
-ivt6 brail vtg6 0.8u
-xvt6 vtg6 vtg6 vts6 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+ivt6 brail vtg6 4.8u
+xvt6 vtg6 vtg6 vts6 0 sg13_lv_nmos w=24u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 evt1 vts1 0 x1.xcore.xol.src_a 0 1
-ivt1 brail vtg1 0.8u
-xvt1 vtg1 vtg1 vts1 0 sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+ivt1 brail vtg1 4.8u
+xvt1 vtg1 vtg1 vts1 0 sg13_lv_nmos w=24u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 
 .nodeset v(x6.int_p)=0.7 v(x6.int_n)=0.7 v(x1.int_p)=0.7 v(x1.int_n)=0.7
 

@@ -82,13 +82,13 @@ Modes
      - 4 (four segments closed)
      - open
      - full
-     - 7.26 mW
+     - 7.39 mW
    * - 155 Mb/s
      - 0.9 V +-5%
      - 1 (one segment closed)
      - closed
      - half
-     - 3.04 mW
+     - 3.20 mW
 
 The codes are set once at the typical corner with the acquisition count in ``benches/sequence.inc``, from which make
 builds the sequencer for the co-simulation, the logic bench and the flow. The power figures include the gate drivers
@@ -102,8 +102,8 @@ The controller sets vdda for the mode while enable is low, sets mode, and raises
 enable in two flip-flops, latches mode, drives the mode's code as a thermometer word, and holds acq high for
 N_ACQ = 10 clock periods (128.6 ns). While acq is high the offset loop runs through its fast resistors and nulls the
 average of the limiter's stage-2 outputs. At release the fast resistors are switched out, and the high-pass corner
-falls below 30 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 73 ns at
-the five corners and 64 ns over the 20 mismatch samples.
+falls below 60 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 117 ns at
+the five corners and 125 ns over the 20 mismatch samples at tt.
 
 Acquisition and release are measured by ``wake`` from the receiver's own en and acq pins, after the gate drivers.
 The acquisition time runs from the 50% rise of en to the last instant before release at which the TIA output
@@ -122,34 +122,36 @@ largest deviation of the TIA output after the falling 50% point of acq, against 
      - slow_hot_bcs
      - fast_cold_wcs
    * - acquisition from en, 622 Mb/s
-     - 29.3 ns
-     - 34.6 ns
-     - 23.8 ns
-     - 32.9 ns
-     - 27.7 ns
+     - 72.7 ns
+     - not settled
+     - 61.9 ns
+     - 80.1 ns
+     - 75.5 ns
    * - acquisition from en, 155 Mb/s
-     - 52.0 ns
-     - 61.4 ns
-     - 31.8 ns
-     - 55.0 ns
-     - 48.5 ns
+     - not settled
+     - not settled
+     - 76.8 ns
+     - 43.8 ns
+     - not settled
    * - kick at release, 622 Mb/s
-     - 0.06 mV
-     - 0.09 mV
+     - 0.26 mV
      - 0.25 mV
-     - 0.11 mV
-     - 0.11 mV
-   * - kick at release, 155 Mb/s
-     - 0.09 mV
-     - 0.09 mV
      - 0.27 mV
-     - 0.13 mV
-     - 0.13 mV
+     - 0.21 mV
+     - 0.53 mV
+   * - kick at release, 155 Mb/s
+     - 0.16 mV
+     - 0.27 mV
+     - 0.16 mV
+     - 0.19 mV
+     - 0.22 mV
 
-Over the 20 mismatch samples at tt, acquisition takes 26.9 to 40.6 ns (622 Mb/s) and 51.0 to 54.7 ns (155 Mb/s),
-and the kick is at most 0.20 mV. The slowest acquisition is 61.4 ns after en, in the 155 Mb/s mode at slow_cold and
-at the rail_skew_vdda_low crossing (doc/crossings.rst). N_ACQ = 10 releases the loop 128.6 ns after en, 2.1 times
-that. The
+Where the table says not settled, the TIA output lies within 0.5 mV of its value at release but still drifts by more
+than 0.125 mV over the last two clock periods before it, because the integrator's summing nodes start from vdda at
+wake-up and their common mode is still settling through the fast resistors (design notes, Offset loop). The
+wake-up rows count the 1 mV band and are met there. Over the 20 mismatch samples at tt the kick is at most 0.47 mV.
+N_ACQ = 10 releases the loop 128.6 ns after en. The acquisition figures at the crossings in doc/crossings.rst were
+taken on the offset loop before its third input-range attempt and have not been taken again. The
 acq and acqb lines of the offset loop's switches pass through 75 kohm, which stretches the release edge to a few
 nanoseconds so that the switches' charge does not kick the TIA output.
 
@@ -210,7 +212,8 @@ to the last wrong decision, and the margin is the least distance of those decisi
      - 0.89 UI
 
 Both runs simulate the extracted TIA with N_ACQ = 10 and the offset loop on the limiter's stage-2 outputs, and each
-was run once after the five-corner repairs. Neither makes an error after release in either mode, but the eyes over the
+was run once after the five-corner repairs, on the offset loop before its third input-range attempt; they have not
+been run on the present loop. Neither makes an error after release in either mode, but the eyes over the
 last microsecond (0.85 to 0.91 UI) stay below the 0.98 to 0.99 UI of rx_prbs, because the offset frozen at release
 is still decaying with the high-pass time constant. Why the one-level run kept its decisions so far from the
 threshold right after release was not examined. Before the repairs, the one level held gave errors for 570 ns at
@@ -221,11 +224,11 @@ Input range
 -----------
 
 The offset loop removes the average photocurrent at the TIA input, so that the decision threshold sits at the
-middle of the data. Its 2:1 correction pair has a 30 uA tail, which holds averages from 0 to between 13 and 28 uA
-depending on the corner, short of the 100 uA average of ten times the nominal input. A quarter of the nominal input
-(5 uA pp on 2.5 uA) and ten times the nominal input (200 uA pp on 100 uA) are the ends of the range that a link's
-received power spans. At ten times the input the TIA's overload clamp keeps the uncorrected 70 uA from driving it
-into its second operating point.
+middle of the data. Its correction pair sinks the average and a 10 uA base current from pd_in through its main
+half and returns the rest of its 170 uA tail to vdda, so neither the replica nor the limiter's input common mode
+sees the correction. A quarter of the nominal input (5 uA pp on 2.5 uA) and ten times the nominal input (200 uA pp
+on 100 uA) are the ends of the range that a link's received power spans. The TIA's overload clamp keeps its second
+operating point out of reach above the range.
 
 All figures below come from ``signoff run signoff/thrurx.toml`` on a clean clone under ``.ci/run``. The
 correction range is the average above which ``dc_range`` finds more than 250 nA left at the input. The residual
@@ -243,35 +246,41 @@ after wake-up, the mean held before the data), and the second operating point fr
      - slow_hot_bcs
      - fast_cold_wcs
    * - top of the correction range, 622 / 155 Mb/s (uA)
-     - 21.1 / 17.1
-     - 25.7 / 16.7
-     - 13.2 / 14.5
-     - 15.3 / 13.7
-     - 27.9 / 21.5
+     - 151.9 / 135.6
+     - 167.9 / 143.3
+     - 124.7 / 112.0
+     - 119.9 / 66.4
+     - 167.3 / 156.7
+   * - transimpedance to the stage-2 outputs at 1 MHz, 622 / 155 Mb/s (kohm)
+     - 24.1 / 11.6
+     - 33.5 / 14.3
+     - 13.6 / 7.1
+     - 9.7 / 3.8
+     - 44.9 / 24.5
    * - residual offset at a quarter of the input, 622 / 155 Mb/s (nA)
-     - -244 / -703
-     - -165 / -598
-     - -1705 / -2053
-     - -632 / -2137
-     - -139 / -349
+     - -2 / -12
+     - -2 / -13
+     - -2 / -17
+     - -9 / -80
+     - -0.3 / -3
    * - residual offset at the nominal input, 622 / 155 Mb/s (nA)
-     - -51 / -215
-     - -37 / -146
-     - -309 / -608
-     - -119 / -534
-     - -30 / -116
+     - 2 / 0.8
+     - 0.9 / -2
+     - 7 / 9
+     - 4 / -14
+     - 1.5 / 1.7
    * - eye at a quarter of the input, 622 / 155 Mb/s (UI)
-     - 0.952 / 0.884
-     - 0.944 / 0.865
-     - none / 0.531
-     - 0.904 / 0.586
-     - 0.935 / 0.916
+     - 0.985 / 0.987
+     - 0.961 / 0.936
+     - 0.994 / 0.990
+     - 0.995 / 0.858
+     - 0.975 / 0.985
    * - eye at ten times the input, 622 / 155 Mb/s (UI)
-     - 0.703 / 0.881
-     - 0.653 / 0.959
-     - 0.767 / 0.843
-     - 0.722 / 0.821
-     - 0.648 / 0.926
+     - 0.912 / 0.890
+     - 0.900 / 0.807
+     - 0.941 / 0.964
+     - 0.955 / 0.961
+     - 0.856 / 0.851
    * - least current for a second TIA operating point, 622 / 155 Mb/s (uA)
      - 2053 / 779
      - 1253 / 404
@@ -279,14 +288,12 @@ after wake-up, the mean held before the data), and the second operating point fr
      - 1483 / 525
      - 2776 / 1171
 
-Every case at ten times the input decides without error at the five corners, with eyes of 0.648 UI or more. At a
-quarter of the input the 622 Mb/s output at fast_hot never crosses zero, so the bench refuses to measure it, and
-the 155 Mb/s eyes at fast_hot (0.531 UI) and at slow_hot_bcs (0.586 UI), both with 0 errors, are
-below the 0.7 UI of the project's row. Those rows and the correction range stand in signoff/pending. The main
-correction device keeps 91.6 mV or more of saturation margin at the nominal input at the five corners
-(``dc_loop``). Over 20 fixed-seed mismatch samples at fast_hot, where the margin is least, it spreads from 42.4 to
-140.2 mV (622 Mb/s) and from 40.8 to 121.3 mV (155 Mb/s), from ``signoff sim signoff/thrurx.toml dc_loop --corner
-fast_hot --samples 20``, run once outside CI.
+Every case at a quarter and at ten times the input decides without error at the five corners, with eyes of 0.807 UI
+or more. The correction range reaches 112 uA or more at every corner but slow_hot_bcs in the 155 Mb/s mode, where
+the transimpedance from pd_in to the stage-2 outputs is a third of its value at tt and the loop's DC gain runs out
+at 66.4 uA; correction_range_155 stands in signoff/pending there. The main correction device keeps 166 mV or more
+of saturation margin at the nominal input at the five corners (``dc_loop``). Its spread over mismatch was taken on
+the previous correction pair (42.4 to 140.2 mV at fast_hot over 20 samples) and has not been taken again.
 
 Sequencer
 ---------
@@ -368,23 +375,23 @@ The equations, parameters and fits are given in doc/model.rst.
      - slow_hot_bcs
      - fast_cold_wcs
    * - bw_622, model against the extracted receiver (MHz)
-     - 584.0 against 599.3
-     - 490.8 against 513.6
-     - 686.4 against 696.1
-     - 558.4 against 565.0
-     - 587.5 against 611.3
+     - 587.7 against 590.6
+     - 500.9 against 508.9
+     - 673.3 against 671.3
+     - 552.7 against 540.8
+     - 594.5 against 610.2
    * - bw_622_err_pct (at most 10)
-     - 2.56
-     - 4.44
-     - 1.39
-     - 1.15
-     - 3.90
+     - 0.49
+     - 1.58
+     - 0.29
+     - 2.19
+     - 2.57
    * - bw_155, model against the extracted receiver (MHz, not judged)
-     - 125.6 against 121.2
-     - 97.7 against 92.2
-     - 159.0 against 157.3
-     - 134.4 against 132.3
-     - 116.2 against 111.4
+     - 123.4 against 118.0
+     - 98.0 against 91.3
+     - 154.0 against 151.4
+     - 132.3 against 129.6
+     - 113.7 against 107.2
 
 At tt the bench runs 10,000 bits of PRBS7 at 622.08 Mb/s through the model with acquisition, release and the
 receiver's input-referred noise added as a fixed-seed source shaped to the density of a .noise run of the extracted
@@ -412,43 +419,43 @@ starts at 460 ns, 98.5 ns after acq falls, and the windows at 465 ns (622 Mb/s) 
      - fast_cold_wcs
    * - swing, 622 Mb/s
      - 312 mV
-     - 324 mV
+     - 325 mV
      - 289 mV
-     - 251 mV
+     - 247 mV
      - 358 mV
    * - overshoot, 622 Mb/s
-     - 18.7%
-     - 24.9%
-     - 6.7%
-     - 1.6%
-     - 29.1%
+     - 17.1%
+     - 22.8%
+     - 4.7%
+     - 0.3%
+     - 27.1%
    * - common mode, 622 Mb/s
-     - 1010 to 1099 mV
-     - 930 to 1057 mV
-     - 1101 to 1135 mV
-     - 1003 to 1019 mV
-     - 1020 to 1177 mV
+     - 1013 to 1097 mV
+     - 934 to 1053 mV
+     - 1103 to 1133 mV
+     - 1004 to 1018 mV
+     - 1023 to 1174 mV
    * - swing, 155 Mb/s
-     - 143 mV
+     - 142 mV
      - 148 mV
-     - 100 mV
-     - 53 mV
+     - 102 mV
+     - 54 mV
      - 167 mV
    * - overshoot, 155 Mb/s
      - 0.2%
-     - 0.4%
-     - 0.3%
-     - 0.3%
-     - 3.4%
+     - 0.2%
+     - 0.5%
+     - 0.5%
+     - 2.2%
    * - common mode, 155 Mb/s
-     - 827 to 831 mV
-     - 780 to 787 mV
-     - 875 to 877 mV
+     - 828 to 831 mV
+     - 781 to 786 mV
+     - 875 to 876 mV
      - 792 to 793 mV
-     - 857 to 872 mV
+     - 858 to 871 mV
 
 The 155 Mb/s swing at slow_hot_bcs (107 mV peak-to-peak) is below the 200 mV peak-to-peak planned for every corner,
-and at fast_hot (201 mV) only just above it. At slow_hot_bcs the limiter's gain in the 155 Mb/s mode is at its lowest
+and at fast_hot (204 mV) only just above it. At slow_hot_bcs the limiter's gain in the 155 Mb/s mode is at its lowest
 (6.8, from the bcs loads and the slow devices at 85 C and 0.855 V), and the 20 uA peak-to-peak input does not drive
 it into limiting. The eye and error rows are met there. The common mode
 moves with the data edges in the 622 Mb/s mode, and it stays above the 0.65 V that the sampler pair needs.
@@ -462,13 +469,13 @@ The sampler's input pair must therefore accept the following range, taken from t
      - 622 Mb/s
      - 155 Mb/s
    * - settled differential level, least
-     - +-251 mV
-     - +-53 mV
+     - +-247 mV
+     - +-54 mV
    * - largest differential peak (level with overshoot)
-     - +-462 mV
-     - +-172 mV
+     - +-456 mV
+     - +-170 mV
    * - common mode
-     - 0.93 to 1.18 V
+     - 0.93 to 1.17 V
      - 0.78 to 0.88 V
 
 Results
@@ -488,14 +495,14 @@ Curves
 .. figure:: response.png
 
    Transimpedance from pd_in to out_p - out_n with the offset loop released, in both modes at the five corners
-   (rx_ac). The band is 514 to 696 MHz at 622 Mb/s and 92 to 157 MHz at 155 Mb/s, and the high-pass corner is
-   5 to 24 kHz. The released offset loop leaves up to 0.7 dB of peaking between 100 and 250 kHz, above the
+   (rx_ac). The band is 509 to 671 MHz at 622 Mb/s and 91 to 151 MHz at 155 Mb/s, and the high-pass corner is
+   12 to 60 kHz. The released offset loop leaves up to 1.8 dB of peaking between 150 and 320 kHz, above the
    high-pass corner.
 
 .. figure:: eye.png
 
    PRBS7 at the outputs after wake-up at tt (rx_prbs), noiseless transistor simulation. The horizontal eye is
-   0.99 UI at 622 Mb/s and 0.98 UI at 155 Mb/s.
+   0.99 UI in both modes.
 
 .. figure:: wake.png
 
@@ -615,18 +622,18 @@ a switched feedback array that holds the transimpedance (Section 2 of that lette
 * The band is narrowed by switched MIM banks on the first two limiter stages in the 155 Mb/s mode. At a fixed
   60 dBohm the lower supply alone does not narrow the band enough for the noise limit, and the original's
   alternative of a larger feedback resistance (Section 2) would raise the transimpedance instead.
-* The DC-offset cancellation buffer becomes an offset loop: an active-RC integrator on the limiter's stage-2
-  outputs drives a correction pair against a half-current replica TIA, with fast resistors switched in while acq is
-  high and released after N_ACQ clock periods. The link powers down between bursts and must wake in 200 ns, so the loop must acquire fast and
+* The DC-offset cancellation buffer becomes an offset loop: a two-stage active-RC integrator on the limiter's
+  stage-2 outputs drives a correction pair whose main half sinks the average from the TIA input and whose other half
+  returns to vdda, with fast resistors switched in while acq is high and released after N_ACQ clock periods. The link powers down between bursts and must wake in 200 ns, so the loop must acquire fast and
   then hold a corner below 100 kHz.
 * The wake sequencer, the power-down switches and the vdda-domain gate drivers are added. The original sets its
   supply and code from outside the chip (Section 4).
 * The output driver sets the common mode of an on-chip sampler pair instead of driving a 50 ohm load.
 
 The original reports under 5 pJ/bit at every rate once supply and feedback are scaled, against 63.4 pJ/bit at
-1 Gb/s without scaling (Section 3). thrurx takes 11.7 pJ/bit at 622 Mb/s (7.26 mW) and 19.6 pJ/bit at 155 Mb/s
-(3.04 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
-mode's power, or 46.7 pJ/bit (an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of
-2.4. The energy per bit stays above the original's because both rates lie below the original's range with blocks of
+1 Gb/s without scaling (Section 3). thrurx takes 11.9 pJ/bit at 622 Mb/s (7.39 mW) and 20.6 pJ/bit at 155 Mb/s
+(3.20 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
+mode's power, or 47.5 pJ/bit (an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of
+2.3. The energy per bit stays above the original's because both rates lie below the original's range with blocks of
 the same kind, and because the 155 Mb/s mode's power falls to 42% of the 622 Mb/s mode's while its rate falls to
 25%.

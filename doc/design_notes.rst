@@ -252,31 +252,84 @@ Operating point not found
    in gmin and source stepping at tt, and ngspice fell back to a transient that ran for minutes.
    Fix: the AC benches set the integrator outputs near their common mode with ``.nodeset``.
 
-Correction range of 30 uA (open)
-   Cause: the 2:1 correction pair with its 30 uA tail holds only averages near 10 uA without a standing integrator
-   output, and its reference half returns into the replica, so any other average also moves the limiter's input
-   common mode. ``dc_range`` at tt puts the top of the range (where the loop leaves more than 250 nA at the input)
-   at 21.1 uA in the 622 Mb/s mode and 17.1 uA in the 155 Mb/s mode, and leaves 244 and 703 nA at a quarter of the
-   input. Before the TIA's overload clamp, the quarter-input bench at fast_hot left the 622 Mb/s output between -240
-   and -10 mV, never crossing zero, and the ten-times bench at slow_cold complemented the 155 Mb/s data one bit
-   late, because 70 uA of the average stayed at the input.
-   Fix: not found yet, after two recorded attempts (doc/attempts). Both return the pair's second half to vdda with
-   a switchless 170 uA tail and drive it from a two-stage integrator, because a single stage with its outputs at
-   the correction gates sits at the edge of triode at fast_hot 622. Attempt 1 held the range in operating points
-   but its common-mode loop cycled at wake-up. Attempt 2 loaded the second stage with copies of the correction
-   device instead, met every range case at tt and fast_hot, and failed at slow_cold, where the outputs'
-   common mode, carried to the input pair by the integrator capacitors after release, ran away. The rows stand in
-   signoff/pending.
+Correction range of 30 uA
+   Cause: the 2:1 correction pair with its 30 uA tail held only averages near 10 uA without a standing integrator
+   output, and its reference half returned into the replica, so any other average also moved the limiter's input
+   common mode. ``dc_range`` at tt put the top of the range (where the loop leaves more than 250 nA at the input)
+   at 21.1 uA in the 622 Mb/s mode and 17.1 uA in the 155 Mb/s mode. At a quarter of the input the 622 Mb/s output
+   at fast_hot never crossed zero, and before the TIA's overload clamp the ten-times bench at slow_cold complemented
+   the 155 Mb/s data one bit late.
+   Fix: the third recorded attempt (doc/attempts/input_range_3.rst). The pair's second half returns to vdda with a
+   switchless 170 uA tail, a 10 uA base current keeps the main half at 12.5 uA or more, and a two-stage integrator
+   drives it. The notes below are the failures met on the way. The range now reaches 112 uA or more at every corner
+   but slow_hot_bcs in the 155 Mb/s mode, where the transimpedance from pd_in to the stage-2 outputs is a third of
+   its value at tt, and correction_range_155 stands in signoff/pending there.
 
-Lessons of the two attempts
+Integrator common mode through its capacitors
+   Cause: in a two-stage integrator each capacitor runs from a summing node to the far output, and the outputs'
+   common mode follows the summing nodes' with the same sign. After release only 8.7 Mohm holds the summing nodes,
+   so the capacitors close a common-mode loop. With the second stage loaded by a diode and 3.3 kohm in series its
+   gain passed 1 at slow_cold once the input pair's tail left saturation, and the outputs fell from 0.75 V to 0.23 V
+   in 300 ns, cutting off the correction pair (attempt 2).
+   Fix: each second-stage load is a diode whose gate sits 0.35 V below the output (a fixed 10 uA through 35 kohm),
+   beside a cross-coupled device of 15/16 its width. The common mode sees about 0.4 kohm and the difference about
+   10 kohm, so the second stage gains about 18 and the common-mode loop through the capacitors keeps a small gain.
+
+First stage out of headroom at the 0.855 V rail
+   Cause: with 64 um loads and a 16 um input pair the input devices sat at 0.16 V of drain voltage against 0.21 V of
+   saturation voltage at slow_hot_bcs 155, and the first stage gained 2.2 there. A 0.2 V level shift under the
+   loads gained the headroom back, but its 150 kohm resistors and 0.5 pF bypass took 100 ns to settle at wake-up,
+   and the outputs stayed near vss for the whole acquisition.
+   Fix: 256 um loads in weak inversion, whose gate drop is near the threshold, and a 32 um input pair. In a scratch
+   run of the first stage alone it gains about 10 at slow_hot_bcs 155 and 15 at slow_cold.
+
+Loads' gates lagging at wake-up
+   Cause: the 256 um loads put 2 pF on the node that their 250 kohm sensing resistors hold, so the loads came up
+   250 ns after the input pair, the second stage threw the outputs' common mode to vdda meanwhile, and the
+   capacitors carried it onto the summing nodes, which reached 1.8 V.
+   Fix: while acq = 1 a 5 kohm resistor lies across each sensing resistor. The first stage gains about 4 during
+   acquisition, which still puts the integrator's pole below 50 kHz.
+
+Summing nodes' common mode not settled at release
+   Cause: the summing nodes start at vdda, where the limiter left them in power-down, and the fast resistors alone
+   settle their common mode in about 50 ns. At fast_cold_wcs in the 622 Mb/s mode they were still 0.2 V above the
+   limiter's common mode at release, and over the next microseconds the common mode crept back through the slow
+   resistors. Over 20 mismatch samples at fast_cold_wcs, 17 in the 622 Mb/s mode and 13 in the 155 Mb/s mode
+   moved the TIA output by more than 1 mV after release, up to 15 mV.
+   Fix: each summing node also takes the other side of the limiter through a cross resistor 2.5 times the direct
+   one, so the difference sees the same resistance and the common mode about 2.3 times less. A cross resistor of
+   twice the direct one settled the common mode faster but tripled the integrator's offset during acquisition, and
+   the release then moved the 155 Mb/s output by more than 1 mV in 2 of 20 samples.
+
+Release charge under mismatch
+   Cause: with the cross paths the inner switches throw twice the channel charge onto the summing nodes at release,
+   and the main device's 0.6 mS (10 uA of base current and 100 ohm of degeneration) turns 2 mV of difference at the
+   correction gates into 1 uA at pd_in. Under mismatch at fast_cold_wcs the TIA output still moved by 1 to 2 mV after
+   release in 9 of 20 samples in the 622 Mb/s mode and took a microsecond to return.
+   Fix: the inner switches are a quarter of the outer ones, and the main device is degenerated by 750 ohm. Every
+   one of the 20 samples at fast_cold_wcs then settles within 110 ns. The degeneration costs range: at slow_hot_bcs
+   155 the top of the range fell from 97 uA with 100 ohm to 66 uA.
+
+Outer switches loading the limiter
+   Cause: the cross paths put a second set of outer switches, 16 and 32 um wide, behind 21 kohm on each stage-2
+   output, and bw_155 at slow_cold fell from 92.2 to 89.2 MHz, below the 90 MHz limit.
+   Fix: the outer switches are a quarter size too, and bw_155 at slow_cold is 91.3 MHz. Halving the main correction
+   device to take capacitance off pd_in gave only 0.5 MHz and cost about 20 uA of range at slow_hot_bcs, so it
+   stayed at 24 um.
+
+Base current settling
+   Cause: the base current's gate followed its twin diode through 50 kohm and 0.3 pF, which settled in about 300 ns at
+   slow_cold because the diode node is slow too, and the current still rose by 0.6 uA after release.
+   Fix: 20 kohm, a 25 MHz pole that still takes out most of the diode's noise over the receiver's band.
+
+Lessons of the attempts
    A switch under the pair's tail left it in triode at 0.12 V in the 155 Mb/s mode, and the integrator's
-   common-mode noise then reached pd_in through the main half (noise_155 217 nA at tt). Without the switch, and
-   with the return half undegenerated, noise_155 was 76.9 nA. Above the integrator's crossing the capacitors feed
-   the summing nodes forward into a second stage's output, so a two-stage integrator flattened near -15 dB and met
-   a peak of the forward path near 180 MHz in the 622 Mb/s mode; a 2 kohm and 0.5 pF filter before the gates and a
-   larger fast resistance in the 622 Mb/s mode restored the margin. At a quarter of the input the main device runs
-   at a quarter of its nominal transconductance, so the 155 Mb/s acquisition at slow_hot_bcs did not settle within
-   128.6 ns.
+   common-mode noise then reached pd_in through the main half (noise_155 217 nA at tt). Above the integrator's
+   crossing the capacitors feed the summing nodes forward into a second stage's output, so a two-stage integrator
+   flattened near -15 dB and met a peak of the forward path near 180 MHz in the 622 Mb/s mode; a 2 kohm and 0.5 pF
+   filter before the gates and a larger fast resistance in the 622 Mb/s mode restored the margin. At a quarter of
+   the input the main device ran at a quarter of its nominal transconductance, so the 155 Mb/s acquisition at
+   slow_hot_bcs did not settle within 128.6 ns; the base current fixed it.
 
 Sequencer and benches
 ---------------------

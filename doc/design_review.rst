@@ -326,36 +326,38 @@ runs over the input range and the plan's second review.
        never crossed zero, and the 155 Mb/s eye was 0.56 UI, because the 2:1 correction pair needs a standing
        integrator output away from a 10 uA average and the single-stage integrator has a gain of 3 there.
      - high
-     - Open. Two attempts at a wider correction with a two-stage integrator are recorded in doc/attempts. The range
-       benches and their rows are in place.
-     - Rows errors_quarter_* and eye_quarter_* (``rx_quarter_622`` and ``rx_quarter_155``, every corner), listed in signoff/pending: at
-       fast_hot the 622 Mb/s output never crosses zero and the 155 Mb/s eye is 0.531 UI, at slow_hot_bcs the
-       155 Mb/s eye is 0.586 UI, and every other case is met.
+     - The third recorded attempt (doc/attempts/input_range_3.rst): a correction pair returned to vdda with a
+       170 uA tail, a 10 uA base current into pd_in and a two-stage integrator whose common mode settles through
+       cross-wired fast resistors (design notes, Offset loop).
+     - Rows errors_quarter_* and eye_quarter_* (``rx_quarter_622`` and ``rx_quarter_155``, every corner): 0 errors
+       and eyes of 0.858 UI or more at the five corners.
    * - R40
      - At ten times the input (200 uA pp on 100 uA) the 622 Mb/s output at slow_cold stuck at -325 mV after 206 ns
        of data, the 155 Mb/s output made 57 errors at slow_cold and 26 at slow_hot_bcs, and the 155 Mb/s eye at tt
        was 0.51 UI. The 70 uA that the correction cannot hold reached the TIA's second operating point (R43).
      - high
-     - The TIA's overload clamp (R43). The correction range itself is still 30 uA (R42).
-     - Rows errors_ten_* and eye_ten_* (``rx_ten_622`` and ``rx_ten_155``, every corner): 0 errors and eyes of 0.648 UI or more at the
-       five corners.
+     - The TIA's overload clamp (R43), then the wider correction (R42).
+     - Rows errors_ten_* and eye_ten_* (``rx_ten_622`` and ``rx_ten_155``, every corner): 0 errors and eyes of
+       0.807 UI or more at the five corners.
    * - R41
      - The main correction device had 7 and 8 mV of saturation margin at the ff_wcs_hot_low and ff_wcs_hot_high
        crossings, and one of 20 mismatch samples there put it 51 mV into triode.
      - medium
-     - Open at the crossings. At the five sign-off corners the margin is 91.6 mV or more.
+     - Open at the crossings. At the five sign-off corners the margin is 166 mV or more with the correction of the
+       third attempt.
      - Rows corr_saturation_622 and corr_saturation_155 (``dc_loop``, every corner), met. The same rows are in
-       runs/crossings.toml, which has not been run on this design. At fast_hot, the corner where the margin is least,
-       20 fixed-seed mismatch samples of ``dc_loop`` (``signoff sim signoff/thrurx.toml dc_loop --corner fast_hot
-       --samples 20``, outside CI) gave 42.4 to 140.2 mV (sigma 27.0 mV) in the 622 Mb/s mode and 40.8 to 121.3 mV
-       (sigma 19.3 mV) in the 155 Mb/s mode, so some samples fall below 50 mV.
+       runs/crossings.toml, which has not been run on this design. The mismatch spread of the margin was taken on the
+       2:1 pair before the third attempt (42.4 to 140.2 mV at fast_hot over 20 samples) and has not been taken
+       again.
    * - R42
      - Plan review, finding 16: a 100 uA average at ten times the input leaves 70 uA on a 30 uA correction, so the
        threshold sits at 0.85 of each edge.
      - high
-     - Open (R39, R40). The correction range is 13 to 28 uA over the corners.
-     - Rows correction_range_622 and correction_range_155 (``dc_range``, every corner), listed in signoff/pending.
-       noise_155 is 81.8 nA at tt against the project's 95 nA (row noise_155_margin).
+     - The third recorded attempt (R39). The range reaches 100 uA at every corner but slow_hot_bcs in the 155 Mb/s
+       mode, where the transimpedance from pd_in to the stage-2 outputs is a third of its value at tt.
+     - Rows correction_range_622 and correction_range_155 (``dc_range``, every corner): 622 Mb/s met (119.9 uA or
+       more), 155 Mb/s 66.4 uA at slow_hot_bcs, listed in signoff/pending. noise_155 is 84.0 nA at tt against the
+       project's 95 nA (row noise_155_margin).
    * - R43
      - Plan review, finding 17: the TIA's branch where stage 1 goes into triode lay 0.16 V from the feedback line at
        slow_cold 155, so 52 uA gave a second operating point with the input near 0.8 V.

@@ -265,6 +265,6 @@ Limits of the model
 -------------------
 
 The model holds one mode with the rail of that mode, so a change of mode or rail is a new instance. It has no
-correction range (25 uA in the circuit), no release kick, no power-down and no supply dependence, and its noise
-is the receiver's input-referred noise from .noise at tt. Its poles are fitted to the magnitude only, so the
-group delay of the transistor chain is not reproduced.
+limit on the correction (66 to 168 uA in the circuit over corners and modes), no release kick, no power-down and no
+supply dependence, and its noise is the receiver's input-referred noise from .noise at tt. Its poles are fitted
+to the magnitude only, so the group delay of the transistor chain is not reproduced.

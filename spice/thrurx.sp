@@ -6,7 +6,7 @@ xbias ibias en mode acq nbias pdn ena m622 m155 acqb vdda vss bias
 xtia pd_in ref_in tia_out tia_out ref_out ref_out t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 pdn vdda vss tia
 xla ref_out tia_out la_p la_n o2p o2n nbias pdn ena m622 m155 vdda vss limiting_amp
 xbuf la_p la_n out_p out_n nbias ena m622 vdda vss output_buffer
-xol o2p o2n pd_in ref_in int_p int_n gate_p gate_n acq acqb nbias ena pdn vdda vss offset_loop
+xol o2p o2n pd_in ref_in int_p int_n gate_p gate_n acq acqb m622 m155 nbias ena pdn vdda vss offset_loop
 
 * wires
 cw_pd pd_in vss 25f  $ correction drain to the tia input, 100 um

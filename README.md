@@ -19,7 +19,7 @@ so the noise falls with it. A small SystemVerilog sequencer wakes the receiver f
 |---|---|
 | TIA: three common-source stages, feedback array of one fixed and fifteen switched rhigh segments, overload clamp on the input, half-current replica | spice/tia.sp |
 | TIA layout: the kit's device cells placed and wired by script | layout/tia.py |
-| offset loop: active-RC integrator on the limiter's stage-2 outputs with switched fast resistors, correction pair against the replica | spice/offset_loop.sp |
+| offset loop: two-stage active-RC integrator on the limiter's stage-2 outputs with switched fast resistors, correction pair returned to vdda, 10 uA base current into pd_in | spice/offset_loop.sp |
 | limiting amplifier: three stages, MIM banks on stages 1 and 2 | spice/limiting_amp.sp |
 | output buffer: drives the sampler pair and sets its common mode | spice/output_buffer.sp |
 | bias: tail line from the 10 uA reference, vdda-domain control gates | spice/bias.sp |
@@ -55,46 +55,47 @@ own: the PRBS7 bench's data clear of acquisition, the TIA's second operating poi
 input range at a quarter and ten times the nominal input, the offset loop's correction range, the correction
 device's saturation margin, and 5 nA of margin on noise_155. The datasheet gives every row at each corner.
 
-Five rows stand open in signoff/pending with their best figures and reasons. The offset loop corrects an average of
-30 uA, not the 100 uA of ten times the input (correction_range_622 and _155), and at a quarter of the input the
-threshold stays off at fast_hot and slow_hot_bcs (errors_quarter_622, eye_quarter_622 and eye_quarter_155). Two
-attempts at a 100 uA correction are recorded in doc/attempts.
+One row stands open in signoff/pending with its best figure and reason. The offset loop holds an average of 112 uA
+or more at every corner in both modes but one: at slow_hot_bcs in the 155 Mb/s mode it holds 66.4 uA, not the
+100 uA of ten times the input (correction_range_155). Every case at a quarter and at ten times the input still
+decides without error there. Three attempts at a 100 uA correction are recorded in doc/attempts; the third is the
+circuit in spice/offset_loop.sp.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | TIA transimpedance at 1 MHz, 622 Mb/s mode | at least 60 | 62.038 | dBohm | slow_hot_bcs | 62.038 | 69.023 | met on the schematic | extracted TIA |
 | TIA transimpedance at 1 MHz, 155 Mb/s mode | at least 60 | 61.274 | dBohm | slow_hot_bcs | 61.274 | 70.155 | met on the schematic | extracted TIA |
 | transimpedance difference between the modes | at most 2 | 1.1326 | dB | fast_cold_wcs | 0.0913 | 1.1326 | met on the schematic | extracted TIA |
-| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 517.01 | MHz | slow_cold | 517.01 | 707.33 | met on the schematic | extracted TIA |
-| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 92.151 | MHz | slow_cold | 92.151 | 157.44 | met on the schematic | extracted TIA |
-| high-pass corner after release, 622 Mb/s mode | at most 100 | 23.579 | kHz | fast_cold_wcs | 14.354 | 23.579 | met on the schematic | extracted TIA |
-| high-pass corner after release, 155 Mb/s mode | at most 100 | 12.582 | kHz | fast_cold_wcs | 5.0511 | 12.582 | met on the schematic | extracted TIA |
-| input-referred noise, 155 Mb/s mode | at most 100 | 81.787 | nA | tt | 81.787 | 81.787 | met on the schematic | extracted TIA |
-| input-referred noise, 622 Mb/s mode | at most 250 | 178.23 | nA | tt | 178.23 | 178.23 | met on the schematic (stretch) | extracted TIA |
-| wake-up from enable, 622 Mb/s mode | at most 200 | 57.979 | ns | slow_cold | 47.761 | 57.979 | met on the schematic | extracted TIA |
-| wake-up from enable, 155 Mb/s mode | at most 200 | 73.411 | ns | slow_hot_bcs | 54.871 | 73.411 | met on the schematic | extracted TIA |
-| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 56.267 | ns | tt sample 8 | 50.654 | 56.267 | met on the schematic | extracted TIA |
-| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 64.01 | ns | tt sample 18 | 60.111 | 64.01 | met on the schematic | extracted TIA |
-| power from both rails, 622 Mb/s mode | at most 14 | 7.2634 | mW | tt | 7.2634 | 7.2634 | met on the schematic | extracted TIA |
-| power from both rails, 155 Mb/s mode | at most 5.5 | 3.0423 | mW | tt | 3.0423 | 3.0423 | met on the schematic | extracted TIA |
-| power-down current from both rails, 622 Mb/s supplies | at most 10 | 1.7683 | uA | fast_hot | 1.7683 | 1.7683 | met on the schematic | extracted TIA |
-| power-down current from both rails, 155 Mb/s supplies | at most 10 | 1.4099 | uA | fast_hot | 1.4099 | 1.4099 | met on the schematic | extracted TIA |
-| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.99074 | UI | tt | 0.99074 | 0.99074 | met on the schematic | extracted TIA |
-| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.9805 | UI | tt | 0.9805 | 0.9805 | met on the schematic | extracted TIA |
+| -3 dB bandwidth, 622 Mb/s mode | at least 430 | 508.92 | MHz | slow_cold | 508.92 | 671.3 | met on the schematic | extracted TIA |
+| -3 dB bandwidth, 155 Mb/s mode | at least 90, at most 160 | 91.313 | MHz | slow_cold | 91.313 | 151.37 | met on the schematic | extracted TIA |
+| high-pass corner after release, 622 Mb/s mode | at most 100 | 59.757 | kHz | fast_cold_wcs | 31.459 | 59.757 | met on the schematic | extracted TIA |
+| high-pass corner after release, 155 Mb/s mode | at most 100 | 34.383 | kHz | fast_cold_wcs | 11.687 | 34.383 | met on the schematic | extracted TIA |
+| input-referred noise, 155 Mb/s mode | at most 100 | 84.011 | nA | tt | 84.011 | 84.011 | met on the schematic | extracted TIA |
+| input-referred noise, 622 Mb/s mode | at most 250 | 181.09 | nA | tt | 181.09 | 181.09 | met on the schematic (stretch) | extracted TIA |
+| wake-up from enable, 622 Mb/s mode | at most 200 | 106.83 | ns | slow_cold | 80.493 | 106.83 | met on the schematic | extracted TIA |
+| wake-up from enable, 155 Mb/s mode | at most 200 | 116.72 | ns | slow_cold | 64.924 | 116.72 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 622 Mb/s mode | at most 200 | 98.101 | ns | tt sample 11 | 72.969 | 98.101 | met on the schematic | extracted TIA |
+| wake-up from enable over mismatch, 155 Mb/s mode | at most 200 | 124.58 | ns | tt sample 18 | 89.061 | 124.58 | met on the schematic | extracted TIA |
+| power from both rails, 622 Mb/s mode | at most 14 | 7.3894 | mW | tt | 7.3894 | 7.3894 | met on the schematic | extracted TIA |
+| power from both rails, 155 Mb/s mode | at most 5.5 | 3.2012 | mW | tt | 3.2012 | 3.2012 | met on the schematic | extracted TIA |
+| power-down current from both rails, 622 Mb/s supplies | at most 10 | 4.1795 | uA | fast_hot | 4.1795 | 4.1795 | met on the schematic | extracted TIA |
+| power-down current from both rails, 155 Mb/s supplies | at most 10 | 3.5374 | uA | fast_hot | 3.5374 | 3.5374 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 622 Mb/s mode | at least 0.7 | 0.98916 | UI | tt | 0.98916 | 0.98916 | met on the schematic | extracted TIA |
+| horizontal eye of a PRBS7 record, 155 Mb/s mode | at least 0.7 | 0.98687 | UI | tt | 0.98687 | 0.98687 | met on the schematic | extracted TIA |
 | bit errors over a PRBS7 record, 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
 | bit errors over a PRBS7 record, 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
 | TIA loop phase margin, 622 Mb/s mode | at least 45 | 57.114 | deg | fast_cold_wcs | 57.114 | 72.461 | met on the schematic | extracted TIA |
 | TIA loop phase margin, 155 Mb/s mode | at least 45 | 83.918 | deg | fast_cold_wcs | 83.918 | 112.71 | met on the schematic | extracted TIA |
 | replica TIA loop phase margin, 622 Mb/s mode | at least 45 | 56.974 | deg | fast_hot | 56.974 | 74.93 | met on the schematic | extracted TIA |
 | replica TIA loop phase margin, 155 Mb/s mode | at least 45 | 79.704 | deg | fast_hot | 79.704 | 105.33 | met on the schematic | extracted TIA |
-| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 64.385 | deg | fast_cold_wcs | 64.385 | 81.238 | met on the schematic | extracted TIA |
-| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 63.754 | deg | fast_cold_wcs | 63.754 | 98.439 | met on the schematic | extracted TIA |
-| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 85.347 | deg | fast_cold_wcs | 85.347 | 100.84 | met on the schematic | extracted TIA |
-| offset loop phase margin after release, 155 Mb/s mode | at least 45 | 89.042 | deg | fast_cold_wcs | 89.042 | 105.28 | met on the schematic | extracted TIA |
-| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 47.835 | ns | slow_cold | 37.165 | 47.835 | met on the schematic | extracted TIA |
-| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 65.209 | ns | slow_hot_bcs | 45.288 | 65.209 | met on the schematic | extracted TIA |
-| model against the extracted 622 Mb/s bandwidth | at most 10 | 4.2786 | % | slow_cold | 1.0198 | 4.2786 | met on the schematic | model fitted to the extracted TIA |
-| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 | 0.97101 | UI | tt | 0.97101 | 0.97101 | met on the schematic (stretch) | model fitted to the extracted TIA |
+| offset loop phase margin in acquisition, 622 Mb/s mode | at least 45 | 65.151 | deg | fast_cold_wcs | 65.151 | 81.324 | met on the schematic | extracted TIA |
+| offset loop phase margin in acquisition, 155 Mb/s mode | at least 45 | 60.678 | deg | fast_cold_wcs | 60.678 | 89.928 | met on the schematic | extracted TIA |
+| offset loop phase margin after release, 622 Mb/s mode | at least 45 | 74.23 | deg | fast_cold_wcs | 74.23 | 86.534 | met on the schematic | extracted TIA |
+| offset loop phase margin after release, 155 Mb/s mode | at least 45 | 81.578 | deg | fast_cold_wcs | 81.578 | 89.204 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 622 Mb/s mode | at most 1000 | 94.269 | ns | slow_cold | 70.972 | 94.269 | met on the schematic | extracted TIA |
+| settling after a supply ramp with enable high, 155 Mb/s mode | at most 1000 | 109.4 | ns | slow_cold | 54.222 | 109.4 | met on the schematic | extracted TIA |
+| model against the extracted 622 Mb/s bandwidth | at most 10 | 2.5698 | % | fast_cold_wcs | 0.29286 | 2.5698 | met on the schematic | model fitted to the extracted TIA |
+| horizontal eye of the model over a long PRBS7 record, 622 Mb/s mode | at least 0.75 | 0.9705 | UI | tt | 0.9705 | 0.9705 | met on the schematic (stretch) | model fitted to the extracted TIA |
 | self-checking sequencer bench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer |
@@ -102,23 +103,23 @@ attempts at a 100 uA correction are recorded in doc/attempts.
 | hold slack at the slow corner, 5% derate | at least 0 | 0.376 | ns | tt | 0.376 | 0.376 | met | routed sequencer |
 | setup slack at the fast corner, 5% derate | at least 0 | 5.806 | ns | tt | 5.806 | 5.806 | met | routed sequencer |
 | hold slack at the fast corner, 5% derate | at least 0 | 0.129 | ns | tt | 0.129 | 0.129 | met | routed sequencer |
-| start of the PRBS7 record after the fall of acq, 622 Mb/s bench | at least 50 | 98.517 | ns | slow_hot_bcs | 98.517 | 98.56 | met on the schematic | extracted TIA |
-| start of the PRBS7 record after the fall of acq, 155 Mb/s bench | at least 50 | 98.518 | ns | slow_hot_bcs | 98.518 | 98.561 | met on the schematic | extracted TIA |
-| bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at most 0 |  |  |  |  |  | not measured | extracted TIA |
-| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at least 0.7 |  | UI |  |  |  | not measured | extracted TIA |
+| start of the PRBS7 record after the fall of acq, 622 Mb/s bench | at least 50 | 98.533 | ns | slow_hot_bcs | 98.533 | 98.55 | met on the schematic | extracted TIA |
+| start of the PRBS7 record after the fall of acq, 155 Mb/s bench | at least 50 | 98.533 | ns | slow_hot_bcs | 98.533 | 98.55 | met on the schematic | extracted TIA |
+| bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
+| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at least 0.7 | 0.96101 | UI | slow_cold | 0.96101 | 0.99525 | met on the schematic | extracted TIA |
 | bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
-| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at least 0.7 | 0.53139 | UI | fast_hot | 0.53139 | 0.91612 | missed on the schematic | extracted TIA |
+| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at least 0.7 | 0.85832 | UI | slow_hot_bcs | 0.85832 | 0.9904 | met on the schematic | extracted TIA |
 | bit errors over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
-| horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 622 Mb/s mode | at least 0.6 | 0.64821 | UI | fast_cold_wcs | 0.64821 | 0.76703 | met on the schematic | extracted TIA |
+| horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 622 Mb/s mode | at least 0.6 | 0.85646 | UI | fast_cold_wcs | 0.85646 | 0.95488 | met on the schematic | extracted TIA |
 | bit errors over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
-| horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 155 Mb/s mode | at least 0.6 | 0.82055 | UI | slow_hot_bcs | 0.82055 | 0.959 | met on the schematic | extracted TIA |
+| horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 155 Mb/s mode | at least 0.6 | 0.80655 | UI | slow_cold | 0.80655 | 0.9642 | met on the schematic | extracted TIA |
 | least photocurrent with a second TIA operating point, 622 Mb/s mode | at least 200 | 1252.5 | uA | slow_cold | 1252.5 | 2835.6 | met on the schematic | extracted TIA |
 | least photocurrent with a second TIA operating point, 155 Mb/s mode | at least 200 | 403.93 | uA | slow_cold | 403.93 | 1288.2 | met on the schematic | extracted TIA |
-| top of the average photocurrent that the offset loop holds, 622 Mb/s mode | at least 100 | 13.17 | uA | fast_hot | 13.17 | 27.9 | missed on the schematic | extracted TIA |
-| top of the average photocurrent that the offset loop holds, 155 Mb/s mode | at least 100 | 13.662 | uA | slow_hot_bcs | 13.662 | 21.513 | missed on the schematic | extracted TIA |
-| saturation margin of the main correction device at the nominal input, 622 Mb/s mode | at least 50 | 91.613 | mV | fast_hot | 91.613 | 222.74 | met on the schematic | extracted TIA |
-| saturation margin of the main correction device at the nominal input, 155 Mb/s mode | at least 50 | 92.93 | mV | fast_hot | 92.93 | 245.48 | met on the schematic | extracted TIA |
-| input-referred noise, 155 Mb/s mode, with the project's margin | at most 95 | 81.787 | nA | tt | 81.787 | 81.787 | met on the schematic | extracted TIA |
+| top of the average photocurrent that the offset loop holds, 622 Mb/s mode | at least 100 | 119.86 | uA | slow_hot_bcs | 119.86 | 167.93 | met on the schematic | extracted TIA |
+| top of the average photocurrent that the offset loop holds, 155 Mb/s mode | at least 100 | 66.404 | uA | slow_hot_bcs | 66.404 | 156.71 | missed on the schematic | extracted TIA |
+| saturation margin of the main correction device at the nominal input, 622 Mb/s mode | at least 50 | 200.74 | mV | fast_cold_wcs | 200.74 | 310.22 | met on the schematic | extracted TIA |
+| saturation margin of the main correction device at the nominal input, 155 Mb/s mode | at least 50 | 166.32 | mV | fast_cold_wcs | 166.32 | 276.4 | met on the schematic | extracted TIA |
+| input-referred noise, 155 Mb/s mode, with the project's margin | at most 95 | 84.011 | nA | tt | 84.011 | 84.011 | met on the schematic | extracted TIA |
 
 ## Use
 
