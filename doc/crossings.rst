@@ -8,13 +8,12 @@ bcs, 85 C, rails -5%) and fast_cold_wcs (ff, wcs, 0 C, rails +5%). MOS at ss or 
 twelve and the two rail skews are run here with the shortest benches of every block, the wake-up bench and the
 PRBS bench.
 
-Every figure on this page comes from one run of ``make crossings JOBS=8``, which calls ``signoff run
-runs/crossings.toml -j 8``. It ran once, outside CI, on the design of the five-corner sign-off, and ended with
-SIGNOFF PASS (21 of 21 rows at every crossing). The rows of the input range (``rx_quarter_*``, ``rx_ten_*``, ``dc_range``), of the
-correction device's saturation margin and of the TIA's second operating point were added to the configuration
-later, with the TIA's overload clamp, and have not been run at the crossings. Like the sign-off run it simulates the TIA as drawn and extracted,
-with the other blocks' schematics and estimated wire loads between blocks, the acquisition count of 10, and the
-sequencer's own current in the power-down bench.
+Every figure on this page comes from one run of ``make crossings JOBS=6``, which calls ``signoff run
+runs/crossings.toml -j 6``. It ran once, outside CI, on the offset loop of the third input-range attempt
+(doc/attempts), and ended with SIGNOFF FAIL on one row: correction_range_155 is 96.8 uA at ff_bcs_hot_low against
+100 uA, the same row that stands in signoff/pending at slow_hot_bcs. Every other row is met at every crossing. Like
+the sign-off run it simulates the TIA as drawn and extracted, with the other blocks' schematics and estimated wire
+loads between blocks, the acquisition count of 10, and the sequencer's own current in the power-down bench.
 
 Crossings
 ---------
@@ -86,174 +85,115 @@ the model rows are not part of this run.
 Results
 -------
 
-No row misses at any crossing. Transimpedance in dBohm, bands in MHz and high-pass corners in kHz:
+Every row but one is met at every crossing. Transimpedance in dBohm, bands in MHz and high-pass corners in kHz:
 
-===================  ======  ======  ========  ======  ======  ======  ======
-Crossing             zt_622  zt_155  zt_match  bw_622  bw_155  hp_622  hp_155
-===================  ======  ======  ========  ======  ======  ======  ======
-ss_wcs_cold_high     68.91   69.68   0.77      576.6   103.5   21.1    9.9
-ss_wcs_hot_low       66.71   66.70   0.02      486.6   96.4    12.9    5.1
-ss_wcs_hot_high      66.99   67.62   0.63      556.3   105.8   15.1    7.0
-ss_bcs_cold_low      64.13   63.58   0.54      603.2   127.1   21.4    7.3
-ss_bcs_cold_high     64.42   64.82   0.40      679.2   143.4   25.0    10.9
-ss_bcs_hot_high      62.42   62.61   0.20      641.0   146.1   16.9    7.4
-ff_wcs_cold_low      68.86   69.68   0.83      551.4   104.3   20.8    10.2
-ff_wcs_hot_low       66.94   67.67   0.73      536.2   107.2   14.8    7.3
-ff_wcs_hot_high      67.14   68.18   1.04      594.7   113.3   16.8    9.0
-ff_bcs_cold_low      64.36   64.86   0.50      651.9   144.5   25.0    11.4
-ff_bcs_cold_high     64.58   65.51   0.93      722.8   154.6   28.0    14.5
-ff_bcs_hot_low       62.37   62.74   0.36      626.0   148.2   17.1    8.1
-rail_skew_vdda_high  62.65   63.44   0.79      687.6   157.1   18.0    10.1
-rail_skew_vdda_low   68.67   68.79   0.11      504.1   92.3    18.2    7.0
-===================  ======  ======  ========  ======  ======  ======  ======
+===================  ========  ========  ========  ========  ========  ========  ========
+Crossing             zt_622    zt_155    zt_match  bw_622    bw_155    hp_622    hp_155
+===================  ========  ========  ========  ========  ========  ========  ========
+ss_wcs_cold_high     68.91     69.67     0.76      576.6     100.9     52.9      26.8
+ss_wcs_hot_low       66.71     66.67     0.03      477.6     94.8      30.7      12.8
+ss_wcs_hot_high      66.99     67.61     0.62      549.1     103.0     36.1      17.6
+ss_bcs_cold_low      64.12     63.56     0.56      588.1     125.1     49.1      18.6
+ss_bcs_cold_high     64.42     64.81     0.39      665.6     139.4     58.1      27.1
+ss_bcs_hot_high      62.41     62.60     0.19      619.6     142.2     37.5      17.0
+ff_wcs_cold_low      68.85     69.68     0.82      551.6     101.6     52.2      27.6
+ff_wcs_hot_low       66.94     67.66     0.72      530.7     104.2     36.4      18.8
+ff_wcs_hot_high      67.14     68.17     1.04      590.3     109.3     42.0      23.4
+ff_bcs_cold_low      64.36     64.86     0.50      641.4     140.5     58.0      28.3
+ff_bcs_cold_high     64.58     65.50     0.92      712.2     148.9     67.1      36.1
+ff_bcs_hot_low       62.37     62.72     0.35      605.2     143.9     38.5      18.4
+rail_skew_vdda_high  62.64     63.43     0.78      665.0     151.3     44.7      23.5
+rail_skew_vdda_low   68.67     68.77     0.10      504.4     91.4      45.3      19.4
+===================  ========  ========  ========  ========  ========  ========  ========
 
-Wake-up in ns, eyes in UI and bit errors:
-
-===================  ========  ========  =======  =======  ==========  ==========
-Crossing             wake_622  wake_155  eye_622  eye_155  errors_622  errors_155
-===================  ========  ========  =======  =======  ==========  ==========
-ss_wcs_cold_high     56.8      77.5      0.984    0.973    0           0
-ss_wcs_hot_low       59.3      72.5      0.989    0.977    0           0
-ss_wcs_hot_high      57.6      65.6      0.989    0.978    0           0
-ss_bcs_cold_low      54.3      70.3      0.993    0.985    0           0
-ss_bcs_cold_high     52.8      62.1      0.995    0.984    0           0
-ss_bcs_hot_high      54.4      65.5      0.996    0.984    0           0
-ff_wcs_cold_low      52.6      73.6      0.981    0.974    0           0
-ff_wcs_hot_low       55.2      61.7      0.985    0.977    0           0
-ff_wcs_hot_high      53.3      73.1      0.989    0.976    0           0
-ff_bcs_cold_low      48.7      57.4      0.994    0.984    0           0
-ff_bcs_cold_high     48.8      53.9      0.994    0.984    0           0
-ff_bcs_hot_low       49.6      58.8      0.996    0.981    0           0
-rail_skew_vdda_high  48.0      54.9      0.988    0.975    0           0
-rail_skew_vdda_low   57.8      68.8      0.983    0.972    0           0
-===================  ========  ========  =======  =======  ==========  ==========
-
-Power-down current from both rails in uA, at the crossings at ff and 85 C:
-
-===================  =============  =============
-Crossing             powerdown_622  powerdown_155
-===================  =============  =============
-ff_wcs_hot_low       1.61           1.31
-ff_wcs_hot_high      1.77           1.41
-ff_bcs_hot_low       1.61           1.31
-rail_skew_vdda_high  1.84           1.40
-===================  =============  =============
-
-Phase margins in degrees, of the TIA loops:
-
-===================  ==========  ==========  ==============  ==============
-Crossing             tia_pm_622  tia_pm_155  replica_pm_622  replica_pm_155
-===================  ==========  ==========  ==============  ==============
-ss_wcs_cold_high     61.9        94.6        70.9            91.3
-ss_wcs_hot_low       70.0        109.1       76.5            102.2
-ss_wcs_hot_high      64.2        97.3        70.8            92.1
-ss_bcs_cold_low      68.2        111.5       69.4            103.9
-ss_bcs_cold_high     61.6        97.5        62.3            89.5
-ss_bcs_hot_high      66.2        100.4       64.2            92.0
-ff_wcs_cold_low      61.8        94.8        72.1            91.3
-ff_wcs_hot_low       64.0        96.7        71.8            91.5
-ff_wcs_hot_high      59.5        86.8        67.3            84.7
-ff_bcs_cold_low      61.6        97.0        63.4            88.9
-ff_bcs_cold_high     56.3        85.3        57.7            79.3
-ff_bcs_hot_low       65.7        99.1        64.8            90.5
-rail_skew_vdda_high  60.8        89.2        58.7            80.9
-rail_skew_vdda_low   66.1        108.1       76.1            101.1
-===================  ==========  ==========  ==============  ==============
-
-and of the offset loop:
-
-===================  =================  =================  =================  =================
-Crossing             offset_pm_acq_622  offset_pm_acq_155  offset_pm_rel_622  offset_pm_rel_155
-===================  =================  =================  =================  =================
-ss_wcs_cold_high     66.3               69.2               86.0               90.1
-ss_wcs_hot_low       71.6               84.5               89.7               96.3
-ss_wcs_hot_high      68.7               77.6               89.0               93.4
-ss_bcs_cold_low      70.5               85.7               89.1               96.4
-ss_bcs_cold_high     67.3               77.7               88.4               93.2
-ss_bcs_hot_high      75.4               89.3               92.5               99.5
-ff_wcs_cold_low      66.2               68.6               86.1               90.2
-ff_wcs_hot_low       68.6               76.9               89.2               94.1
-ff_wcs_hot_high      66.2               72.6               88.8               92.6
-ff_bcs_cold_low      66.9               76.7               88.5               93.2
-ff_bcs_cold_high     64.5               71.6               88.7               91.9
-ff_bcs_hot_low       75.6               88.8               93.3               101.1
-rail_skew_vdda_high  81.5               87.0               101.0              101.7
-rail_skew_vdda_low   68.4               75.9               86.9               92.1
-===================  =================  =================  =================  =================
-
-The closest figures and their causes are:
-
-zt_622 and zt_155 at ff_bcs_hot_low and ss_bcs_hot_high (62.37 and 62.61 dBohm)
-   The bcs rhigh array at 85 C gives the smallest feedback resistance, and the low rail the least drop across the
-   TIA's loads. The sign-off run's lowest is 61.31 dBohm at slow_hot_bcs, where both come together.
-
-zt_match at ff_wcs_hot_high (1.04 dB)
-   The 155 Mb/s mode sits above the 622 Mb/s mode by most where the TIA has the most loop gain, at ff with the
-   high rail, and the wcs array raises both modes alike.
-
-bw_622 at ss_wcs_hot_low (486.6 MHz)
-   Slow devices at 85 C and the low rail with wcs loads give the slowest stages. The band is 25 MHz below
-   slow_cold's and 57 MHz above the limit.
-
-bw_155 at rail_skew_vdda_low and rail_skew_vdda_high (92.3 and 157.1 MHz)
+bw_155 at rail_skew_vdda_low and rail_skew_vdda_high (91.4 and 151.3 MHz)
    The two skews hold the analog conditions of slow_cold and fast_hot, which bound the band in the sign-off run
-   (91.7 and 157.1 MHz). The window's edges are 2% away on each side.
+   (91.3 and 151.4 MHz). The window's lower edge is 1.5% away.
 
-tia_pm_622 and replica_pm_622 at ff_bcs_cold_high (56.3 and 57.7 deg)
+tia_pm_622 and replica_pm_622 at ff_bcs_cold_high (55.4 and 55.8 deg)
    Fast cold devices on the high rail give the TIA its highest loop gain, and the bcs array the lowest feedback
    resistance.
 
-Correction device saturation at ff_wcs_hot_low and ff_wcs_hot_high (not a row)
-   ``dc_loop`` prints the saturation margin of the main correction device. It is 7 and 8 mV in the 622 Mb/s mode
-   and 26 to 28 mV in the 155 Mb/s mode at these two crossings, against 86 mV or more at every other crossing and at
-   the sign-off corners. The gate common mode follows the replica drop, which the wcs rppd raises, while the drain at
-   V* falls with fast hot devices. The device stays saturated, and every offset-loop row is met there.
-
 155 Mb/s output swing at ss_bcs_hot_high and ff_bcs_hot_low (not a row)
-   ``rx_prbs`` prints the settled level at the sampler, +-75.6 and +-83.2 mV (151 and 166 mV peak-to-peak) in the
+   ``rx_prbs`` prints the settled level at the sampler, +-75.4 and +-83.5 mV (151 and 167 mV peak-to-peak) in the
    155 Mb/s mode at these crossings, where the bcs loads and the hot devices take the limiter's gain lowest. The eye
    and error rows hold, and the swing is below the 200 mV peak-to-peak that the plan sets for every corner.
+
+Input range
+-----------
+
+``rx_quarter_*`` and ``rx_ten_*`` run 132 bits of PRBS7 at a quarter (5 uA pp on 2.5 uA) and ten times (200 uA pp on
+100 uA) the nominal input, ``dc_range`` gives the top of the correction range (the average above which more than
+250 nA stays at the input), and ``tia_branch`` the least photocurrent with a second TIA operating point. Every case
+decides without error. Eyes in UI, currents in uA:
+
+===================  ========  ========  ========  ========  =========  =========  ==========  ==========
+Crossing             eyeq_622  eyeq_155  eyet_622  eyet_155  range_622  range_155  branch_622  branch_155
+===================  ========  ========  ========  ========  =========  =========  ==========  ==========
+ss_wcs_cold_high     0.964     0.979     0.878     0.814     171.5      151.8      1857        631
+ss_wcs_hot_low       0.959     0.956     0.926     0.869     140.3      123.5      1374        493
+ss_wcs_hot_high      0.971     0.957     0.909     0.873     144.4      129.4      1790        728
+ss_bcs_cold_low      0.988     0.986     0.946     0.913     146.0      123.5      1306        421
+ss_bcs_cold_high     0.989     0.995     0.928     0.924     151.0      131.0      1738        654
+ss_bcs_hot_high      0.995     0.978     0.948     0.957     123.1      101.3      1939        775
+ff_wcs_cold_low      0.971     0.983     0.872     0.841     165.2      152.6      2145        811
+ff_wcs_hot_low       0.980     0.974     0.908     0.891     141.5      129.0      2079        879
+ff_wcs_hot_high      0.983     0.987     0.900     0.909     144.7      132.2      2623        1207
+ff_bcs_cold_low      0.992     0.996     0.927     0.930     148.2      133.6      2271        850
+ff_bcs_cold_high     0.994     0.996     0.918     0.947     151.8      137.8      2944        1228
+ff_bcs_hot_low       0.993     0.991     0.946     0.960     121.7      96.8       2244        939
+rail_skew_vdda_high  0.993     0.990     0.942     0.964     124.5      111.7      2835        1288
+rail_skew_vdda_low   0.960     0.938     0.948     0.808     168.1      143.5      1253        404
+===================  ========  ========  ========  ========  =========  =========  ==========  ==========
+
+correction_range_155 at ff_bcs_hot_low (96.8 uA) and ss_bcs_hot_high (101.3 uA)
+   The bcs loads and the hot devices take the transimpedance from pd_in to the limiter's stage-2 outputs, which the
+   loop nulls, to its lowest, as at slow_hot_bcs in the sign-off run (66.4 uA).
 
 Wake-up and acquisition
 -----------------------
 
 The sequencer raises en 25.5 ns after enable and releases acquisition ten 12.86 ns clock periods later, 154 ns after
-enable. ``wake`` prints the acquisition time (from en to the last instant before release at which the TIA output lies
-more than 0.5 mV from its value at release), the kick at release (the largest later deviation from that value) and
-whether the acquisition settled before release. ``dc_loop`` prints the acquisition loop's unity-gain frequency and
-the saturation margin of the main correction device. The acquisition settled at every crossing. Times in ns, kicks
-in mV, frequencies in MHz and margins in mV:
+enable. ``wake`` prints the wake-up time (from the 50% point of enable to a TIA output within 1 mV of its final
+value), the acquisition time (from en to the last instant before release at which the TIA output lies more than
+0.5 mV from its value at release, or the whole interval up to release when the output still drifts by more than
+0.125 mV over the last two clock periods) and the kick at release (the largest later deviation from that value).
+``dc_loop`` prints the acquisition loop's unity-gain frequency and the saturation margin of the main correction
+device. Times in ns, kicks in mV, frequencies in MHz and margins in mV:
 
-===================  ==========  ==========  ===========  ===========  ==========  ==========  ===========  ===========
-Crossing             acq_622     acq_155     kick_622     kick_155     ugf_622     ugf_155     sat_622      sat_155    
-===================  ==========  ==========  ===========  ===========  ==========  ==========  ===========  ===========
-ss_wcs_cold_high     34.0        54.9        0.10         0.11         50.6        21.2        221          243
-ss_wcs_hot_low       35.5        49.7        0.06         0.15         24.3        8.0         131          153
-ss_wcs_hot_high      33.9        55.3        0.06         0.15         29.8        12.3        134          150
-ss_bcs_cold_low      30.2        47.5        0.07         0.08         37.8        10.5        290          301
-ss_bcs_cold_high     28.7        49.5        0.08         0.12         46.5        17.5        294          299
-ss_bcs_hot_high      30.7        42.8        0.08         0.13         24.2        8.9         212          213
-ff_wcs_cold_low      29.8        52.1        0.05         0.08         50.2        22.2        97           123
-ff_wcs_hot_low       43.1        54.3        0.09         0.14         29.6        13.1        7            28
-ff_wcs_hot_high      41.2        51.8        0.08         0.23         34.5        16.7        8            26
-ff_bcs_cold_low      24.4        45.9        0.05         0.10         47.0        18.9        171          180
-ff_bcs_cold_high     23.9        42.7        0.12         0.16         53.5        25.0        173          181
-ff_bcs_hot_low       25.9        35.9        0.10         0.13         24.7        10.0        86           91
-rail_skew_vdda_high  24.1        31.9        0.26         0.29         23.8        12.6        91           92
-rail_skew_vdda_low   34.5        61.4        0.10         0.11         41.5        14.0        222          245
-===================  ==========  ==========  ===========  ===========  ==========  ==========  ===========  ===========
+===================  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+Crossing             wake_622  wake_155  acq_622   acq_155   kick_622  kick_155  ugf_622   ugf_155   sat_622   sat_155
+===================  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========
+ss_wcs_cold_high     103.5     106.8     128.6     128.6     0.42      0.29      24.9      13.6      299       269
+ss_wcs_hot_low       113.9     123.0     128.5     128.5     0.21      0.16      11.4      4.9       239       212
+ss_wcs_hot_high      107.8     118.6     128.6     128.6     0.26      0.13      14.6      7.9       251       216
+ss_bcs_cold_low      86.7      98.3      67.6      128.6     0.21      0.24      18.2      6.3       358       330
+ss_bcs_cold_high     78.2      93.6      62.4      78.1      0.27      0.27      23.3      11.0      371       335
+ss_bcs_hot_high      89.5      99.1      72.4      128.6     0.26      0.13      12.6      5.8       325       283
+ff_wcs_cold_low      100.6     103.3     77.8      128.6     0.41      0.16      24.9      15.2      190       158
+ff_wcs_hot_low       102.9     109.1     128.6     128.6     0.27      0.14      15.1      9.2       147       117
+ff_wcs_hot_high      98.8      104.9     128.6     128.6     0.36      0.17      18.3      12.3      157       123
+ff_bcs_cold_low      73.2      86.3      58.6      69.9      0.28      0.13      23.7      12.6      262       225
+ff_bcs_cold_high     69.8      79.2      55.2      63.2      0.29      0.17      28.9      17.6      274       236
+ff_bcs_hot_low       85.5      97.0      67.4      128.5     0.28      0.11      13.3      7.0       218       182
+rail_skew_vdda_high  80.4      94.0      61.9      77.5      0.27      0.18      16.2      9.5       231       192
+rail_skew_vdda_low   105.8     116.9     128.6     128.6     0.21      0.42      19.4      8.6       287       268
+===================  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========
 
-The slowest acquisition is 61.4 ns, in the 155 Mb/s mode at rail_skew_vdda_low, and release comes 128.6 ns after en.
-The acquisition loop crosses unity between 8.0 and 25.0 MHz in the 155 Mb/s mode and between 23.8 and 53.5 MHz in
-the 622 Mb/s mode over the crossings, so the five sign-off corners (5.4 to 28.4 and 19.7 to 58.6 MHz) hold both
-ends.
+Wake-up takes at most 123 ns, at ss_wcs_hot_low in the 155 Mb/s mode. Where the acquisition reads 128.6 ns it had not
+settled by the bench's 0.125 mV test at release, because the integrator's summing nodes start from vdda and their
+common mode is still settling through the fast resistors; the 1 mV wake-up band holds there. The acquisition loop
+crosses unity between 4.9 and 17.6 MHz in the 155 Mb/s mode and between 11.4 and 28.9 MHz in the 622 Mb/s mode over
+the crossings, so the five sign-off corners (3.4 to 20.5 and 9.9 to 30.1 MHz) hold both ends. Its phase margin is
+67.1 deg or more in acquisition and 76.3 deg or more after release. The main correction device keeps 117 mV or more
+of saturation margin at the nominal input, least at ff_wcs_hot_low in the 155 Mb/s mode.
 
 Rail skews
 ----------
 
 rail_skew_vdda_high holds vdda 5% high while vddd, which drives the array switches and the acq, en and mode inputs,
 is 5% low, at ff, bcs and 85 C. The bias block's gates in the vdda domain then see an input high of 1.14 V on a 1.26 V
-rail, and the high-pass corners after release (18.0 and 10.1 kHz) show that the released offset-loop gates stay off.
-Its power-down current on the 622 Mb/s supplies, 1.84 uA, is the highest of the run. rail_skew_vdda_low holds vdda
+rail, and the high-pass corners after release (44.7 and 23.5 kHz) show that the released offset-loop gates stay off.
+Its power-down current on the 622 Mb/s supplies, 4.25 uA, is the highest of the run. rail_skew_vdda_low holds vdda
 5% low and vddd 5% high at ss, wcs and 0 C. The first array switch of the 622 Mb/s code keeps 278 mV of overdrive
-there, and 131 mV at ss_bcs_cold_low, the least of the run. Both skews show no error in either mode.
+there, and 130 mV at ss_bcs_cold_low, the least of the run. Both skews show no error in either mode.

@@ -150,8 +150,8 @@ Where the table says not settled, the TIA output lies within 0.5 mV of its value
 than 0.125 mV over the last two clock periods before it, because the integrator's summing nodes start from vdda at
 wake-up and their common mode is still settling through the fast resistors (design notes, Offset loop). The
 wake-up rows count the 1 mV band and are met there. Over the 20 mismatch samples at tt the kick is at most 0.47 mV.
-N_ACQ = 10 releases the loop 128.6 ns after en. The acquisition figures at the crossings in doc/crossings.rst were
-taken on the offset loop before its third input-range attempt and have not been taken again. The
+N_ACQ = 10 releases the loop 128.6 ns after en. At the crossings of doc/crossings.rst wake-up takes at most
+123 ns. The
 acq and acqb lines of the offset loop's switches pass through 75 kohm, which stretches the release edge to a few
 nanoseconds so that the switches' charge does not kick the TIA output.
 
@@ -292,8 +292,10 @@ Every case at a quarter and at ten times the input decides without error at the 
 or more. The correction range reaches 112 uA or more at every corner but slow_hot_bcs in the 155 Mb/s mode, where
 the transimpedance from pd_in to the stage-2 outputs is a third of its value at tt and the loop's DC gain runs out
 at 66.4 uA; correction_range_155 stands in signoff/pending there. The main correction device keeps 166 mV or more
-of saturation margin at the nominal input at the five corners (``dc_loop``). Its spread over mismatch was taken on
-the previous correction pair (42.4 to 140.2 mV at fast_hot over 20 samples) and has not been taken again.
+of saturation margin at the nominal input at the five corners (``dc_loop``) and 117 mV or more at the crossings
+(doc/crossings.rst). Over 20 fixed-seed mismatch samples at fast_cold_wcs, where the margin is least, it spreads
+from 180.4 to 228.5 mV (622 Mb/s) and from 141.1 to 198.5 mV (155 Mb/s), from ``signoff sim signoff/thrurx.toml
+dc_loop --corner fast_cold_wcs --samples 20``, run once outside CI.
 
 Sequencer
 ---------

@@ -343,12 +343,14 @@ runs over the input range and the plan's second review.
      - The main correction device had 7 and 8 mV of saturation margin at the ff_wcs_hot_low and ff_wcs_hot_high
        crossings, and one of 20 mismatch samples there put it 51 mV into triode.
      - medium
-     - Open at the crossings. At the five sign-off corners the margin is 166 mV or more with the correction of the
-       third attempt.
+     - The correction of the third attempt (R39) keeps 166 mV or more at the five sign-off corners and 117 mV or
+       more at the crossings.
      - Rows corr_saturation_622 and corr_saturation_155 (``dc_loop``, every corner), met. The same rows are in
-       runs/crossings.toml, which has not been run on this design. The mismatch spread of the margin was taken on the
-       2:1 pair before the third attempt (42.4 to 140.2 mV at fast_hot over 20 samples) and has not been taken
-       again.
+       runs/crossings.toml (``make crossings``, outside CI, doc/crossings.rst). At fast_cold_wcs, the
+       corner where the margin is least, 20 fixed-seed mismatch samples of ``dc_loop`` (``signoff sim
+       signoff/thrurx.toml dc_loop --corner fast_cold_wcs --samples 20``, outside CI) gave 180.4 to 228.5 mV in the
+       622 Mb/s mode and 141.1 to 198.5 mV in the 155 Mb/s mode. In 3 of those samples the bench's loop-gain
+       measurement refused the cut loop (a loop gain at 10 Hz that is not positive), so they give no phase margin.
    * - R42
      - Plan review, finding 16: a 100 uA average at ten times the input leaves 70 uA on a 30 uA correction, so the
        threshold sits at 0.85 of each edge.

@@ -39,7 +39,7 @@ temperature, process and passive ranges and at the two rail skews, from a run ou
 ## Results
 
 The table below is copied from `build/signoff/thrurx/spec/table.md` of a whole `signoff run signoff/thrurx.toml` on
-a clean clone under `.ci/run` (22 minutes for the whole of CI on 8 cores with an empty HOME), which ended with
+a clean clone under `.ci/run` (the whole of CI runs in under 30 minutes on 8 cores with an empty HOME), which ended with
 SIGNOFF OPEN: every row that misses stands in signoff/pending. It covers the five corners tt, slow_cold (ss, wcs
 passives, 0 C, supplies -5%), fast_hot (ff, bcs, 85 C, supplies +5%), slow_hot_bcs (ss, bcs, 85 C, supplies -5%) and
 fast_cold_wcs (ff, wcs, 0 C, supplies +5%), with the mismatch rows over 20 fixed-seed samples at tt. The last column
