@@ -11,8 +11,11 @@ XRSN o2n sum_n vss offset_loop_slow
 * fast input resistors, switched in while acq = 1
 * rhigh like the tia feedback, so the resistor spread cancels in the loop gain. Each path is a T switch. After
 * release the two midpoints are shorted together, so the leakage of the outer gates flows between o2p and o2n and
-* never reaches the summing nodes. Each summing node takes its own side through half the resistance and the other
-* side through the whole, so the difference sees the whole resistance and the common mode a third of it. The
+* never reaches the summing nodes. Each half of a T is the small gate below, so that it throws little channel
+* charge onto the summing nodes at release and puts little capacitance behind the fast resistors on the limiter's
+* outputs. Each summing node takes its own side through the direct resistor and the other side through a cross
+* resistor 2.5 times larger, so the difference sees 1.67 times the direct resistance and the common mode 0.71 times
+* it. The
 * integrator's amplifier has two stages, so its capacitors carry the outputs' common mode back to the summing
 * nodes with the same sign; with one path a side that common mode took 50 ns to settle after wake-up, was still
 * 0.2 V off at release, and moved the tia output by 2 to 15 mV over the next microseconds under mismatch.
@@ -22,10 +25,10 @@ XRMP fast155_p fast_p vss rhigh w=1u l=2.64u b=0  $ 4.15 kohm more in the 622 mo
 XRMN fast155_n fast_n vss rhigh w=1u l=2.64u b=0
 XGMP fast155_p fast_p m155 m622 vdda vss offset_loop_gate
 XGMN fast155_n fast_n m155 m622 vdda vss offset_loop_gate
-XG1P fast_p mid_p acq_slow acqb_slow vdda vss offset_loop_switch
-XG2P mid_p sum_p acq_slow acqb_slow vdda vss offset_loop_switch
-XG1N fast_n mid_n acq_slow acqb_slow vdda vss offset_loop_switch
-XG2N mid_n sum_n acq_slow acqb_slow vdda vss offset_loop_switch
+XG1P fast_p mid_p acq_slow acqb_slow vdda vss offset_loop_gate
+XG2P mid_p sum_p acq_slow acqb_slow vdda vss offset_loop_gate
+XG1N fast_n mid_n acq_slow acqb_slow vdda vss offset_loop_gate
+XG2N mid_n sum_n acq_slow acqb_slow vdda vss offset_loop_gate
 XG3 mid_p mid_n acqb_slow acq_slow vdda vss offset_loop_gate
 XRXP o2n xf155_p vss rhigh w=1u l=13.3u b=0  $ 20.9 kohm, the cross path, 2.5 times the direct one
 XRXN o2p xf155_n vss rhigh w=1u l=13.3u b=0
@@ -33,10 +36,10 @@ XRYP xf155_p xf_p vss rhigh w=1u l=6.55u b=0  $ 10.3 kohm more in the 622 mode
 XRYN xf155_n xf_n vss rhigh w=1u l=6.55u b=0
 XGYP xf155_p xf_p m155 m622 vdda vss offset_loop_gate
 XGYN xf155_n xf_n m155 m622 vdda vss offset_loop_gate
-XG4P xf_p xm_p acq_slow acqb_slow vdda vss offset_loop_switch
-XG5P xm_p sum_p acq_slow acqb_slow vdda vss offset_loop_switch
-XG4N xf_n xm_n acq_slow acqb_slow vdda vss offset_loop_switch
-XG5N xm_n sum_n acq_slow acqb_slow vdda vss offset_loop_switch
+XG4P xf_p xm_p acq_slow acqb_slow vdda vss offset_loop_gate
+XG5P xm_p sum_p acq_slow acqb_slow vdda vss offset_loop_gate
+XG4N xf_n xm_n acq_slow acqb_slow vdda vss offset_loop_gate
+XG5N xm_n sum_n acq_slow acqb_slow vdda vss offset_loop_gate
 XG6 xm_p xm_n acqb_slow acq_slow vdda vss offset_loop_gate
 
 * release edge slowed to a few ns
@@ -116,7 +119,7 @@ XCL gate_pf gate_nf cap_cmim w=18.2u l=18.2u  $ 0.5 pF
 * replica and the limiter's input common mode never see the correction. The tail sets the range, 170 uA against
 * the 110 uA of ten times the input with the base current.
 XMA corr_main gate_pf src_a vss sg13_lv_nmos w=24u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-XRA src_a pair_tail vss rppd w=2u l=5.8u b=0  $ 750 ohm, so the release charge moves pd_in by half as much
+XRA src_a pair_tail vss rppd w=2u l=5.8u b=0  $ 750 ohm, which lowers the device's transconductance, so the release charge moves pd_in less
 XMB vdda gate_nf pair_tail vss sg13_lv_nmos w=112u l=0.5u ng=16 as=21p ad=19.6p ps=134u pd=117u  $ wide and undegenerated, for a low gate drop; the gates are equal near 30 uA in the main half
 XMPT pair_tail nbias vss vss sg13_lv_nmos w=26u l=1u ng=2 as=6.36p ad=3.5p ps=39u pd=19.5u  $ 13 units, 170 uA at 0.25 V, the correction range
 
@@ -149,17 +152,10 @@ XMAD corr_ref vss vss vss sg13_lv_nmos w=24u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1
 .ends offset_loop
 
 .subckt offset_loop_gate a b n p vdda vss
-XMN a n b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 500 ohm with its pmos at 0.855 V
+XMN a n b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 0.5 to 2 kohm with its pmos, over the rails and levels it passes
 XMP a p b vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 .ends offset_loop_gate
 
-
-* each half of a T switch, small, so that it throws little channel charge onto the summing nodes at release and
-* puts little capacitance behind the fast resistors on the limiter's outputs
-.subckt offset_loop_switch a b n p vdda vss
-XMN a n b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMP a p b vdda sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  $ 1 to 2 kohm in series with the fast resistors
-.ends offset_loop_switch
 
 
 * The model puts half of a resistor's parasitic capacitance at each terminal, so one 3 mm device put 140 fF on the
