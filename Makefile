@@ -17,7 +17,8 @@ $(if $(and $(CODE_622),$(CODE_155),$(N_ACQ)),,$(error $(SEQUENCE) must set code_
 PARAMS := CODE_622=$(CODE_622) CODE_155=$(CODE_155) N_ACQ=$(N_ACQ)
 TIMELINE := build/stimuli/timeline.inc
 STIMULI := $(TIMELINE) build/stimuli/prbs7_622.inc build/stimuli/prbs7_155.inc \
-	build/stimuli/quarter_622.inc build/stimuli/quarter_155.inc build/stimuli/ten_622.inc build/stimuli/ten_155.inc
+	build/stimuli/quarter_622.inc build/stimuli/quarter_155.inc build/stimuli/ten_622.inc build/stimuli/ten_155.inc \
+	build/stimuli/nominal_622.inc build/stimuli/nominal_155.inc
 
 .PHONY: all rtl logic stimuli layout picture test eye signoff crossings preamble-level preamble-case clean \
 	params flow sequencer-power
@@ -93,6 +94,16 @@ build/stimuli/ten_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
 build/stimuli/ten_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
 	@mkdir -p $(@D)
 	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 155.52meg --bits 136 --start data_start --average 100u --peak-to-peak 200u --edge 400p
+
+# the nominal level beside each ten-times stimulus, on the other receiver of the pair and in the same mode, for the
+# limiting ratio
+build/stimuli/nominal_622.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd1 --nodes ret1 pd1 --rate 622.08meg --bits 136 --start data_start --average 10u --peak-to-peak 20u --edge 100p
+
+build/stimuli/nominal_155.inc: rxmeasure/prbs.py rxmeasure/__main__.py $(TIMELINE)
+	@mkdir -p $(@D)
+	$(PYTHON) -m rxmeasure prbs --output $@ --source ipd6 --nodes ret6 pd6 --rate 155.52meg --bits 136 --start data_start --average 10u --peak-to-peak 20u --edge 400p
 
 layout: build/layout/tia.gds
 

@@ -1,21 +1,25 @@
-* rx_ten_155: PRBS7 eye and bit errors at ten times the nominal input, 200 uA pp on 100 uA, 155 Mb/s mode
+* rx_ten_155: PRBS7 eye and bit errors at ten times the nominal input, 200 uA pp on 100 uA, and the limiting ratio
+* against a second receiver at the nominal input, 155 Mb/s mode
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
 .include ../build/stimuli/timeline.inc
 .param reset_release={wake_reset_release} enable_start={wake_enable_start} enable_ramp={wake_enable_ramp}
 .param clock_cycles={wake_clock_cycles}
 
-* rails
+* rails, both receivers in the 155 Mb/s mode
 vddd6 vddd6 0 {vdd}
 vddd1 vddd1 0 {vdd}
+va6 vdda6 0 {vdda_155}
 va1 vdda1 0 {vdda_155}
 
-* photocurrent, held at its mean until data_start
+* photocurrent, held at its mean until data_start: the nominal level on side a, ten times on side b
+.include ../build/stimuli/nominal_155.inc
 .include ../build/stimuli/ten_155.inc
 
 .include harness_sources.inc
+.include receiver_622.inc
 .include receiver_155.inc
 
-.save v(outp1) v(outn1)
+.save v(outp6) v(outn6) v(outp1) v(outn1)
 
 * The record ends at record_end, which leaves room for 132 bits at 155 Mb/s after window_155 and no more.
 * Those bits hold one whole PRBS7 period and the run of seven ones and the run of six zeros that close it
@@ -27,8 +31,12 @@ va1 vdda1 0 {vdda_155}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* side a wakes in the 155 Mb/s mode
+alter vmode_a dc = 0
 tran 0.1n $&record_end 0 0.1n
 let out155 = v(outp1) - v(outn1)
-wrdata rx_ten_155.dat out155
+let nominal155 = v(outp6) - v(outn6)
+wrdata rx_ten_155.dat out155 nominal155
 .endc
 .end

@@ -1,21 +1,26 @@
-* rx_ten_622: PRBS7 eye and bit errors at ten times the nominal input, 200 uA pp on 100 uA, 622 Mb/s mode
+* rx_ten_622: PRBS7 eye and bit errors at ten times the nominal input, 200 uA pp on 100 uA, and the limiting ratio
+* against a second receiver at the nominal input, 622 Mb/s mode
 .param vdd=1.2 vdda_622=1.2 vdda_155=0.9
 .include ../build/stimuli/timeline.inc
 .param reset_release={wake_reset_release} enable_start={wake_enable_start} enable_ramp={wake_enable_ramp}
 .param clock_cycles={wake_clock_cycles}
+.csparam vdd={vdd}
 
-* rails
+* rails, both receivers in the 622 Mb/s mode
 vddd6 vddd6 0 {vdd}
 vddd1 vddd1 0 {vdd}
 va6 vdda6 0 {vdda_622}
+va1 vdda1 0 {vdda_622}
 
-* photocurrent, held at its mean until data_start
+* photocurrent, held at its mean until data_start: ten times the nominal level on side a, the nominal on side b
 .include ../build/stimuli/ten_622.inc
+.include ../build/stimuli/nominal_622.inc
 
 .include harness_sources.inc
 .include receiver_622.inc
+.include receiver_155.inc
 
-.save v(outp6) v(outn6)
+.save v(outp6) v(outn6) v(outp1) v(outn1)
 
 * The record ends at record_end_622, which leaves room for 132 bits at 622 Mb/s after window_622 and no more.
 * Those bits hold one whole PRBS7 period and the run of seven ones and the run of six zeros that close it
@@ -27,8 +32,12 @@ va6 vdda6 0 {vdda_622}
 .control
 set wr_singlescale
 set wr_vecnames
+
+* side b wakes in the 622 Mb/s mode
+alter vmode_b dc = $&vdd
 tran 0.1n $&record_end_622 0 0.1n
 let out622 = v(outp6) - v(outn6)
-wrdata rx_ten_622.dat out622
+let nominal622 = v(outp1) - v(outn1)
+wrdata rx_ten_622.dat out622 nominal622
 .endc
 .end

@@ -17,7 +17,7 @@ from .recovery import recovery_time
 from .release import acquisition_time, release_kick
 from .response import lower_corner, upper_corner
 from .settling import falling_midpoint, rising_midpoint, settling_time
-from .swing import common_mode_range, swing_and_overshoot
+from .swing import common_mode_range, limiting_ratio, swing_and_overshoot
 from .timeline import include_text, read_timeline
 from .wrdata import read_wrdata
 
@@ -177,6 +177,23 @@ def run_swing(options):
     emit(options.overshoot, overshoot, allow_zero=True)
 
 
+def run_limiting(options):
+    nominal_scale = unit_scale(options.nominal_swing, "voltage")
+    ten_scale = unit_scale(options.ten_swing, "voltage")
+    record = read_wrdata(options.file, "time")
+    nominal = record.real(options.nominal)
+    ten = record.real(options.ten)
+    period = 1.0 / options.rate
+    _, nominal_centre = _opening(record, nominal, options)
+    _, ten_centre = _opening(record, ten, options)
+    ratio, nominal_swing, ten_swing = limiting_ratio(
+        record.scale, nominal, ten, options.window_start, period, options.bits, nominal_centre,
+        ten_centre, options.threshold)
+    emit(options.name, ratio)
+    emit(options.nominal_swing, nominal_swing / nominal_scale)
+    emit(options.ten_swing, ten_swing / ten_scale)
+
+
 def run_common_mode(options):
     least_scale = unit_scale(options.least, "voltage")
     greatest_scale = unit_scale(options.greatest, "voltage")
@@ -207,13 +224,16 @@ def run_recovery(options):
             "of release")
 
 
+def _opening(record, values, options):
+    return eye_opening(record.scale, values, options.window_start, 1.0 / options.rate, options.bits,
+                       options.threshold, options.min_crossings)
+
+
 def _eye_inputs(options):
     record = read_wrdata(options.file, "time")
     values = record.difference(options.vector, options.minus)
-    period = 1.0 / options.rate
-    opening, centre = eye_opening(record.scale, values, options.window_start, period,
-                                  options.bits, options.threshold, options.min_crossings)
-    return record, values, period, opening, centre
+    opening, centre = _opening(record, values, options)
+    return record, values, 1.0 / options.rate, opening, centre
 
 
 def run_eye(options):
@@ -316,16 +336,18 @@ def parser():
     settle.add_argument("--tolerance", type=positive, required=True)
     settle.add_argument("--name", type=figure_name, default="settle_ns")
 
-    window = argparse.ArgumentParser(add_help=False)
+    span = argparse.ArgumentParser(add_help=False)
+    span.add_argument("--rate", type=positive, required=True, help="bit rate, b/s")
+    span.add_argument("--window-start", type=instant, required=True,
+                      help="time, or an instant of the timeline such as window_622")
+    span.add_argument("--bits", type=count, required=True)
+    span.add_argument("--threshold", type=number, default=0.0)
+    span.add_argument("--min-crossings", type=count, default=20)
+
+    window = argparse.ArgumentParser(add_help=False, parents=[span])
     window.add_argument("file")
     window.add_argument("--vector", required=True)
     window.add_argument("--minus", help="subtract this vector")
-    window.add_argument("--rate", type=positive, required=True, help="bit rate, b/s")
-    window.add_argument("--window-start", type=instant, required=True,
-                        help="time, or an instant of the timeline such as window_622")
-    window.add_argument("--bits", type=count, required=True)
-    window.add_argument("--threshold", type=number, default=0.0)
-    window.add_argument("--min-crossings", type=count, default=20)
 
     eye = commands.add_parser("eye", parents=[window], help="horizontal eye opening")
     eye.add_argument("--name", type=figure_name, default="eye_ui")
@@ -345,6 +367,16 @@ def parser():
                                 help="settled swing at bit centres and overshoot")
     swing.add_argument("--name", type=figure_name, default="swing_mv")
     swing.add_argument("--overshoot", type=figure_name, default="overshoot_pct")
+
+    limiting = commands.add_parser("limiting", parents=[span],
+                                   help="settled levels at the nominal input over those at ten times it")
+    limiting.add_argument("file")
+    limiting.add_argument("--nominal", required=True, help="vector of the record at the nominal input")
+    limiting.add_argument("--ten", required=True, help="vector of the record at ten times the input")
+    limiting.add_argument("--name", type=figure_name, default="limit_ratio",
+                          help="the smaller of the high and low ratios")
+    limiting.add_argument("--nominal-swing", type=figure_name, default="swing_nominal_mv")
+    limiting.add_argument("--ten-swing", type=figure_name, default="swing_ten_mv")
 
     common = commands.add_parser("common-mode", help="least and greatest common mode")
     common.add_argument("file")
@@ -423,8 +455,9 @@ def parser():
 
 RUNNERS = {
     "bandwidth": run_bandwidth, "loop": run_loop, "settle": run_settle, "eye": run_eye,
-    "errors": run_errors, "noise": run_noise, "swing": run_swing, "common-mode": run_common_mode,
-    "release": run_release, "recovery": run_recovery, "timeline": run_timeline, "branch": run_branch,
+    "errors": run_errors, "noise": run_noise, "swing": run_swing, "limiting": run_limiting,
+    "common-mode": run_common_mode, "release": run_release, "recovery": run_recovery,
+    "timeline": run_timeline, "branch": run_branch,
 }
 
 

@@ -24,6 +24,32 @@ def settled_levels(time, values, start, period, bits, centre, threshold=0.0):
     return float(np.mean(ones)), float(np.mean(zeros))
 
 
+def _either_side(high, low, record=""):
+    if not (high > 0 and low < 0):
+        raise MeasurementError(
+            f"the settled levels {high:g} and {low:g}{record} do not lie on either side of zero")
+
+
+def limiting_ratio(time, nominal, ten, start, period, bits, nominal_centre, ten_centre, threshold=0.0):
+    """Smaller of the high and low ratios of the nominal settled level to the ten-times one, and both swings.
+
+    Each record is sampled at its own eye centre, and each swing is the smaller
+    of its record's settled magnitudes.
+    """
+    time = np.asarray(time, dtype=float)
+    high, low = settled_levels(time, nominal, start, period, bits, nominal_centre, threshold)
+    _either_side(high, low, " of the nominal record")
+    high_ten, low_ten = settled_levels(time, ten, start, period, bits, ten_centre, threshold)
+    if high_ten == 0 or low_ten == 0:
+        raise MeasurementError(
+            f"a settled level of the ten-times record is zero ({high_ten:g} and {low_ten:g}), "
+            "so the ratio has no value")
+    _either_side(high_ten, low_ten, " of the ten-times record")
+
+    ratio = min(high / high_ten, low / low_ten)
+    return ratio, min(high, -low), min(high_ten, -low_ten)
+
+
 def swing_and_overshoot(time, values, start, period, bits, centre, threshold=0.0):
     """Smaller of the settled high and low magnitudes, and the largest overshoot in percent.
 
@@ -33,9 +59,7 @@ def swing_and_overshoot(time, values, start, period, bits, centre, threshold=0.0
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     high, low = settled_levels(time, values, start, period, bits, centre, threshold)
-    if not (high > 0 and low < 0):
-        raise MeasurementError(
-            f"the settled levels {high:g} and {low:g} do not lie on either side of zero")
+    _either_side(high, low)
 
     end = start + bits * period
     window = (time >= start) & (time <= end)

@@ -170,6 +170,8 @@ def test_release_bad_input_fails(tmp_path, capsys, arguments, message):
 
 @pytest.mark.parametrize("command", [
     ["swing", "--vector", "v(out)", "--rate", "622.08meg", "--window-start", "1n", "--bits", "10"],
+    ["limiting", "--nominal", "v(out)", "--ten", "v(in)", "--rate", "622.08meg", "--window-start", "1n",
+     "--bits", "10"],
     ["common-mode", "--positive", "v(out)", "--negative", "v(in)", "--from", "1n"],
     ["recovery", "--vector", "v(out)", "--rate", "622.08meg", "--window-start", "1n", "--bits", "10",
      "--release-vector", "v(in)", "--stimulus-start", "1n"],

@@ -75,3 +75,37 @@ def test_judged_bits_hold_a_period_and_the_longest_runs(level, count):
         assert end >= LONGEST_RUNS[1] * period
         assert values[stimulus["start"]] + end <= record_end[mode]
         assert int(stimulus["bits"]) >= math.ceil(end / period)
+
+
+def test_nominal_stimuli_drive_the_other_side_at_the_ten_times_timing():
+    other = {"622": "155", "155": "622"}
+    stimuli = re.search(r"^STIMULI :=((?:.*\\\n)*.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE).group(1)
+    for mode in MODES:
+        nominal = recipe(f"build/stimuli/nominal_{mode}.inc")
+        reference = recipe(f"build/stimuli/prbs7_{mode}.inc")
+        ten = recipe(f"build/stimuli/ten_{mode}.inc")
+        for key in ("average", "peak-to-peak"):
+            assert number(nominal[key]) == pytest.approx(number(reference[key]))
+        for key in ("rate", "edge", "start", "bits"):
+            assert nominal[key] == ten[key]
+        for key in ("source", "nodes"):
+            assert nominal[key] == recipe(f"build/stimuli/ten_{other[mode]}.inc")[key]
+            assert nominal[key] != ten[key]
+        assert f"build/stimuli/nominal_{mode}.inc" in stimuli.split()
+
+
+def test_limiting_ratio_shares_the_eye_window_and_record():
+    for mode in MODES:
+        found = measures(f"rx_ten_{mode}")
+        eye = found[f"eye_ten_{mode}_ui"]
+        limiting = found[f"limit_ratio_{mode}"]
+        assert limiting["command"] == "limiting"
+        assert limiting["ten"] == eye["vector"]
+        for key in ("rate", "window-start", "bits"):
+            assert limiting[key] == eye[key]
+
+        deck = (ROOT / f"benches/rx_ten_{mode}.sp").read_text()
+        written = re.search(rf"^wrdata rx_ten_{mode}\.dat (.*)$", deck, re.MULTILINE).group(1).split()
+        assert sorted(written) == sorted([limiting["nominal"], limiting["ten"]])
+        for level in ("nominal", "ten"):
+            assert f".include ../build/stimuli/{level}_{mode}.inc" in deck
