@@ -8,12 +8,11 @@ bcs, 85 C, rails -5%) and fast_cold_wcs (ff, wcs, 0 C, rails +5%). MOS at ss or 
 twelve and the two rail skews are run here with the shortest benches of every block, the wake-up bench and the
 PRBS bench.
 
-Every figure on this page comes from one run of ``make crossings JOBS=6``, which calls ``signoff run
-runs/crossings.toml -j 6``. It ran once, outside CI, on the offset loop of the third input-range attempt
-(doc/attempts), and ended with SIGNOFF FAIL on one row: correction_range_155 is 96.8 uA at ff_bcs_hot_low against
-100 uA, the same row that stands in signoff/pending at slow_hot_bcs. Every other row is met at every crossing. Like
-the sign-off run it simulates the TIA as drawn and extracted, with the other blocks' schematics and estimated wire
-loads between blocks, the acquisition count of 10, and the sequencer's own current in the power-down bench.
+Every figure on this page comes from one run of ``make crossings JOBS=8``, which calls ``signoff run
+runs/crossings.toml -j 8``. It ran once, outside CI, on the limiter with the 155 Mb/s loads of
+doc/attempts/limiting_155_1.rst, and ended with SIGNOFF PASS: every row is met at every crossing. Like the sign-off
+run it simulates the TIA as drawn and extracted, with the other blocks' schematics and estimated wire loads between
+blocks, the acquisition count of 10, and the sequencer's own current in the power-down bench.
 
 Crossings
 ---------
@@ -85,70 +84,74 @@ the model rows are not part of this run.
 Results
 -------
 
-Every row but one is met at every crossing. Transimpedance in dBohm, bands in MHz and high-pass corners in kHz:
+Every row is met at every crossing. Transimpedance in dBohm, bands in MHz and high-pass corners in kHz:
 
 ===================  ========  ========  ========  ========  ========  ========  ========
 Crossing             zt_622    zt_155    zt_match  bw_622    bw_155    hp_622    hp_155
 ===================  ========  ========  ========  ========  ========  ========  ========
-ss_wcs_cold_high     68.91     69.67     0.76      576.6     100.9     52.9      26.8
-ss_wcs_hot_low       66.71     66.67     0.03      477.6     94.8      30.7      12.8
-ss_wcs_hot_high      66.99     67.61     0.62      549.1     103.0     36.1      17.6
-ss_bcs_cold_low      64.12     63.56     0.56      588.1     125.1     49.1      18.6
-ss_bcs_cold_high     64.42     64.81     0.39      665.6     139.4     58.1      27.1
-ss_bcs_hot_high      62.41     62.60     0.19      619.6     142.2     37.5      17.0
-ff_wcs_cold_low      68.85     69.68     0.82      551.6     101.6     52.2      27.6
-ff_wcs_hot_low       66.94     67.66     0.72      530.7     104.2     36.4      18.8
-ff_wcs_hot_high      67.14     68.17     1.04      590.3     109.3     42.0      23.4
-ff_bcs_cold_low      64.36     64.86     0.50      641.4     140.5     58.0      28.3
-ff_bcs_cold_high     64.58     65.50     0.92      712.2     148.9     67.1      36.1
-ff_bcs_hot_low       62.37     62.72     0.35      605.2     143.9     38.5      18.4
-rail_skew_vdda_high  62.64     63.43     0.78      665.0     151.3     44.7      23.5
-rail_skew_vdda_low   68.67     68.77     0.10      504.4     91.4      45.3      19.4
+ss_wcs_cold_high     68.91     69.67     0.76      536.3     106.0     53.5      42.1
+ss_wcs_hot_low       66.71     66.67     0.03      451.8     100.9     31.5      20.2
+ss_wcs_hot_high      66.99     67.61     0.62      514.2     109.5     36.7      27.6
+ss_bcs_cold_low      64.12     63.56     0.56      543.2     121.9     51.2      30.6
+ss_bcs_cold_high     64.42     64.81     0.39      609.2     133.9     59.7      44.1
+ss_bcs_hot_high      62.41     62.60     0.19      573.5     138.3     38.9      27.4
+ff_wcs_cold_low      68.85     69.68     0.82      517.6     105.5     52.0      42.0
+ff_wcs_hot_low       66.94     67.66     0.72      504.1     109.6     36.4      28.4
+ff_wcs_hot_high      67.14     68.17     1.04      555.8     114.6     41.7      35.2
+ff_bcs_cold_low      64.36     64.86     0.50      594.1     133.4     58.5      44.6
+ff_bcs_cold_high     64.58     65.50     0.92      649.0     140.3     67.1      56.3
+ff_bcs_hot_low       62.37     62.72     0.35      569.1     138.6     39.0      28.7
+rail_skew_vdda_high  62.64     63.43     0.78      617.8     144.6     45.0      36.5
+rail_skew_vdda_low   68.67     68.77     0.10      472.8     96.2      46.3      30.8
 ===================  ========  ========  ========  ========  ========  ========  ========
 
-bw_155 at rail_skew_vdda_low and rail_skew_vdda_high (91.4 and 151.3 MHz)
+bw_622 at ss_wcs_hot_low (451.8 MHz)
+   Slow devices, wcs loads and 85 C on the low rail give the 622 Mb/s band its least value, 5% above the 430 MHz
+   limit.
+
+bw_155 at rail_skew_vdda_low and rail_skew_vdda_high (96.2 and 144.6 MHz)
    The two skews hold the analog conditions of slow_cold and fast_hot, which bound the band in the sign-off run
-   (91.3 and 151.4 MHz). The window's lower edge is 1.5% away.
+   (96.1 and 144.6 MHz). The window's lower edge is 6.9% away.
 
 tia_pm_622 and replica_pm_622 at ff_bcs_cold_high (55.4 and 55.8 deg)
    Fast cold devices on the high rail give the TIA its highest loop gain, and the bcs array the lowest feedback
    resistance.
 
-155 Mb/s output swing at ss_bcs_hot_high and ff_bcs_hot_low (not a row)
-   ``rx_prbs`` prints the settled level at the sampler, +-75.4 and +-83.5 mV (151 and 167 mV peak-to-peak) in the
-   155 Mb/s mode at these crossings, where the bcs loads and the hot devices take the limiter's gain lowest. The eye
-   and error rows hold, and the swing is below the 200 mV peak-to-peak that the plan sets for every corner.
+limiting_622 at ss_bcs_hot_high and ff_bcs_hot_low (0.955), limiting_155 at ff_bcs_hot_low (0.979)
+   The bcs loads and the hot devices take the limiter's gain lowest, as at slow_hot_bcs in the sign-off run. The
+   155 Mb/s settled level at the sampler (``rx_prbs``) is +-126 mV or more over the crossings.
 
 Input range
 -----------
 
 ``rx_quarter_*`` and ``rx_ten_*`` run 132 bits of PRBS7 at a quarter (5 uA pp on 2.5 uA) and ten times (200 uA pp on
 100 uA) the nominal input, ``dc_range`` gives the top of the correction range (the average above which more than
-250 nA stays at the input), and ``tia_branch`` the least photocurrent with a second TIA operating point. Every case
-decides without error. Eyes in UI, currents in uA:
+250 nA stays at the input), and ``tia_branch`` the least photocurrent with a second TIA operating point. The
+limiting ratios are those of the rows limiting_622 and limiting_155. Every case decides without error. Eyes in UI,
+currents in uA:
 
-===================  ========  ========  ========  ========  =========  =========  ==========  ==========
-Crossing             eyeq_622  eyeq_155  eyet_622  eyet_155  range_622  range_155  branch_622  branch_155
-===================  ========  ========  ========  ========  =========  =========  ==========  ==========
-ss_wcs_cold_high     0.964     0.979     0.878     0.814     171.5      151.8      1857        631
-ss_wcs_hot_low       0.959     0.956     0.926     0.869     140.3      123.5      1374        493
-ss_wcs_hot_high      0.971     0.957     0.909     0.873     144.4      129.4      1790        728
-ss_bcs_cold_low      0.988     0.986     0.946     0.913     146.0      123.5      1306        421
-ss_bcs_cold_high     0.989     0.995     0.928     0.924     151.0      131.0      1738        654
-ss_bcs_hot_high      0.995     0.978     0.948     0.957     123.1      101.3      1939        775
-ff_wcs_cold_low      0.971     0.983     0.872     0.841     165.2      152.6      2145        811
-ff_wcs_hot_low       0.980     0.974     0.908     0.891     141.5      129.0      2079        879
-ff_wcs_hot_high      0.983     0.987     0.900     0.909     144.7      132.2      2623        1207
-ff_bcs_cold_low      0.992     0.996     0.927     0.930     148.2      133.6      2271        850
-ff_bcs_cold_high     0.994     0.996     0.918     0.947     151.8      137.8      2944        1228
-ff_bcs_hot_low       0.993     0.991     0.946     0.960     121.7      96.8       2244        939
-rail_skew_vdda_high  0.993     0.990     0.942     0.964     124.5      111.7      2835        1288
-rail_skew_vdda_low   0.960     0.938     0.948     0.808     168.1      143.5      1253        404
-===================  ========  ========  ========  ========  =========  =========  ==========  ==========
+===================  ========  ========  ========  ========  =========  =========  =========  =========  ==========  ==========
+Crossing             eyeq_622  eyeq_155  eyet_622  eyet_155  limit_622  limit_155  range_622  range_155  branch_622  branch_155
+===================  ========  ========  ========  ========  =========  =========  =========  =========  ==========  ==========
+ss_wcs_cold_high     0.965     0.983     0.876     0.865     0.992      0.998      171.7      159.1      1857        631
+ss_wcs_hot_low       0.961     0.979     0.924     0.897     0.976      0.993      140.8      127.3      1374        493
+ss_wcs_hot_high      0.971     0.985     0.907     0.922     0.981      0.995      144.8      134.2      1790        728
+ss_bcs_cold_low      0.988     0.984     0.944     0.931     0.974      0.995      146.8      127.3      1306        421
+ss_bcs_cold_high     0.990     0.993     0.926     0.960     0.977      0.997      151.6      135.9      1738        654
+ss_bcs_hot_high      0.994     0.975     0.946     0.986     0.955      0.984      123.6      114.4      1939        775
+ff_wcs_cold_low      0.973     0.985     0.870     0.904     0.993      0.997      165.1      158.3      2145        811
+ff_wcs_hot_low       0.981     0.990     0.906     0.954     0.979      0.990      141.5      133.6      2079        879
+ff_wcs_hot_high      0.985     0.987     0.899     0.984     0.982      0.992      144.6      137.5      2623        1207
+ff_bcs_cold_low      0.993     0.992     0.926     0.969     0.980      0.996      148.3      138.2      2271        850
+ff_bcs_cold_high     0.994     0.989     0.917     0.997     0.981      0.996      151.7      143.6      2944        1228
+ff_bcs_hot_low       0.992     0.983     0.945     0.992     0.955      0.979      121.9      113.7      2244        939
+rail_skew_vdda_high  0.992     0.990     0.941     0.991     0.963      0.987      124.6      117.6      2835        1288
+rail_skew_vdda_low   0.960     0.981     0.949     0.842     0.992      0.998      168.5      149.7      1253        404
+===================  ========  ========  ========  ========  =========  =========  =========  =========  ==========  ==========
 
-correction_range_155 at ff_bcs_hot_low (96.8 uA) and ss_bcs_hot_high (101.3 uA)
+correction_range_155 at ff_bcs_hot_low (113.7 uA) and ss_bcs_hot_high (114.4 uA)
    The bcs loads and the hot devices take the transimpedance from pd_in to the limiter's stage-2 outputs, which the
-   loop nulls, to its lowest, as at slow_hot_bcs in the sign-off run (66.4 uA).
+   loop nulls, to its lowest, as at slow_hot_bcs in the sign-off run (102.3 uA).
 
 Wake-up and acquisition
 -----------------------
@@ -164,28 +167,28 @@ device. Times in ns, kicks in mV, frequencies in MHz and margins in mV:
 ===================  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========
 Crossing             wake_622  wake_155  acq_622   acq_155   kick_622  kick_155  ugf_622   ugf_155   sat_622   sat_155
 ===================  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========
-ss_wcs_cold_high     103.5     106.8     128.6     128.6     0.42      0.29      24.9      13.6      299       269
-ss_wcs_hot_low       113.9     123.0     128.5     128.5     0.21      0.16      11.4      4.9       239       212
-ss_wcs_hot_high      107.8     118.6     128.6     128.6     0.26      0.13      14.6      7.9       251       216
-ss_bcs_cold_low      86.7      98.3      67.6      128.6     0.21      0.24      18.2      6.3       358       330
-ss_bcs_cold_high     78.2      93.6      62.4      78.1      0.27      0.27      23.3      11.0      371       335
-ss_bcs_hot_high      89.5      99.1      72.4      128.6     0.26      0.13      12.6      5.8       325       283
-ff_wcs_cold_low      100.6     103.3     77.8      128.6     0.41      0.16      24.9      15.2      190       158
-ff_wcs_hot_low       102.9     109.1     128.6     128.6     0.27      0.14      15.1      9.2       147       117
-ff_wcs_hot_high      98.8      104.9     128.6     128.6     0.36      0.17      18.3      12.3      157       123
-ff_bcs_cold_low      73.2      86.3      58.6      69.9      0.28      0.13      23.7      12.6      262       225
-ff_bcs_cold_high     69.8      79.2      55.2      63.2      0.29      0.17      28.9      17.6      274       236
-ff_bcs_hot_low       85.5      97.0      67.4      128.5     0.28      0.11      13.3      7.0       218       182
-rail_skew_vdda_high  80.4      94.0      61.9      77.5      0.27      0.18      16.2      9.5       231       192
-rail_skew_vdda_low   105.8     116.9     128.6     128.6     0.21      0.42      19.4      8.6       287       268
+ss_wcs_cold_high     103.4     100.2     128.6     89.0      0.42      0.26      25.3      19.9      299       269
+ss_wcs_hot_low       112.7     113.9     128.6     128.6     0.21      0.13      11.7      6.9       239       212
+ss_wcs_hot_high      107.0     106.5     128.6     128.6     0.26      0.13      14.9      10.9      251       216
+ss_bcs_cold_low      84.2      90.8      66.8      76.4      0.21      0.24      19.0      9.1       358       330
+ss_bcs_cold_high     77.4      85.7      61.7      65.5      0.27      0.25      24.0      15.9      372       335
+ss_bcs_hot_high      88.0      91.2      70.9      78.1      0.26      0.13      13.1      7.9       325       283
+ff_wcs_cold_low      100.6     93.6      77.8      128.6     0.41      0.22      24.8      21.4      190       158
+ff_wcs_hot_low       102.8     98.4      128.6     82.8      0.27      0.13      15.1      12.3      146       117
+ff_wcs_hot_high      98.9      95.3      128.6     128.6     0.36      0.19      18.1      16.4      157       123
+ff_bcs_cold_low      72.9      79.4      58.4      58.6      0.28      0.12      23.9      17.4      262       225
+ff_bcs_cold_high     69.8      74.8      55.2      54.2      0.28      0.18      28.9      24.2      274       236
+ff_bcs_hot_low       84.6      88.4      66.7      72.8      0.28      0.11      13.5      9.1       218       182
+rail_skew_vdda_high  80.0      86.2      61.5      68.4      0.27      0.20      16.3      12.3      231       192
+rail_skew_vdda_low   105.5     99.2      128.6     76.1      0.21      0.40      19.9      12.6      287       268
 ===================  ========  ========  ========  ========  ========  ========  ========  ========  ========  ========
 
-Wake-up takes at most 123 ns, at ss_wcs_hot_low in the 155 Mb/s mode. Where the acquisition reads 128.6 ns it had not
+Wake-up takes at most 114 ns, at ss_wcs_hot_low in the 155 Mb/s mode. Where the acquisition reads 128.6 ns it had not
 settled by the bench's 0.125 mV test at release, because the integrator's summing nodes start from vdda and their
 common mode is still settling through the fast resistors; the 1 mV wake-up band holds there. The acquisition loop
-crosses unity between 4.9 and 17.6 MHz in the 155 Mb/s mode and between 11.4 and 28.9 MHz in the 622 Mb/s mode over
-the crossings, so the five sign-off corners (3.4 to 20.5 and 9.9 to 30.1 MHz) hold both ends. Its phase margin is
-67.1 deg or more in acquisition and 76.3 deg or more after release. The main correction device keeps 117 mV or more
+crosses unity between 6.9 and 24.2 MHz in the 155 Mb/s mode and between 11.7 and 28.9 MHz in the 622 Mb/s mode over
+the crossings, so the five sign-off corners (4.7 to 28.8 and 10.3 to 29.7 MHz) hold both ends. Its phase margin is
+61.4 deg or more in acquisition and 76.1 deg or more after release. The main correction device keeps 117 mV or more
 of saturation margin at the nominal input, least at ff_wcs_hot_low in the 155 Mb/s mode.
 
 Rail skews
@@ -193,7 +196,7 @@ Rail skews
 
 rail_skew_vdda_high holds vdda 5% high while vddd, which drives the array switches and the acq, en and mode inputs,
 is 5% low, at ff, bcs and 85 C. The bias block's gates in the vdda domain then see an input high of 1.14 V on a 1.26 V
-rail, and the high-pass corners after release (44.7 and 23.5 kHz) show that the released offset-loop gates stay off.
-Its power-down current on the 622 Mb/s supplies, 4.25 uA, is the highest of the run. rail_skew_vdda_low holds vdda
+rail, and the high-pass corners after release (45.0 and 36.5 kHz) show that the released offset-loop gates stay off.
+Its power-down current on the 622 Mb/s supplies, 4.33 uA, is the highest of the run. rail_skew_vdda_low holds vdda
 5% low and vddd 5% high at ss, wcs and 0 C. The first array switch of the 622 Mb/s code keeps 278 mV of overdrive
 there, and 130 mV at ss_bcs_cold_low, the least of the run. Both skews show no error in either mode.

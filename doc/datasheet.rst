@@ -75,25 +75,32 @@ Modes
      - vdda
      - Feedback code
      - Cap banks
-     - Tails
+     - Limiter and buffer loads
+     - Stage-2, stage-3 and buffer tails
      - Power at tt
    * - 622 Mb/s
      - 1.2 V +-5%
      - 4 (four segments closed)
      - open
-     - full
+     - 650 ohm, 980 ohm, 1 kohm, 1 kohm
+     - 800, 800 and 300 uA
      - 7.39 mW
    * - 155 Mb/s
      - 0.9 V +-5%
      - 1 (one segment closed)
      - closed
-     - half
-     - 3.20 mW
+     - 880 ohm, 2.6 kohm, 3.6 kohm, 3 kohm
+     - 150, 150 and 50 uA
+     - 2.67 mW
 
 The codes are set once at the typical corner with the acquisition count in ``benches/sequence.inc``, from which make
-builds the sequencer for the co-simulation, the logic bench and the flow. The power figures include the gate drivers
-on vddd and the sequencer's own logic. The sequencer runs co-simulated and draws nothing in ngspice, so its share is
-taken from the flow's power report (see Sequencer) and drawn from each receiver's vddd rail in the benches.
+builds the sequencer for the co-simulation, the logic bench and the flow. In the 155 Mb/s mode a PMOS switch opens
+in each load of the three limiter stages and the buffer and adds an rppd segment, while the stage-2, stage-3 and
+buffer tails drop to a fraction of their 622 Mb/s current. Each stage then keeps the drop that the 0.855 V rail
+allows, and its pair runs nearer weak inversion, so the output stays limited at the lower supply (see Output). The
+power figures include the gate drivers on vddd and the sequencer's own logic. The sequencer runs co-simulated and
+draws nothing in ngspice, so its share is taken from the flow's power report (see Sequencer) and drawn from each
+receiver's vddd rail in the benches.
 
 Operation
 ---------
@@ -102,8 +109,8 @@ The controller sets vdda for the mode while enable is low, sets mode, and raises
 enable in two flip-flops, latches mode, drives the mode's code as a thermometer word, and holds acq high for
 N_ACQ = 10 clock periods (128.6 ns). While acq is high the offset loop runs through its fast resistors and nulls the
 average of the limiter's stage-2 outputs. At release the fast resistors are switched out, and the high-pass corner
-falls below 60 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 117 ns at
-the five corners and 125 ns over the 20 mismatch samples at tt.
+falls below 60 kHz. Wake-up, from enable to a TIA output within 1 mV of its final value, takes at most 107 ns at
+the five corners and 106 ns over the 20 mismatch samples at tt.
 
 Acquisition and release are measured by ``wake`` from the receiver's own en and acq pins, after the gate drivers.
 The acquisition time runs from the 50% rise of en to the last instant before release at which the TIA output
@@ -122,16 +129,16 @@ largest deviation of the TIA output after the falling 50% point of acq, against 
      - slow_hot_bcs
      - fast_cold_wcs
    * - acquisition from en, 622 Mb/s
-     - 72.7 ns
+     - 72.4 ns
      - not settled
-     - 61.9 ns
-     - 80.1 ns
+     - 61.5 ns
+     - 78.1 ns
      - 75.5 ns
    * - acquisition from en, 155 Mb/s
-     - not settled
-     - not settled
-     - 76.8 ns
-     - 43.8 ns
+     - 70.6 ns
+     - 75.0 ns
+     - 68.1 ns
+     - 39.8 ns
      - not settled
    * - kick at release, 622 Mb/s
      - 0.26 mV
@@ -140,18 +147,18 @@ largest deviation of the TIA output after the falling 50% point of acq, against 
      - 0.21 mV
      - 0.53 mV
    * - kick at release, 155 Mb/s
-     - 0.16 mV
+     - 0.14 mV
      - 0.27 mV
-     - 0.16 mV
-     - 0.19 mV
-     - 0.22 mV
+     - 0.18 mV
+     - 0.17 mV
+     - 0.26 mV
 
 Where the table says not settled, the TIA output lies within 0.5 mV of its value at release but still drifts by more
 than 0.125 mV over the last two clock periods before it, because the integrator's summing nodes start from vdda at
 wake-up and their common mode is still settling through the fast resistors (design notes, Offset loop). The
 wake-up rows count the 1 mV band and are met there. Over the 20 mismatch samples at tt the kick is at most 0.47 mV.
 N_ACQ = 10 releases the loop 128.6 ns after en. At the crossings of doc/crossings.rst wake-up takes at most
-123 ns. The
+114 ns. The
 acq and acqb lines of the offset loop's switches pass through 75 kohm, which stretches the release edge to a few
 nanoseconds so that the switches' charge does not kick the TIA output.
 
@@ -246,41 +253,41 @@ after wake-up, the mean held before the data), and the second operating point fr
      - slow_hot_bcs
      - fast_cold_wcs
    * - top of the correction range, 622 / 155 Mb/s (uA)
-     - 151.9 / 135.6
-     - 167.9 / 143.3
-     - 124.7 / 112.0
-     - 119.9 / 66.4
-     - 167.3 / 156.7
+     - 152.2 / 140.7
+     - 168.3 / 149.5
+     - 124.7 / 117.8
+     - 120.4 / 102.3
+     - 167.1 / 162.5
    * - transimpedance to the stage-2 outputs at 1 MHz, 622 / 155 Mb/s (kohm)
-     - 24.1 / 11.6
-     - 33.5 / 14.3
-     - 13.6 / 7.1
-     - 9.7 / 3.8
-     - 44.9 / 24.5
+     - 24.5 / 18.9
+     - 34.3 / 23.8
+     - 13.7 / 11.5
+     - 10.3 / 6.3
+     - 44.4 / 39.6
    * - residual offset at a quarter of the input, 622 / 155 Mb/s (nA)
-     - -2 / -12
-     - -2 / -13
-     - -2 / -17
-     - -9 / -80
-     - -0.3 / -3
+     - -2 / -7
+     - -2 / -8
+     - -2 / -10
+     - -9 / -48
+     - -0.3 / -2
    * - residual offset at the nominal input, 622 / 155 Mb/s (nA)
-     - 2 / 0.8
-     - 0.9 / -2
-     - 7 / 9
-     - 4 / -14
-     - 1.5 / 1.7
+     - 2 / 0.5
+     - 0.9 / -1.4
+     - 7 / 6
+     - 4 / -8
+     - 1.5 / 1.0
    * - eye at a quarter of the input, 622 / 155 Mb/s (UI)
-     - 0.985 / 0.987
-     - 0.961 / 0.936
-     - 0.994 / 0.990
-     - 0.995 / 0.858
-     - 0.975 / 0.985
+     - 0.986 / 0.991
+     - 0.962 / 0.982
+     - 0.993 / 0.991
+     - 0.994 / 0.900
+     - 0.976 / 0.980
    * - eye at ten times the input, 622 / 155 Mb/s (UI)
-     - 0.912 / 0.890
-     - 0.900 / 0.807
-     - 0.941 / 0.964
-     - 0.955 / 0.961
-     - 0.856 / 0.851
+     - 0.910 / 0.934
+     - 0.900 / 0.842
+     - 0.940 / 0.991
+     - 0.952 / 0.970
+     - 0.856 / 0.927
    * - least current for a second TIA operating point, 622 / 155 Mb/s (uA)
      - 2053 / 779
      - 1253 / 404
@@ -288,14 +295,15 @@ after wake-up, the mean held before the data), and the second operating point fr
      - 1483 / 525
      - 2776 / 1171
 
-Every case at a quarter and at ten times the input decides without error at the five corners, with eyes of 0.807 UI
-or more. The correction range reaches 112 uA or more at every corner but slow_hot_bcs in the 155 Mb/s mode, where
-the transimpedance from pd_in to the stage-2 outputs is a third of its value at tt and the loop's DC gain runs out
-at 66.4 uA; correction_range_155 stands in signoff/pending there. The main correction device keeps 166 mV or more
-of saturation margin at the nominal input at the five corners (``dc_loop``) and 117 mV or more at the crossings
-(doc/crossings.rst). Over 20 fixed-seed mismatch samples at fast_cold_wcs, where the margin is least, it spreads
-from 180.4 to 228.5 mV (622 Mb/s) and from 141.1 to 198.5 mV (155 Mb/s), from ``signoff sim signoff/thrurx.toml
-dc_loop --corner fast_cold_wcs --samples 20``, run once outside CI.
+Every case at a quarter and at ten times the input decides without error at the five corners, with eyes of 0.842 UI
+or more. The correction range reaches 102 uA or more at every corner in both modes. It is least at slow_hot_bcs in
+the 155 Mb/s mode, where the transimpedance from pd_in to the stage-2 outputs is a third of its value at tt. The
+main correction device keeps 166 mV or more of saturation margin at the nominal input at the five corners
+(``dc_loop``) and 117 mV or more at the crossings (doc/crossings.rst). Over 20 fixed-seed mismatch samples at
+fast_cold_wcs, where the margin is least, it spreads from 114.4 to 224.7 mV (622 Mb/s) and from 148.1 to 315.6 mV
+(155 Mb/s), from ``signoff sim signoff/thrurx.toml dc_loop --corner fast_cold_wcs --samples 20``, run once outside
+CI. In one of those samples ngspice found no operating point (its own and its transient one both failed), so it
+gives no figure.
 
 Sequencer
 ---------
@@ -377,27 +385,27 @@ The equations, parameters and fits are given in doc/model.rst.
      - slow_hot_bcs
      - fast_cold_wcs
    * - bw_622, model against the extracted receiver (MHz)
-     - 587.7 against 590.6
-     - 500.9 against 508.9
-     - 673.3 against 671.3
-     - 552.7 against 540.8
-     - 594.5 against 610.2
+     - 554.5 against 552.5
+     - 470.1 against 475.7
+     - 634.0 against 624.6
+     - 519.7 against 506.7
+     - 560.2 against 569.1
    * - bw_622_err_pct (at most 10)
-     - 0.49
-     - 1.58
-     - 0.29
-     - 2.19
+     - 0.35
+     - 1.18
+     - 1.49
      - 2.57
+     - 1.56
    * - bw_155, model against the extracted receiver (MHz, not judged)
-     - 123.4 against 118.0
-     - 98.0 against 91.3
-     - 154.0 against 151.4
-     - 132.3 against 129.6
-     - 113.7 against 107.2
+     - 125.6 against 118.8
+     - 104.3 against 96.1
+     - 147.9 against 144.6
+     - 131.1 against 127.7
+     - 119.3 against 111.4
 
 At tt the bench runs 10,000 bits of PRBS7 at 622.08 Mb/s through the model with acquisition, release and the
 receiver's input-referred noise added as a fixed-seed source shaped to the density of a .noise run of the extracted
-receiver. The horizontal eye is 0.971 UI with no error, against the stretch row's 0.75 UI. Records of this length
+receiver. The horizontal eye is 0.970 UI with no error, against the stretch row's 0.75 UI. Records of this length
 are run on the model only. The model has no limit on the correction range, no release kick and no overshoot.
 
 Output
@@ -420,47 +428,62 @@ starts at 460 ns, 98.5 ns after acq falls, and the windows at 465 ns (622 Mb/s) 
      - slow_hot_bcs
      - fast_cold_wcs
    * - swing, 622 Mb/s
-     - 312 mV
-     - 325 mV
-     - 289 mV
-     - 247 mV
-     - 358 mV
+     - 315 mV
+     - 330 mV
+     - 294 mV
+     - 271 mV
+     - 356 mV
    * - overshoot, 622 Mb/s
-     - 17.1%
-     - 22.8%
-     - 4.7%
-     - 0.3%
-     - 27.1%
+     - 19.7%
+     - 24.9%
+     - 7.5%
+     - 2.5%
+     - 26.3%
    * - common mode, 622 Mb/s
-     - 1013 to 1097 mV
-     - 934 to 1053 mV
-     - 1103 to 1133 mV
-     - 1004 to 1018 mV
-     - 1023 to 1174 mV
+     - 1003 to 1104 mV
+     - 923 to 1062 mV
+     - 1097 to 1137 mV
+     - 995 to 1017 mV
+     - 1023 to 1186 mV
    * - swing, 155 Mb/s
-     - 142 mV
-     - 148 mV
-     - 102 mV
-     - 54 mV
-     - 167 mV
+     - 150 mV
+     - 154 mV
+     - 144 mV
+     - 126 mV
+     - 172 mV
    * - overshoot, 155 Mb/s
-     - 0.2%
-     - 0.2%
-     - 0.5%
-     - 0.5%
-     - 2.2%
+     - 10.9%
+     - 13.8%
+     - 3.2%
+     - 0.1%
+     - 16.1%
    * - common mode, 155 Mb/s
-     - 828 to 831 mV
-     - 781 to 786 mV
-     - 875 to 876 mV
-     - 792 to 793 mV
-     - 858 to 871 mV
+     - 810 to 852 mV
+     - 759 to 812 mV
+     - 866 to 887 mV
+     - 788 to 796 mV
+     - 836 to 903 mV
+   * - limiting ratio, 622 Mb/s
+     - 0.984
+     - 0.992
+     - 0.963
+     - 0.940
+     - 0.994
+   * - limiting ratio, 155 Mb/s
+     - 0.997
+     - 0.998
+     - 0.987
+     - 0.954
+     - 0.998
 
-The 155 Mb/s swing at slow_hot_bcs (107 mV peak-to-peak) is below the 200 mV peak-to-peak planned for every corner,
-and at fast_hot (204 mV) only just above it. At slow_hot_bcs the limiter's gain in the 155 Mb/s mode is at its lowest
-(6.8, from the bcs loads and the slow devices at 85 C and 0.855 V), and the 20 uA peak-to-peak input does not drive
-it into limiting. The eye and error rows are met there. The common mode
-moves with the data edges in the 622 Mb/s mode, and it stays above the 0.65 V that the sampler pair needs.
+The output is limited at the nominal input in both modes. The limiting ratio, printed by ``rx_ten_622`` and
+``rx_ten_155``, is the settled level at the nominal input over the settled level at ten times the input, taken for
+each polarity with the measure above and given for the worse one. Each of those benches runs a second receiver at
+the nominal input beside the one at ten times it, in the same mode and run. The rows limiting_622 and limiting_155
+ask for 0.89 or more (within 1 dB of the limited level) at every corner. The ratio is least at slow_hot_bcs, where
+the bcs loads and the slow devices at 85 C give the least gain. The overshoot comes from the buffer's tail node,
+which follows the stage-3 swing, and settles well inside a bit. The common mode moves with the data edges, and it
+stays above the 0.65 V that the sampler pair needs.
 
 The sampler's input pair must therefore accept the following range, taken from the same run at the five corners:
 
@@ -471,14 +494,14 @@ The sampler's input pair must therefore accept the following range, taken from t
      - 622 Mb/s
      - 155 Mb/s
    * - settled differential level, least
-     - +-247 mV
-     - +-54 mV
+     - +-271 mV
+     - +-126 mV
    * - largest differential peak (level with overshoot)
-     - +-456 mV
-     - +-170 mV
+     - +-449 mV
+     - +-199 mV
    * - common mode
-     - 0.93 to 1.17 V
-     - 0.78 to 0.88 V
+     - 0.92 to 1.19 V
+     - 0.76 to 0.90 V
 
 Results
 -------
@@ -497,8 +520,8 @@ Curves
 .. figure:: response.png
 
    Transimpedance from pd_in to out_p - out_n with the offset loop released, in both modes at the five corners
-   (rx_ac). The band is 509 to 671 MHz at 622 Mb/s and 91 to 151 MHz at 155 Mb/s, and the high-pass corner is
-   12 to 60 kHz. The released offset loop leaves up to 1.8 dB of peaking between 150 and 320 kHz, above the
+   (rx_ac). The band is 476 to 625 MHz at 622 Mb/s and 96 to 145 MHz at 155 Mb/s, and the high-pass corner is
+   19 to 60 kHz. The released offset loop leaves up to 1.8 dB of peaking between 170 and 320 kHz, above the
    high-pass corner.
 
 .. figure:: eye.png
@@ -631,11 +654,14 @@ a switched feedback array that holds the transimpedance (Section 2 of that lette
 * The wake sequencer, the power-down switches and the vdda-domain gate drivers are added. The original sets its
   supply and code from outside the chip (Section 4).
 * The output driver sets the common mode of an on-chip sampler pair instead of driving a 50 ohm load.
+* The limiter's three stages and the output buffer switch to longer loads and smaller tails in the 155 Mb/s mode,
+  so that the output stays limited at 0.9 V. The original's limiting amplifier is a chain of common-source stages
+  with active feedback (Section 2), and only its supply and the TIA's feedback change with the rate.
 
 The original reports under 5 pJ/bit at every rate once supply and feedback are scaled, against 63.4 pJ/bit at
-1 Gb/s without scaling (Section 3). thrurx takes 11.9 pJ/bit at 622 Mb/s (7.39 mW) and 20.6 pJ/bit at 155 Mb/s
-(3.20 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
+1 Gb/s without scaling (Section 3). thrurx takes 11.9 pJ/bit at 622 Mb/s (7.39 mW) and 17.2 pJ/bit at 155 Mb/s
+(2.67 mW) at tt, the sequencer included. Run from 1.2 V with full tails, the low rate would cost the 622 Mb/s
 mode's power, or 47.5 pJ/bit (an estimate from the 622 Mb/s figure, not a simulation), so scaling saves a factor of
-2.3. The energy per bit stays above the original's because both rates lie below the original's range with blocks of
-the same kind, and because the 155 Mb/s mode's power falls to 42% of the 622 Mb/s mode's while its rate falls to
+2.8. The energy per bit stays above the original's because both rates lie below the original's range with blocks of
+the same kind, and because the 155 Mb/s mode's power falls to 36% of the 622 Mb/s mode's while its rate falls to
 25%.

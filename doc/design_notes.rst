@@ -149,8 +149,20 @@ Kick on the tail line at wake-up
    fast_hot, a spread of 1.71 against the window's 1.78, so about 2% of margin stays at each edge.
 
 Buffer overshoot (not fixed)
-   The buffer's output overshoots by about 26% on limited edges and settles within 0.4 ns, well inside a bit.
-   It comes from the tail node following the stage-3 swing. The eye rows are met with it.
+   The buffer's output overshoots on limited edges by up to 26% at 622 Mb/s and 16% at 155 Mb/s, and settles well
+   inside a bit. It comes from the tail node following the stage-3 swing. The eye rows are met with it.
+
+155 Mb/s output short of limiting at hot bcs corners
+   Cause: the 155 Mb/s mode halved the stage-2, stage-3 and buffer tails into the loads of the 622 Mb/s mode, so
+   each stage's drop and gain fell by about half. At slow_hot_bcs the limiter gained 6.4 and the nominal input
+   reached the sampler at +-54 mV against +-127 mV at ten times the input, a ratio of 0.42, and 0.72 at fast_hot.
+   Fix: in the 155 Mb/s mode a PMOS switch opens in every load of the limiter and the buffer and adds an rppd
+   segment (650 to 880 ohm, 980 ohm to 2.6 kohm, 1 to 3.6 kohm and 1 to 3 kohm), and the stage-2, stage-3 and
+   buffer tails fall to 150, 150 and 50 uA. The pairs run nearer weak inversion at the drops that 0.855 V allows,
+   the buffer pair is twice as wide, and the banks shrink to 0.41 pF and 75 fF to hold the band. The limiting
+   ratio became 0.95 at slow_hot_bcs. The gain added before the stage-2 outputs raised the correction range there
+   from 66 to 102 uA and lowered the acquisition margin at fast_cold_wcs from 60.7 to 53.9 deg. The steps and the
+   variants left out are in doc/attempts/limiting_155_1.rst.
 
 Offset loop
 -----------
@@ -261,9 +273,10 @@ Correction range of 30 uA
    the 155 Mb/s data one bit late.
    Fix: the third recorded attempt (doc/attempts/input_range_3.rst). The pair's second half returns to vdda with a
    switchless 170 uA tail, a 10 uA base current keeps the main half at 12.5 uA or more, and a two-stage integrator
-   drives it. The notes below are the failures met on the way. The range now reaches 112 uA or more at every corner
-   but slow_hot_bcs in the 155 Mb/s mode, where the transimpedance from pd_in to the stage-2 outputs is a third of
-   its value at tt, and correction_range_155 stands in signoff/pending there.
+   drives it. The notes below are the failures met on the way. The range then reached 112 uA or more at every
+   corner but slow_hot_bcs in the 155 Mb/s mode (66.4 uA), where the transimpedance from pd_in to the stage-2
+   outputs was a third of its value at tt. The limiter gain added before the stage-2 outputs for the 155 Mb/s
+   output's limiting (Limiting amplifier and buffer) raised it there to 102.3 uA.
 
 Integrator common mode through its capacitors
    Cause: in a two-stage integrator each capacitor runs from a summing node to the far output, and the outputs'

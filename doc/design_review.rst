@@ -8,8 +8,8 @@ Each finding below gives its failing case, its severity, the fix taken in the de
 covers it. "Sign-off" means a row of ``signoff/thrurx.toml`` run by ``signoff run`` in CI. A run that belongs to a
 later part says so and is listed in ``signoff/pending``. R24 to R30 were found when the sign-off grew from three to
 five corners, by a review of the signed-off design and in the repairs that followed. R31 to R38 come from a review
-of the sequencer's power-down draw and bench, the benches' timing and the TIA's power wiring, and R39 to R43 from
-runs over the input range and the plan's second review.
+of the sequencer's power-down draw and bench, the benches' timing and the TIA's power wiring, R39 to R43 from
+runs over the input range and the plan's second review, and R44 from a run of the output's limiting.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ runs over the input range and the plan's second review.
      - rhigh's spread would push the 155 Mb/s pole out of its window.
      - note
      - The band-limiting loads are rppd.
-     - Row bw_155 at every corner (92 to 154 MHz on the extracted TIA).
+     - Row bw_155 at every corner (96 to 145 MHz on the extracted TIA).
    * - R13
      - A preamble held at a one or a zero acquires the wrong threshold, and the start of every burst is lost.
      - high
@@ -330,7 +330,7 @@ runs over the input range and the plan's second review.
        170 uA tail, a 10 uA base current into pd_in and a two-stage integrator whose common mode settles through
        cross-wired fast resistors (design notes, Offset loop).
      - Rows errors_quarter_* and eye_quarter_* (``rx_quarter_622`` and ``rx_quarter_155``, every corner): 0 errors
-       and eyes of 0.858 UI or more at the five corners.
+       and eyes of 0.900 UI or more at the five corners.
    * - R40
      - At ten times the input (200 uA pp on 100 uA) the 622 Mb/s output at slow_cold stuck at -325 mV after 206 ns
        of data, the 155 Mb/s output made 57 errors at slow_cold and 26 at slow_hot_bcs, and the 155 Mb/s eye at tt
@@ -338,7 +338,7 @@ runs over the input range and the plan's second review.
      - high
      - The TIA's overload clamp (R43), then the wider correction (R42).
      - Rows errors_ten_* and eye_ten_* (``rx_ten_622`` and ``rx_ten_155``, every corner): 0 errors and eyes of
-       0.807 UI or more at the five corners.
+       0.842 UI or more at the five corners.
    * - R41
      - The main correction device had 7 and 8 mV of saturation margin at the ff_wcs_hot_low and ff_wcs_hot_high
        crossings, and one of 20 mismatch samples there put it 51 mV into triode.
@@ -348,18 +348,19 @@ runs over the input range and the plan's second review.
      - Rows corr_saturation_622 and corr_saturation_155 (``dc_loop``, every corner), met. The same rows are in
        runs/crossings.toml (``make crossings``, outside CI, doc/crossings.rst). At fast_cold_wcs, the
        corner where the margin is least, 20 fixed-seed mismatch samples of ``dc_loop`` (``signoff sim
-       signoff/thrurx.toml dc_loop --corner fast_cold_wcs --samples 20``, outside CI) gave 180.4 to 228.5 mV in the
-       622 Mb/s mode and 141.1 to 198.5 mV in the 155 Mb/s mode. In 3 of those samples the bench's loop-gain
-       measurement refused the cut loop (a loop gain at 10 Hz that is not positive), so they give no phase margin.
+       signoff/thrurx.toml dc_loop --corner fast_cold_wcs --samples 20``, outside CI) gave 114.4 to 224.7 mV in the
+       622 Mb/s mode and 148.1 to 315.6 mV in the 155 Mb/s mode, and one sample found no operating point. In 4
+       samples the bench's loop-gain measurement refused the cut loop of the 155 Mb/s mode (a loop gain at 10 Hz
+       that is not positive), and the other 15 gave acquisition margins of 47.7 to 58.2 deg there.
    * - R42
      - Plan review, finding 16: a 100 uA average at ten times the input leaves 70 uA on a 30 uA correction, so the
        threshold sits at 0.85 of each edge.
      - high
-     - The third recorded attempt (R39). The range reaches 100 uA at every corner but slow_hot_bcs in the 155 Mb/s
-       mode, where the transimpedance from pd_in to the stage-2 outputs is a third of its value at tt.
-     - Rows correction_range_622 and correction_range_155 (``dc_range``, every corner): 622 Mb/s met (119.9 uA or
-       more), 155 Mb/s 66.4 uA at slow_hot_bcs, listed in signoff/pending. noise_155 is 84.0 nA at tt against the
-       project's 95 nA (row noise_155_margin).
+     - The third recorded attempt (R39), and the limiter gain added before the stage-2 outputs in the 155 Mb/s
+       mode (R44), which lifted the range at slow_hot_bcs from 66.4 to 102.3 uA.
+     - Rows correction_range_622 and correction_range_155 (``dc_range``, every corner): 120.4 uA or more at
+       622 Mb/s and 102.3 uA or more at 155 Mb/s. noise_155 is 81.0 nA at tt against the project's 95 nA (row
+       noise_155_margin).
    * - R43
      - Plan review, finding 17: the TIA's branch where stage 1 goes into triode lay 0.16 V from the feedback line at
        slow_cold 155, so 52 uA gave a second operating point with the input near 0.8 V.
@@ -369,6 +370,11 @@ runs over the input range and the plan's second review.
        0.2 nA (design notes, TIA).
      - Rows tia_branch_622 and tia_branch_155 (``tia_branch``, an open-loop sweep of the extracted TIA): a second
        operating point needs 404 uA or more at the five corners. Rows errors_ten_* at slow_cold.
+   * - R44
+     - The nominal input left the 155 Mb/s output at 0.42 of its limited level at slow_hot_bcs, 0.72 at fast_hot.
+     - high
+     - Mode-switched loads and smaller 155 Mb/s tails in every stage (design notes).
+     - Rows limiting_622, limiting_155 (rx_ten_*, every corner).
 
 Planted faults
 --------------
@@ -389,12 +395,12 @@ project by ``signoff run``. The figures are those of the CI run on a clean clone
      - the offset loop's slowed switch lines take acqb and acq the wrong way round, so the fast resistors are in
        after release
      - row hp_622
-     - high-pass corner 5.32 to 7.02 MHz against 100 kHz
+     - high-pass corner 6.21 to 7.05 MHz against 100 kHz
    * - stage1_bank_inverted.patch
      - the limiter's stage-1 MIM bank switched by the inverted mode, so it is closed at 622 Mb/s
      - row bw_622
-     - bw_622 182 to 264 MHz against 430 MHz. At tt the model's fitted stage-1 pole falls from 1986 to 249 MHz and
-       its printed bw_622 from 582.0 to 228.8 MHz (-61%), 4.1% from the faulted receiver.
+     - bw_622 292 to 403 MHz against 430 MHz. At tt the model's fitted stage-1 pole falls from 1866 to 503 MHz and
+       its printed bw_622 from 554.5 to 370.8 MHz (-33%), 7.4% from the faulted receiver.
    * - short_rhigh_unit.patch (``signoff/tia.toml``)
      - one fixed rhigh unit of the TIA drawn 10% short
      - lvs

@@ -25,8 +25,9 @@ The photocurrent ``i`` enters a 1 ohm sense resistor at ``pd_in``, and the offse
 The rate ``f_hp`` is ``hp_acq_hz`` while ``acq`` is above ``acq_threshold_v`` and ``hp_release_hz`` after it
 falls, with a smooth step 20 mV wide between them. The loop gain is ``2 pi f_hp / s``, so ``f_hp`` is the loop's
 unity-gain frequency and the high-pass corner. The integrator takes the stage-2 output, as the circuit's integrator
-does. The model keeps that output linear, and the data's swing leaves the circuit's stage 2 short of limiting. The poles of stages 1 and 2 are the band limit that the MIM banks set in the
-155 Mb/s mode, and the parasitic poles of the same stages in the 622 Mb/s mode.
+does. The model keeps that output linear, and the data's swing leaves the circuit's stage 2 short of limiting. In
+the 155 Mb/s mode the band is set by the poles of stages 1 and 2 with their MIM banks and by the pole of stage 3's
+larger load, and in the 622 Mb/s mode by the parasitic poles of the same stages.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +99,8 @@ less one, from 1 MHz up.
 Results
 -------
 
-Every figure in this section comes from one run of ``signoff sim signoff/thrurx.toml model --corner CORNER`` for
-each corner, with the TIA extracted and the other blocks as schematics. The model's band and the receiver's are
+Every figure in this section comes from the model bench of ``signoff run signoff/thrurx.toml``, with the TIA
+extracted and the other blocks as schematics. The model's band and the receiver's are
 taken with ``rxmeasure``'s bandwidth measure against the level at 10 MHz, as the rx_ac bench takes them.
 
 .. list-table::
@@ -110,91 +111,92 @@ taken with ``rxmeasure``'s bandwidth measure against the level at 10 MHz, as the
      - slow_cold
      - fast_hot
    * - zt_622_dbohm
-     - 65.16
-     - 67.53
-     - 61.52
+     - 66.23
+     - 68.61
+     - 62.59
    * - tia_natural_622_mhz, tia_damping_622
-     - 1137, 0.691
-     - 883, 0.748
-     - 1811, 0.637
+     - 849, 0.613
+     - 702, 0.667
+     - 1075, 0.564
    * - la_pole1_622_mhz, la_pole2_622_mhz, la_pole3_622_mhz
-     - 2053, 1190, 1039
-     - 2186, 1162, 946
-     - 2024, 1222, 1146
+     - 1866, 786, 1160
+     - 1850, 776, 1028
+     - 1939, 790, 1320
    * - la_gain_622, la_swing_622_v
-     - 46.5, 1.573
-     - 58.4, 1.617
-     - 31.5, 1.506
+     - 42.2, 1.570
+     - 50.6, 1.622
+     - 29.9, 1.497
    * - buf_gain_622, buf_pole_622_mhz, buf_swing_622_v
-     - 1.58, 3871, 0.629
-     - 1.75, 3509, 0.649
-     - 1.33, 4317, 0.601
+     - 1.98, 3348, 0.633
+     - 2.22, 3006, 0.658
+     - 1.65, 3772, 0.603
    * - cm_622_v
-     - 1.055
-     - 0.993
-     - 1.118
+     - 1.052
+     - 0.989
+     - 1.117
    * - hp_acq_622_mhz, hp_release_622_khz
-     - 30.3, 40.1
-     - 39.0, 45.6
-     - 12.7, 23.6
+     - 20.7, 55.9
+     - 19.9, 55.1
+     - 16.3, 48.9
    * - bw_622_mhz, model
-     - 607.7
-     - 513.5
-     - 692.1
+     - 554.5
+     - 470.1
+     - 634.0
    * - receiver_bw_622_mhz, extracted receiver
-     - 618.2
-     - 528.3
-     - 696.7
+     - 552.5
+     - 475.7
+     - 624.6
    * - bw_622_err_pct (at most 10, the locked row model_bw_622)
-     - 1.70
-     - 2.79
-     - 0.67
+     - 0.35
+     - 1.18
+     - 1.49
    * - zt_155_dbohm
-     - 64.62
-     - 66.22
-     - 61.35
+     - 66.65
+     - 68.45
+     - 63.31
    * - tia_natural_155_mhz, tia_damping_155
-     - 8428, 13.3
-     - 4117, 9.9
-     - 2908, 3.0
+     - 30416, 49.9
+     - 2369, 5.9
+     - 5300, 5.5
    * - la_pole1_155_mhz, la_pole2_155_mhz, la_pole3_155_mhz
-     - 220, 231, 882
-     - 181, 196, 797
-     - 268, 273, 973
+     - 400, 205, 373
+     - 333, 195, 329
+     - 484, 217, 428
    * - la_gain_155, la_swing_155_v
-     - 14.6, 0.775
-     - 17.2, 0.790
-     - 10.4, 0.744
+     - 32.6, 1.038
+     - 38.2, 1.075
+     - 23.8, 0.949
    * - buf_gain_155, buf_pole_155_mhz, buf_swing_155_v
-     - 1.01, 3908, 0.291
-     - 1.12, 3523, 0.297
-     - 0.85, 4443, 0.283
+     - 1.63, 870, 0.301
+     - 1.85, 785, 0.308
+     - 1.34, 972, 0.291
    * - cm_155_v
-     - 0.829
-     - 0.784
-     - 0.876
+     - 0.828
+     - 0.782
+     - 0.874
    * - hp_acq_155_mhz, hp_release_155_khz
-     - 15.0, 10.7
-     - 13.2, 10.1
-     - 8.5, 7.8
+     - 15.2, 40.8
+     - 11.9, 34.9
+     - 12.5, 39.2
    * - bw_155_mhz, model
-     - 124.7
-     - 98.2
-     - 156.0
+     - 125.6
+     - 104.3
+     - 147.9
    * - receiver_bw_155_mhz, extracted receiver
-     - 119.9
-     - 91.9
-     - 153.8
+     - 118.8
+     - 96.1
+     - 144.6
    * - bw_155_err_pct (no row)
-     - 3.97
-     - 6.86
-     - 1.41
+     - 5.74
+     - 8.55
+     - 2.26
 
 In the 155 Mb/s mode the TIA falls from 100 MHz on more gently than two poles can follow, and its fit comes out
-as one pole near 320 MHz at tt with the second far beyond the band. That is why the 155 Mb/s model band lies 4 to
-7% above the receiver's.
+as one pole near 300 MHz at tt with the second far beyond the band. That is why the 155 Mb/s model band lies 2 to
+9% above the receiver's.
 
-The bench takes 42 s at tt, with the long record, and 27 to 36 s at the other corners, each on one core.
+In the sign-off run, with eight benches at a time on eight cores, the bench took 70 s at tt, with the long record,
+and 33 to 59 s at the other corners, each on one core.
 
 Long record
 -----------
@@ -216,20 +218,20 @@ noise is an estimate from .noise, because ngspice's devices are silent in transi
    * - Figure
      - Value at tt
    * - receiver_in_622_narms, output noise over the transimpedance at 1 MHz, as in rx_noise
-     - 224.3 nA
+     - 174.1 nA
    * - noise_source_622_narms, rms of the injected current over 10 kHz to 1 GHz
-     - 330.7 nA
+     - 290.0 nA
    * - receiver_noise_out_622_mvrms, output noise of the receiver
-     - 30.43 mV
+     - 30.45 mV
    * - noise_out_622_mvrms, the injected density through the model's response
-     - 30.62 mV
+     - 30.88 mV
    * - eye_622_ui, horizontal eye over 10,000 bits (stretch row model_eye_622, at least 0.75)
-     - 0.968 UI
+     - 0.970 UI
    * - errors_622
      - 0
 
 The injected current is larger than the input-referred figure because the input-referred density rises with
-frequency, where the transimpedance falls. Through the model it gives the receiver's output noise to within 1%.
+frequency, where the transimpedance falls. Through the model it gives the receiver's output noise to within 1.5%.
 
 Planted fault
 -------------
@@ -247,15 +249,15 @@ specification's 430 MHz, and the model bench at tt moved the model's band with i
      - slow_cold
      - fast_hot
    * - bw_622_mhz from rx_ac
-     - 199.4
-     - 164.4
-     - 241.5
+     - 345.3
+     - 292.4
+     - 403.2
    * - la_pole1_622_mhz of the model
-     - 232.6 (2053 without)
+     - 503.2 (1866 without)
      - not run
      - not run
    * - bw_622_mhz of the model
-     - 214.2 (607.7 without)
+     - 370.8 (554.5 without)
      - not run
      - not run
 
@@ -265,6 +267,6 @@ Limits of the model
 -------------------
 
 The model holds one mode with the rail of that mode, so a change of mode or rail is a new instance. It has no
-limit on the correction (66 to 168 uA in the circuit over corners and modes), no release kick, no power-down and no
+limit on the correction (102 to 168 uA in the circuit over corners and modes), no release kick, no power-down and no
 supply dependence, and its noise is the receiver's input-referred noise from .noise at tt. Its poles are fitted
 to the magnitude only, so the group delay of the transistor chain is not reproduced.

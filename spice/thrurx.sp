@@ -5,7 +5,7 @@
 xbias ibias en mode acq nbias pdn ena m622 m155 acqb vdda vss bias
 xtia pd_in ref_in tia_out tia_out ref_out ref_out t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 pdn vdda vss tia
 xla ref_out tia_out la_p la_n o2p o2n nbias pdn ena m622 m155 vdda vss limiting_amp
-xbuf la_p la_n out_p out_n nbias ena m622 vdda vss output_buffer
+xbuf la_p la_n out_p out_n nbias ena m622 m155 vdda vss output_buffer
 xol o2p o2n pd_in ref_in int_p int_n gate_p gate_n acq acqb m622 m155 nbias ena pdn vdda vss offset_loop
 
 * wires
@@ -23,7 +23,7 @@ cw_nbias nbias vss 85f  $ tail line, 400 um
 cw_pdn pdn vss 65f  $ gate lines across the core, 300 um
 cw_ena ena vss 65f
 cw_m622 m622 vss 65f
-cw_m155 m155 vss 45f
+cw_m155 m155 vss 65f  $ banks and load switches across the core, 300 um
 cw_acqb acqb vss 25f
 cw_t1 t1 vss 25f
 cw_t2 t2 vss 25f
