@@ -296,7 +296,13 @@ after wake-up, the mean held before the data), and the second operating point fr
      - 2776 / 1171
 
 Every case at a quarter and at ten times the input decides without error at the five corners, with eyes of 0.842 UI
-or more. The correction range reaches 102 uA or more at every corner in both modes. It is least at slow_hot_bcs in
+or more. These cases were run without mismatch. Over 30 fixed-seed mismatch samples at slow_hot_bcs in the 155 Mb/s
+mode, at a quarter of the input, the eye falls below 0.7 UI on 2 samples (0.49 and 0.58 UI) and the output never
+crosses zero on 4 others (``signoff sim`` of ``rx_quarter_155`` with a 30-sample row, run once outside CI). In the
+two samples that were probed (their decks rerun with those nodes saved), the stage-2 outputs that the loop nulls sit
+16 and 35 mV off while the integrator's summing nodes lie within 2 mV of each other, so the two 8.7 Mohm input
+resistors carry currents about 2 to 4 nA apart into the summing nodes. Stage 3 and the buffer add little to that
+offset. The correction range reaches 102 uA or more at every corner in both modes. It is least at slow_hot_bcs in
 the 155 Mb/s mode, where the transimpedance from pd_in to the stage-2 outputs is a third of its value at tt. The
 main correction device keeps 166 mV or more of saturation margin at the nominal input at the five corners
 (``dc_loop``) and 117 mV or more at the crossings (doc/crossings.rst). Over 20 fixed-seed mismatch samples at

@@ -344,6 +344,16 @@ Lessons of the attempts
    the input the main device ran at a quarter of its nominal transconductance, so the 155 Mb/s acquisition at
    slow_hot_bcs did not settle within 128.6 ns; the base current fixed it.
 
+Quarter input over mismatch at slow_hot_bcs (not fixed)
+   Over 30 fixed-seed mismatch samples at slow_hot_bcs in the 155 Mb/s mode, ``rx_quarter_155`` found no zero
+   crossing at the output in 4 samples, and eyes of 0.49 and 0.58 UI in 2 more. The circuit before the limiter's
+   155 Mb/s loads were raised, run on the same samples, gave no crossing in 6 and eyes of 0.51 to 0.69 UI in 4
+   more. In the two samples probed, the stage-2 outputs sat 16 and 35 mV off with the summing nodes within 2 mV
+   of each other, so the 8.7 Mohm input resistors carry currents about 2 to 4 nA apart, drawn by what hangs on
+   the summing nodes (the switches, the clearing gate and the input pair's gates) at 85 C. The quarter input
+   gives only +-16 mV at the stage-2 outputs there. Neither the source of that current nor a fix has been worked
+   out.
+
 Sequencer and benches
 ---------------------
 

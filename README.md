@@ -56,7 +56,10 @@ limiting (its settled level at the nominal input against that at ten times it), 
 the correction device's saturation margin, and 5 nA of margin on noise_155. The datasheet gives every row at each
 corner.
 
-No row stands open in signoff/pending.
+No row stands open in signoff/pending. The input-range rows are run without mismatch. Over 30 fixed-seed mismatch
+samples at slow_hot_bcs in the 155 Mb/s mode, a run outside CI, a quarter of the input leaves the output without a
+zero crossing in 4 samples, because the offset loop's input leaves the stage-2 outputs up to 35 mV off (datasheet,
+Input range). No row holds that case.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
