@@ -105,16 +105,16 @@ Input range). No row holds that case.
 | hold slack at the fast corner, 5% derate | at least 0 | 0.129 | ns | tt | 0.129 | 0.129 | met | routed sequencer |
 | start of the PRBS7 record after the fall of acq, 622 Mb/s bench | at least 50 | 98.525 | ns | slow_hot_bcs | 98.525 | 98.564 | met on the schematic | extracted TIA |
 | start of the PRBS7 record after the fall of acq, 155 Mb/s bench | at least 50 | 98.526 | ns | slow_hot_bcs | 98.526 | 98.564 | met on the schematic | extracted TIA |
-| bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
-| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at least 0.7 | 0.96187 | UI | slow_cold | 0.96187 | 0.99369 | met on the schematic | extracted TIA |
-| bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
-| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at least 0.7 | 0.89995 | UI | slow_hot_bcs | 0.89995 | 0.99103 | met on the schematic | extracted TIA |
 | bit errors over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
 | horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 622 Mb/s mode | at least 0.6 | 0.85579 | UI | fast_cold_wcs | 0.85579 | 0.95205 | met on the schematic | extracted TIA |
 | bit errors over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
 | horizontal eye over 132 bits of PRBS7 at ten times the nominal input (200 uA pp on 100 uA), 155 Mb/s mode | at least 0.6 | 0.84163 | UI | slow_cold | 0.84163 | 0.99093 | met on the schematic | extracted TIA |
 | settled output level at the nominal input (20 uA pp on 10 uA) over that at ten times it, worse polarity, 622 Mb/s mode | at least 0.89 | 0.94029 |  | slow_hot_bcs | 0.94029 | 0.99391 | met on the schematic | extracted TIA |
 | settled output level at the nominal input (20 uA pp on 10 uA) over that at ten times it, worse polarity, 155 Mb/s mode | at least 0.89 | 0.95385 |  | slow_hot_bcs | 0.95385 | 0.99841 | met on the schematic | extracted TIA |
+| bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
+| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 622 Mb/s mode | at least 0.7 | 0.96187 | UI | slow_cold | 0.96187 | 0.99369 | met on the schematic | extracted TIA |
+| bit errors over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted TIA |
+| horizontal eye over 132 bits of PRBS7 at a quarter of the nominal input (5 uA pp on 2.5 uA), 155 Mb/s mode | at least 0.7 | 0.89995 | UI | slow_hot_bcs | 0.89995 | 0.99103 | met on the schematic | extracted TIA |
 | least photocurrent with a second TIA operating point, 622 Mb/s mode | at least 200 | 1252.5 | uA | slow_cold | 1252.5 | 2835.6 | met on the schematic | extracted TIA |
 | least photocurrent with a second TIA operating point, 155 Mb/s mode | at least 200 | 403.93 | uA | slow_cold | 403.93 | 1288.2 | met on the schematic | extracted TIA |
 | top of the average photocurrent that the offset loop holds, 622 Mb/s mode | at least 100 | 120.36 | uA | slow_hot_bcs | 120.36 | 168.33 | met on the schematic | extracted TIA |
